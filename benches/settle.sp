@@ -1,0 +1,51 @@
+denlog settle: steps 0 to 31 and 31 to 0, word-line load, test gate off
+.include $ROOT/spice/denlog_core.sp
+.include $ROOT/spice/denlog_wires.sp
+.include $ROOT/spice/denlog.sp
+.include $ROOT/benches/wl_load.sp
+.include $ROOT/benches/seq_port.sp
+
+.param dwell=400n
+
+* SEQUENCER RTL, UNPOWERED WHILE TEST IS LOW
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/denlog_seq.vvp"]
+
+* SUPPLIES AND REFERENCE
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+vdrain vd 0 {vdd/2}
+vtbus tbus 0 0
+
+* CODE 0, THEN 31, THEN 0
+vstep step_source 0 pwl(0 0 {dwell} 0 {dwell+200p} {vdd} {2*dwell} {vdd} {2*dwell+200p} 0)
+rcode0 step_source code0 500
+rcode1 step_source code1 500
+rcode2 step_source code2 500
+rcode3 step_source code3 500
+rcode4 step_source code4 500
+
+* CONTROL
+ven en_source 0 {vdd}
+ren en_source en 500
+vpd pd_source 0 0
+rpd pd_source pd 500
+vtest test_source 0 0
+rtest test_source test 500
+rclock test_source tclk 500
+rreset test_source rst_n 500
+
+* DUT AND LOAD
+xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
++ vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
+xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
+xload wl vd 0 wl_load
+
+.control
+set num_threads=1
+set filetype=binary
+save time v(wl) v(code0) v(code1) v(code2) v(code3) v(code4)
+tran 0.1n {3*dwell} 0 1n
+write settle.raw v(wl) v(code0) v(code1) v(code2) v(code3) v(code4)
+.endc
+.end

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and each finding below is a case that
+they worked through by hand. We keep the findings here with the fix and with the test or run that covers each one.
+Where that run belongs to a part that is not built yet, the row says so, and the part is on the pending list.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ladder solved from 325 Ohm/sq on the drawn length and width comes out about 117 Ohm short per device,
+       because the kit's body uses leff = l + 0.247 um and weff = w - 0.001 um. Code 1 then lands about 2.5 mV
+       low at tt.
+     - misses law_error
+     - The solver uses the kit's own body and head expressions.
+     - ``tests/test_ladder.py`` holds the solver's resistance of one device to an ngspice operating point at tt;
+       law_error at tt.
+   * - R2
+     - In power-down at ff, 85 C, 1.98 V the sequencer's flip-flops on VDD and about ten minimum pfets of 1 um in
+       the decode leak more than the 100 nA limit before the footer is counted.
+     - misses sleep_current
+     - The sequencer sits on VDDT behind a pfet header that conducts only with TEST high. The code multiplexer is
+       made of transmission gates in the decode. Decode devices are of minimum width and long L.
+     - sleep_current at ff_hot, and the off-current table of ``make tables``. The routed sequencer behind the
+       header in the supply bench comes with the flow and is pending.
+   * - R3
+     - The plan put the mismatch of code 1 on the bottom segment, but 70 % of its variance comes from the heads of
+       the four upper coarse segments. Splitting segments into units would raise the sigma from 0.54 to 0.67 mV.
+     - wrong rule
+     - One device per segment. More margin is bought by a wider ladder, not a longer one.
+     - law_error_mismatch and monotonic_mismatch, 30 samples at tt.
+   * - R4
+     - Extraction is capacitance only, so strap resistance never reaches a simulation. Single-contact li1 joints
+       would move code 1 by 0.7 to 0.9 mV unseen.
+     - silicon risk
+     - Straps on met1 with two or more contacts at each end, VREF and the footer on wide metal, and a strap list
+       written by the layout script with its error held to 0.3 mV.
+     - Belongs to the layout, which is pending.
+   * - R5
+     - Settling measured against the run's own final value reports 0 ns for a word line stuck at 0 V, and a test
+       mode stuck at code 0 would read 0 mV at every strobe.
+     - verification hole
+     - The final value must lie within 2 mV of the law for the commanded code and be steady over its last 20 ns.
+       The time is the last exit from the 0.5 mV band. Test mode needs exactly 32 strobes, compared by index.
+     - ``tests/test_measure.py`` and ``tests/test_testmode.py``: flat line, slow tail, both code orders, truncated
+       raw file.
+   * - R6
+     - On the test bus at ss, 85 C, 1.62 V with high resistors, tree switches of W 0.42 um give 40 to 44 kOhm on
+       5 pF and leave 0.8 to 1.4 mV on the step from code 0 to 1 at the strobe.
+     - risk to main
+     - Tree switches of W 0.84 um and a test-gate nfet of W 4 um, from the on-resistance table at that crossing.
+     - testmode at the crossing, which is run with the corners work and is pending.
+   * - R7
+     - At ff_hot the ladder draws 13.3 uA, so the 10 Ohm reference source drops 0.14 mV, above its 0.1 mV line.
+     - budget line
+     - Line raised to 0.15 mV. The error stays measured against the open-circuit VREF.
+     - law_error at ff_hot.
+   * - R8
+     - Several open switches sit at zero gate-source voltage with up to VREF across them: tap 0, the bit-3 and
+       bit-4 switches opposite a grounded string 0, the pull-down and the test-gate nfet.
+     - wrong argument
+     - Argument corrected. The law bench holds TBUS at 0 V, so the worst leakage is inside the row.
+     - law_error at ff_hot.
+   * - R9
+     - The model fault costs about 3 minutes and the layout fault about 5 minutes at three corners, not one.
+     - budget line
+     - CPU table restated.
+     - CI wall time, recorded in the README for each landing.
+
+Second reading
+--------------
+
+A second reading of the plan added two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The RTL in d_cosim drives its outputs to fixed bridge levels whatever VDDT does, so a header of the wrong
+       polarity, or one too weak at ss and 1.62 V, leaves test mode dead while every row passes.
+     - silicon risk
+     - Every sequencer pin in the benches passes through kit-sized buffers powered from VDDT, so TCODE and the
+       strobe only swing when the header conducts. The routed sequencer on VDDT comes with the flow.
+     - testmode at every corner. The run with the routed netlist at ss, 85 C, 1.62 V is pending.
+   * - R11
+     - When TEST falls while the strobe is high, VDDT decays through leakage over microseconds to seconds, and a
+       STROBE pin taken straight from the sequencer drifts through the receiving gate's threshold.
+     - static current outside the IP
+     - STROBE is a NAND of TEST and the sequencer's strobe followed by an inverter, both on VDD, so it is driven
+       low whenever TEST is low.
+     - testmode counts the strobes on the gated pin. A bench that drops TEST during a strobe is pending.
