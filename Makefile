@@ -18,7 +18,7 @@ AT := --corner $(SIGNOFF_CORNER) --samples 0 --at temp=$(TEMP) --at vref=$(VREF)
 
 .PHONY: all tables sim wake testmode test check-corner clean
 
-all: build/denlog_seq.vvp
+all: build/denlog_seq.vvp tables
 
 build:
 	mkdir -p build
