@@ -45,11 +45,13 @@ xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
 xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
 xload wl vd 0 wl_load
 
+.tran 0.1n {32*dwell} 0 1n
+
 .control
 set num_threads=1
 set filetype=binary
 save time v(wl) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdrain)
-tran 0.1n {32*dwell} 0 1n
+run
 write law.raw v(wl) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdrain)
 .endc
 .end

@@ -42,11 +42,13 @@ xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
 xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
 xload wl vd 0 wl_load
 
+.tran 0.1n {awake+asleep} 0 2n
+
 .control
 set num_threads=1
 set filetype=binary
 save time v(wl) v(pd) i(vsupply) i(vreference)
-tran 0.1n {awake+asleep} 0 2n
+run
 write supply.raw v(wl) v(pd) i(vsupply) i(vreference)
 .endc
 .end

@@ -20,7 +20,7 @@ BAND = 0.5e-3           # settling band, V
 FINAL_TOLERANCE = 2e-3  # final value against the law, V
 STEADY = 0.05e-3        # allowed drift over the tail, V
 TAIL = 20e-9            # tail over which the final value must be steady, s
-GUARD = 1e-9            # end of a PD window ahead of the next rising edge, s
+GUARD = 1e-9            # end of a window ahead of the next input edge, s
 
 
 class MeasureError(Exception):
@@ -108,11 +108,11 @@ def law_figures(plot, vref, vdd):
     for code, start, end in code_windows(time, code_trace(plot, vdd)):
         if end - start < 2 * TAIL:
             continue
-        value = final_value(time, wave, end)
+        value = final_value(time, wave, end - GUARD)
         if code in level:
             raise MeasureError(f"code {code} visited twice")
         level[code] = value
-        current[code] = abs(float(np.interp(end, time, drain)))
+        current[code] = abs(float(np.interp(end - GUARD, time, drain)))
     missing = sorted(set(range(CODES)) - set(level))
     if missing:
         raise MeasureError(f"codes never held: {missing}")
@@ -168,7 +168,7 @@ def settle_figures(plot, vref, vdd):
             continue
         if step in found:
             raise MeasureError(f"step {before} to {after} found twice")
-        found[step] = settling_time(time, wave, start, end, law(after, vref)) * 1e9
+        found[step] = settling_time(time, wave, start, end - GUARD, law(after, vref)) * 1e9
     for step in ("rise_ns", "fall_ns"):
         if step not in found:
             raise MeasureError(f"no {step[:-3]} step between codes 0 and 31")

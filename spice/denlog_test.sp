@@ -1,0 +1,28 @@
+.subckt denlog_test WL TBUS TEST SEQSTROBE STROBE VDDT VDD VSS
+
+* TEST INVERTER
+* minimum size at L 0.35, ioff ff_hot pfet L0.35 Vds1.98: 0.00285 nA/um
+xtestn TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtestp TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* TEST GATE
+* ron ss_hot W4 Vs0.4: 469, beside 15k of tree and tap
+* The pfet barely conducts below 0.5 V and only helps near VREF.
+xgaten WL TEST TBUS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgatep WL TESTB TBUS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SEQUENCER HEADER
+* ioff ff_hot pfet L0.35 Vds1.98: 0.00285 nA/um
+* W16 holds VDDT within 30 mV under 50 uA pulses at ss_hot.
+xheader VDDT TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* STROBE
+* STROBE is made on VDD, so it is driven low while TEST is low even when VDDT has collapsed.
+* output stage twice minimum for the pin, invdelay tt wn0.42 wp0.84 L0.35 fo8: 358 ps
+xnandtn STROBEB TEST STROBEX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xnandsn STROBEX SEQSTROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+xnandtp STROBEB TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xnandsp STROBEB SEQSTROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xstroben STROBE STROBEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstrobep STROBE STROBEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends
