@@ -97,11 +97,15 @@ A second reading of the plan added two cases.
      - silicon risk
      - Every sequencer pin in the benches passes through kit-sized buffers powered from VDDT, so TCODE and the
        strobe only swing when the header conducts. The routed sequencer on VDDT comes with the flow.
-     - testmode at every corner. The run with the routed netlist at ss, 85 C, 1.62 V is pending.
+     - testmode at every corner, and the planted header-polarity fault that sleep_current catches. The run with
+       the routed netlist at
+       ss, 85 C, 1.62 V is pending.
    * - R11
      - When TEST falls while the strobe is high, VDDT decays through leakage over microseconds to seconds, and a
        STROBE pin taken straight from the sequencer drifts through the receiving gate's threshold.
      - static current outside the IP
      - STROBE is a NAND of TEST and the sequencer's strobe followed by an inverter, both on VDD, so it is driven
        low whenever TEST is low.
-     - testmode counts the strobes on the gated pin. A bench that drops TEST during a strobe is pending.
+     - strobe_idle, a row of the project's own configuration: the strobe bench lowers TEST in the middle of a
+       strobe and holds the pin under 50 mV from 20 ns later. At tt it read 7.1 mV, while VDDT was still at
+       1.3 V 4 us after TEST fell.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the law, wake, settle and supply benches, read from their ngspice raw files.
+"""Figures of the law, wake, settle, supply and strobe benches, read from their ngspice raw files.
 
 Usage: measure.py BENCH [RAWFILE]. Without RAWFILE it reads $SIGNOFF_DIR/BENCH.raw, with vref and vdd from
 $SIGNOFF_VREF and $SIGNOFF_VDD. Prints 'name = value' lines, or an error and exit status 1 with no figure.
@@ -197,7 +197,23 @@ def supply_figures(plot, vref, vdd, window=1e-6):
     return {"active_ua": active * 1e6, "sleep_na": sleep * 1e9}
 
 
-BENCHES = {"law": law_figures, "wake": wake_figures, "settle": settle_figures, "supply": supply_figures}
+def strobe_figures(plot, vref, vdd, delay=20e-9):
+    """idle_mv: highest STROBE from DELAY after TEST falls to the end, once the strobe was seen high."""
+    time = vector(plot, "time")
+    strobe = vector(plot, "v(strobe)")
+    falls = crossings(time, vector(plot, "v(test)"), vdd / 2, rising=False)
+    if len(falls) != 1:
+        raise MeasureError(f"expected one falling edge of TEST, found {len(falls)}")
+    if not np.any(strobe[time < falls[0]] > vdd / 2):
+        raise MeasureError("the strobe was never high before TEST fell")
+    after = time >= falls[0] + delay
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the run ends too soon after TEST falls")
+    return {"idle_mv": float(np.max(strobe[after])) * 1e3}
+
+
+BENCHES = {"law": law_figures, "wake": wake_figures, "settle": settle_figures, "supply": supply_figures,
+           "strobe": strobe_figures}
 
 
 def main(argv):

@@ -253,3 +253,38 @@ def test_supply_fails_on_a_truncated_file(tmp_path):
 def test_reader_fails_on_a_missing_file(tmp_path):
     with pytest.raises(RawError):
         read_raw(tmp_path / "absent.raw")
+
+
+# STROBE
+
+def strobe_case(decay=2e-6, test_off=2.3e-6, strobe_on=2.15e-6):
+    time = np.arange(0, 6.3e-6, 1e-9)
+    test = np.where((time > 0.2e-6) & (time < test_off), VDD, 0.0)
+    seq = np.where(time >= strobe_on, VDD * np.exp(-np.maximum(time - test_off, 0) / decay), 0.0)
+    return {"time": time, "v(test)": test, "v(strobe)": seq}
+
+
+def test_strobe_driven_low(tmp_path):
+    vectors = strobe_case()
+    vectors["v(strobe)"] = np.where(vectors["time"] < 2.3e-6, vectors["v(strobe)"], 0.002)
+    assert run(tmp_path, "strobe", vectors)["idle_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_strobe_catches_a_slow_decay(tmp_path):
+    figures = run(tmp_path, "strobe", strobe_case())
+    assert figures["idle_mv"] == pytest.approx(VDD * math.exp(-20e-9 / 2e-6) * 1e3, rel=1e-2)
+
+
+def test_strobe_fails_when_never_high(tmp_path):
+    with pytest.raises(MeasureError, match="never high"):
+        run(tmp_path, "strobe", strobe_case(strobe_on=3e-6))
+
+
+def test_strobe_fails_without_test_falling(tmp_path):
+    with pytest.raises(MeasureError, match="falling edge of TEST"):
+        run(tmp_path, "strobe", strobe_case(test_off=9e-6))
+
+
+def test_strobe_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError):
+        run(tmp_path, "strobe", strobe_case(), truncate=3)
