@@ -95,11 +95,11 @@ A second reading of the plan added two cases.
      - The RTL in d_cosim drives its outputs to fixed bridge levels whatever VDDT does, so a header of the wrong
        polarity, or one too weak at ss and 1.62 V, leaves test mode dead while every row passes.
      - silicon risk
-     - Every sequencer pin in the benches passes through kit-sized buffers powered from VDDT, so TCODE and the
-       strobe only swing when the header conducts. The routed sequencer on VDDT comes with the flow.
+     - Every sequencer pin in the benches, the clock and reset included, passes through buffers sized as the kit's
+       buf_2 and powered from VDDT, so the sequencer only steps when the header conducts. The routed
+       sequencer on VDDT comes with the flow.
      - testmode at every corner, and the planted header-polarity fault that sleep_current catches. The run with
-       the routed netlist at
-       ss, 85 C, 1.62 V is pending.
+       the routed netlist at ss, 85 C, 1.62 V is pending.
    * - R11
      - When TEST falls while the strobe is high, VDDT decays through leakage over microseconds to seconds, and a
        STROBE pin taken straight from the sequencer drifts through the receiving gate's threshold.

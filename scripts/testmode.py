@@ -1,27 +1,16 @@
 """Test-bus error of the testmode bench, read at each rising edge of STROBE."""
 
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import CODES, MeasureError, law  # noqa: E402
 from ngraw import RawError, read_raw, vector  # noqa: E402
 
-CODES = 32
 CODE_NETS = [f"v(tcode{bit})" for bit in range(5)]
-
-
-class MeasureError(Exception):
-    pass
-
-
-def law(code, vref):
-    if code == 0:
-        return 0.0
-    return vref * (0.6875 + 0.3125 * math.log(code) / math.log(32))
 
 
 def rising_edges(time, signal, vdd):

@@ -4,7 +4,8 @@ import numpy as np
 
 
 def write_raw(path, vectors, truncate=0):
-    """Write VECTORS (name -> array, 'time' first) as a binary transient plot; cut TRUNCATE bytes off the end."""
+    """Write VECTORS (name -> array, 'time' first) as a binary transient plot, cut TRUNCATE bytes off the end,
+    and return PATH."""
     names = list(vectors)
     points = len(vectors[names[0]])
     lines = ["Title: test case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
@@ -19,3 +20,4 @@ def write_raw(path, vectors, truncate=0):
     with open(path, "wb") as handle:
         handle.write(("\n".join(lines) + "\n").encode())
         handle.write(body)
+    return path

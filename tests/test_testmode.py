@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import testmode  # noqa: E402
+from rawwrite import write_raw as write_vectors  # noqa: E402
 
 VDD = 1.8
 VREF = 0.4
@@ -24,22 +26,7 @@ def law(code, vref=VREF):
 
 
 def write_raw(path, vectors, names=NAMES):
-    table = np.column_stack([vectors[name] for name in names])
-    header = [
-        "Title: synthetic testmode run",
-        "Date: none",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(table)}",
-        "Variables:",
-    ]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    header.append("Binary:")
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(header) + "\n").encode("ascii"))
-        handle.write(table.astype("<f8").tobytes())
-    return path
+    return write_vectors(path, {name: vectors[name] for name in names})
 
 
 def waveform(dwells=32, codes=None, levels=None, tau=TAU, vdd=VDD):
