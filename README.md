@@ -1,0 +1,84 @@
+# denlog
+
+denlog is a 5-bit logarithmic word-line DAC for the in-memory-compute macro of a SKY130 microcontroller. It drives
+the gates of 16 nfet_01v8 access transistors in subthreshold with
+
+    V(k) = VREF * (0.6875 + 0.3125 * ln k / ln 32)   for k = 1 to 31,   V(0) = 0
+
+so that each cell's current is proportional to its code. VREF is a PTAT reference of 400 mV at 27 C, so the 125 mV
+log span tracks kT/q. The converter is a two-layer res_high_po ladder read through an nfet_01v8 pass-gate tree. It
+has no amplifier and no bias current, and its accuracy is set by resistor ratios alone. A power-down footer stops
+the ladder current between inference bursts, and a test mode steps all 32 codes onto a 5 pF test bus for the
+production tester.
+
+## Block diagram
+
+```
+ VREF ─┬─ coarse string: 5 res_high_po segments, nodes at codes 32, 24, 16, 8, 1
+       │    ├─ fine string 3 (8 seg.) across 24..32 ─ taps 24..31 ─┐
+       │    ├─ fine string 2 (8 seg.) across 16..24 ─ taps 16..23 ─┤  denlog_tree      ┌─ denlog_out pull-down (HOLD)
+       │    ├─ fine string 1 (8 seg.) across  8..16 ─ taps  8..15 ─┼─ 3 tap levels ───┼─ WL ── 16 access gates
+       │    └─ fine string 0 (7 seg.) across  1..8  ─ taps 1..7 ───┤  2 string levels │
+       │                                   VSS as tap 0 ──────────┘                  └─ test gate ── TBUS (5 pF)
+       └─ bottom segment ─ BOT ─ denlog_footer (FOOT) ─ VSS
+ CODE[4:0], TCODE[4:0], TEST, EN, PD ── denlog_decode ── S/SB[3:0], S4·ON, SB4·ON, FOOT, HOLD
+ TEST ── denlog_test ── test gate WL to TBUS, header VDD to VDDT, STROBE = TEST · SEQSTROBE
+ TCLK, RST_N ── denlog_seq (SystemVerilog, on VDDT) ── TCODE[4:0], SEQSTROBE
+```
+
+| block | file | contents |
+|---|---|---|
+| denlog_ladder | spice/denlog_ladder.sp | coarse string and four fine strings, res_high_po W 0.69 um, 40 kOhm, solved by scripts/ladder_solve.py |
+| denlog_footer | spice/denlog_footer.sp | nfet_01v8 W 40 um in 8 fingers, 19 Ohm at tt |
+| denlog_tree | spice/denlog_tree.sp | 62 nfet_01v8 pass switches, W 0.84 um |
+| denlog_decode | spice/denlog_decode.sp | CODE/TCODE transmission-gate multiplexer, line drivers, ON, FOOT, HOLD with the zero detect |
+| denlog_out | spice/denlog_out.sp | word-line pull-down |
+| denlog_test | spice/denlog_test.sp | test gate, sequencer header, STROBE gating |
+| denlog_wires | spice/denlog_wires.sp | estimated wire capacitance on the core's nets |
+| denlog_core, denlog | spice/ | the core (ladder, footer, tree) and the macro |
+| denlog_seq | rtl/denlog_seq.sv | test sequencer |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | decode, output stage, header; VSS is also the ladder bottom |
+| VREF | input | 311 to 477 mV | top of the ladder, PTAT |
+| CODE[4:0] | input | VDD logic | code in normal operation |
+| EN | input | VDD logic | low holds WL at ground with the ladder biased |
+| PD | input | VDD logic | high opens the footer and holds WL at ground |
+| TEST | input | VDD logic | selects the sequencer's code, closes the test gate, powers the sequencer |
+| TCLK | input | VDD logic | tester clock, 10 MHz, test mode only |
+| RST_N | input | VDD logic | sequencer reset, asynchronous, active low, held low while TEST rises |
+| STROBE | output | VDD logic | high while TBUS is valid in test mode, driven low whenever TEST is low |
+| WL | output | 0 to VREF | word line |
+| TBUS | inout | 0 to VREF | shared test bus, 5 pF |
+
+In test mode the sequencer holds each code for 16 clocks from code 0, raises SEQSTROBE on the 12th clock after each
+change and wraps from 31 to 0. The tester reads TBUS at the rising edge of STROBE.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs the machine's `signoff` sign-off command, ngspice 45 with d_cosim and Icarus Verilog 13, the
+sky130A kit under `PDK_ROOT`, and the Python packages numpy, scipy, matplotlib, pytest and gdstk. `.ci/run`
+installs the packages and checks the tools. On a fresh machine:
+
+    make sim          # law and test mode on the whole circuit at tt
+    make test         # unit tests of the solver, the tables and the measurement scripts
+
+| command | what it does |
+|---|---|
+| `make tables` | sizing tables from ngspice sweeps of nfet_01v8 and pfet_01v8, CSV under build/tables/ |
+| `make sim CORNER=ss TEMP=-40` | law and test-mode benches at a process corner (tt, ss or ff) and temperature, VREF scaled as PTAT |
+| `make wake` | wake-up from power-down at every code |
+| `make testmode` | the whole circuit in test mode with the sequencer in d_cosim |
+| `make test` | the unit tests |
+| `signoff run signoff/denlog.toml` | every row of the specification at every corner, with mismatch and the planted faults |
+
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Until then the run ends SIGNOFF OPEN, and every
+row that is not met, and every part not built yet, is listed with its reason in signoff/pending. The layout,
+extraction, model and datasheet targets are not built yet and are on that list.
