@@ -59,7 +59,33 @@ change and wraps from 31 to 0. The tester reads TBUS at the rising edge of STROB
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | value | corner | from | run |
+|---|---|---|---|---|---|
+| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | schematic | CI run A |
+| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | schematic | CI run A |
+| law_error_mismatch | at most 3 mV, 30 samples | 1.837 mV | tt, sample 29 | schematic | CI run A |
+| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | schematic | CI run A |
+| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.059 mV | tt, sample 21 | schematic | CI run A |
+| wake | at most 150 ns | 9.65 ns | ss_cold | schematic | CI run A |
+| wake_stretch | at most 50 ns (stretch) | 9.65 ns | ss_cold | schematic | CI run A |
+| settle_rise | at most 60 ns | 2.87 ns | ss_cold | schematic | CI run A |
+| settle_fall | at most 60 ns | 2.45 ns | ss_cold | schematic | CI run A |
+| active_current | at most 22 uA | 9.995 uA | tt | schematic | CI run A |
+| sleep_current | at most 100 nA | 0.861 nA | ff_hot | schematic | CI run A |
+| main_tt | at most 2 mV | 0.105 mV | tt | schematic | CI run A |
+| main | at most 2 mV | 0.219 mV | ss_cold | schematic | CI run A |
+| strobe_idle (own row) | at most 50 mV | 7.12 mV | tt | schematic | CI run A |
+| model_agreement | see the specification | not measured | | | pending |
+| seq_failures, seq_unknowns | see the specification | not measured | | | pending |
+| flow_violations and the four slack rows | see the specification | not measured | | | pending |
+
+Run A is `signoff run signoff/denlog.toml` in `.ci/run`, on a fresh clone of commit 2c2cf95 on 2026-12-23, which ended
+SIGNOFF OPEN with every failing row on the pending list. Its CI wall time was 406 s on 8 cores. Every figure is from
+the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure
+comes from either. The worst corner of each row is given; the figures at the other corners are in
+build/signoff/denlog/spec/table.md after a run. The access transistors' fitted current exponent, which no row reads,
+was 0.98 at tt and 0.88 at ff_hot in the same run. At ss_cold their current lies below what the transient resolves,
+so the exponent printed there (0.09) carries no meaning.
 
 ## Set-up and use
 
