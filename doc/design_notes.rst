@@ -2,7 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure that we met while building the first cut of denlog, with its cause and the
-fix that went in. Every figure is from the schematic.
+fix that went in. Every figure is from the schematic. Figures marked as CI run A come from the run that the README
+names. The others come from single block checks in scratch decks outside the project's benches, run once while the
+block was designed.
 
 Short pfets leak in power-down
 ------------------------------
@@ -11,7 +13,7 @@ An off pfet_01v8 at L 0.15 um leaks 56.7 nA/um at ff_hot with 1.98 V across it, 
 (table ioff, ff_hot). A decode of minimum inverters at L 0.15 would have used most of the 100 nA power-down limit
 on its own. Every decode and test-block logic device is now L 0.35, the line drivers included. The test-gate pfet
 stays at L 0.15, because its gate sits at VDD while it is off and it never sees a large drain voltage at zero
-gate-source voltage. The supply bench at ff_hot then gave a power-down current of 0.86 nA for the whole macro.
+gate-source voltage. The supply bench at ff_hot then gave a power-down current of 0.86 nA for the whole macro (CI run A).
 
 Header too weak at the crossing
 -------------------------------
@@ -46,7 +48,7 @@ Access current at ss_cold
 
 At ss_cold the access transistors carry femtoamperes at the word-line voltages of the law, below the current that
 the transient resolves (about 10 pA with 16 gates at 0.81 V of drain bias). The recorded exponent of the law bench
-is therefore not meaningful at that corner (0.09 in the ss_cold run, against 0.98 at tt and 0.88 at ff_hot).
+is therefore not meaningful at that corner (0.09 at ss_cold, against 0.98 at tt and 0.88 at ff_hot, CI run A).
 Lowering abstol to 1e-16 and gmin to 1e-15 did not bring the current out of the numerical noise, so the bench keeps
 the default tolerances and the figure is recorded as it comes. No row reads it.
 
