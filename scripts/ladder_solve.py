@@ -2,10 +2,13 @@
 """Solve the denlog ladder lengths from the log law with the kit's res_high_po expressions."""
 
 import argparse
-import math
+import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 WIDTH = 0.69
 GRID = 0.005
@@ -64,9 +67,7 @@ def length_for(r, w=WIDTH, process="tt", res="nom", temp=27.0):
 
 
 def law(k, vref=VREF):
-    if k == 0:
-        return 0.0
-    return vref * (0.6875 + 0.3125 * math.log(k) / math.log(32))
+    return measure.law(k, vref)
 
 
 # NETWORK

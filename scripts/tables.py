@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import crossings  # noqa: E402
 from ngraw import RawError, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -217,14 +218,10 @@ def ioff_rows(plot):
 
 
 def crossing(time, wave, level, rising, after):
-    above = wave >= level
-    for k in range(1, len(time)):
-        if time[k] <= after:
-            continue
-        if (rising and above[k] and not above[k - 1]) or (not rising and above[k - 1] and not above[k]):
-            fraction = (level - wave[k - 1]) / (wave[k] - wave[k - 1])
-            return time[k - 1] + fraction * (time[k] - time[k - 1])
-    raise TableError("edge not found in the inverter transient")
+    later = [edge for edge in crossings(time, wave, level, rising) if edge > after]
+    if not later:
+        raise TableError("edge not found in the inverter transient")
+    return later[0]
 
 
 def inverter_rows(plot):
