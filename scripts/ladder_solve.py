@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure  # noqa: E402
+from measure import law  # noqa: E402
 
 WIDTH = 0.69
 GRID = 0.005
@@ -64,10 +64,6 @@ def resistance(l, w=WIDTH, process="tt", res="nom", temp=27.0):
 def length_for(r, w=WIDTH, process="tt", res="nom", temp=27.0):
     weff = effective_width(w, process)
     return (r - head(w, process, res)) * weff / body_per_square(process, res, temp) - LENGTH_SHIFT
-
-
-def law(k, vref=VREF):
-    return measure.law(k, vref)
 
 
 # NETWORK

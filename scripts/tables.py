@@ -117,7 +117,6 @@ def ioff_deck():
     return deck("off current ff_hot", "ff_hot", body, ["op"])
 
 
-
 def inverter_deck():
     body = [
         ".subckt tinv A Y VDD VSS wn=0.42 wp=0.42 l=0.15",
@@ -142,8 +141,9 @@ def inverter_deck():
 
 # RUNS
 
-def run(name, text):
-    folder = OUTPUT / name
+def run(name, text, folder=None):
+    """Run deck TEXT in FOLDER (default build/tables/NAME) and return the plot it writes to result.raw."""
+    folder = Path(folder) if folder else OUTPUT / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     raw = folder / "result.raw"

@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,21 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import ladder_solve  # noqa: E402
-from ngraw import read_raw  # noqa: E402
+import tables  # noqa: E402
 
 LADDER = ROOT / "spice" / "denlog_ladder.sp"
 FOOTER = ROOT / "spice" / "denlog_footer.sp"
 PROBE_LENGTHS = [1.56, 10.0, 57.235]
-
-
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"no sky130A model library at {library}")
-    return library
 
 
 def ladder_instances():
@@ -78,7 +66,7 @@ def test_lengths_on_grid():
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory):
-    library = kit()
+    library = tables.kit_library()
     folder = tmp_path_factory.mktemp("ladder_op")
     ports = " ".join(["vref", "bot"] + [f"t{k}" for k in range(1, 32)] + ["0"])
     probes = []
@@ -102,16 +90,13 @@ def operating_point(tmp_path_factory):
         "set num_threads=1",
         "set filetype=binary",
         "op",
-        "write op.raw",
+        "write result.raw",
         "quit",
         ".endc",
         ".end",
         "",
     ])
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return read_raw(folder / "op.raw")
+    return tables.run("ladder_op", deck, folder)
 
 
 def value(plot, name):
