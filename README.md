@@ -80,7 +80,8 @@ change and wraps from 31 to 0. The tester reads TBUS at the rising edge of STROB
 | flow_violations and the four slack rows | see the specification | not measured | | | pending |
 
 Run A is `signoff run signoff/denlog.toml` in `.ci/run`, on a fresh clone of commit 2c2cf95 on 2026-12-23, which ended
-SIGNOFF OPEN with every failing row on the pending list. Its CI wall time was 406 s on 8 cores. Every figure is from
+SIGNOFF OPEN with every failing row on the pending list. Its CI wall time was 406 s on 8 cores. The same
+`.ci/run` on a fresh clone of c04c9ef (run B, 356 s) printed every figure of run A unchanged. Every figure is from
 the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure
 comes from either. The worst corner of each row is given; the figures at the other corners are in
 build/signoff/denlog/spec/table.md after a run. The access transistors' fitted current exponent, which no row reads,
