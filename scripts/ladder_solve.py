@@ -135,8 +135,8 @@ def errors_mv(lengths, corner="tt", vref=None, footer=None):
 def netlist(lengths):
     lines = []
     for name, upper, lower in segments():
-        lines.append(f"{name} {node_name(upper)} {node_name(lower)} VSS sky130_fd_pr__res_high_po "
-                     f"w={WIDTH:g} l={lengths[name]:g}")
+        lines.append(f"{name} {node_name(upper)} {node_name(lower)} VSS sky130_fd_pr__res_high_po_0p69 "
+                     f"l={lengths[name]:g}")
     return lines
 
 

@@ -22,11 +22,10 @@ def ladder_instances():
     for line in text.splitlines():
         if "sky130_fd_pr__res_high_po" not in line:
             continue
-        match = re.fullmatch(r"(\w+) (\w+) (\w+) (\w+) sky130_fd_pr__res_high_po w=([\d.]+) l=([\d.]+)",
-                             line.strip())
+        match = re.fullmatch(r"(\w+) (\w+) (\w+) (\w+) sky130_fd_pr__res_high_po_0p69 l=([\d.]+)", line.strip())
         assert match, f"unparsed ladder line: {line}"
-        name, upper, lower, body, w, l = match.groups()
-        instances[name] = (upper, lower, body, float(w), float(l))
+        name, upper, lower, body, l = match.groups()
+        instances[name] = (upper, lower, body, float(l))
     return instances
 
 
@@ -44,10 +43,9 @@ def test_netlist_matches_solver():
     lengths = ladder_solve.solve()
     assert set(instances) == set(lengths)
     for name, upper, lower in ladder_solve.segments():
-        drawn_upper, drawn_lower, body, w, l = instances[name]
+        drawn_upper, drawn_lower, body, l = instances[name]
         assert (drawn_upper, drawn_lower, body) == (ladder_solve.node_name(upper),
                                                     ladder_solve.node_name(lower), "VSS"), name
-        assert w == ladder_solve.WIDTH, name
         assert l == pytest.approx(lengths[name], abs=1e-9), name
 
 
@@ -55,6 +53,11 @@ def test_solver_residual():
     error = ladder_solve.errors_mv(ladder_solve.solve(), "tt")
     assert len(error) == 31
     assert np.max(np.abs(error)) < 0.1
+
+
+def test_width_matches_device_name():
+    # the _0p69 subcircuit fixes w, so the solver must use the same width
+    assert ladder_solve.WIDTH == 0.69
 
 
 def test_lengths_on_grid():
@@ -72,7 +75,7 @@ def operating_point(tmp_path_factory):
     probes = []
     for index, l in enumerate(PROBE_LENGTHS):
         probes += [f"VR{index} r{index} 0 1",
-                   f"XR{index} r{index} 0 0 sky130_fd_pr__res_high_po w={ladder_solve.WIDTH} l={l}"]
+                   f"XR{index} r{index} 0 0 sky130_fd_pr__res_high_po_0p69 l={l}"]
     deck = "\n".join([
         "* denlog ladder on its footer at tt",
         f".lib {library} tt",
