@@ -1,9 +1,9 @@
-# denlog build, simulation and test targets
-
 PYTHON ?= python3
 CORNER ?= tt
 TEMP ?= 27
 CONFIG := signoff/denlog.toml
+CORE_CONFIG := signoff/denlog_core.toml
+CORE_CELLS := denlog_ladder denlog_footer denlog_tree
 SIM_BENCHES ?= law testmode
 
 # process corner to the locked corner that carries its supply and resistor corner
@@ -16,9 +16,9 @@ SIGNOFF_CORNER := $(SIGNOFF_CORNER_$(CORNER))
 VREF := $(shell $(PYTHON) -c "print(round(0.4 * ($(TEMP) + 273.15) / 300.15, 6))")
 AT := --corner $(SIGNOFF_CORNER) --samples 0 --at temp=$(TEMP) --at vref=$(VREF)
 
-.PHONY: all tables sim wake testmode test check-corner clean
+.PHONY: all tables layout pex layout-plot sim wake testmode test check-corner clean
 
-all: build/denlog_seq.vvp tables
+all: build/denlog_seq.vvp tables layout
 
 build:
 	mkdir -p build
@@ -26,6 +26,17 @@ build:
 # SIZING TABLES
 tables: | build
 	$(PYTHON) scripts/tables.py
+
+# CORE LAYOUT
+layout: | build
+	$(PYTHON) layout/denlog_core.py build/gds
+
+pex: layout
+	signoff extract $(CORE_CONFIG) $(CORE_CELLS)
+
+# the committed picture of the core
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/denlog_core.gds doc/denlog_core.png
 
 # SEQUENCER FOR D_COSIM
 build/denlog_seq.vvp: rtl/denlog_seq.sv | build
@@ -44,6 +55,11 @@ wake: check-corner build/denlog_seq.vvp
 
 testmode: check-corner build/denlog_seq.vvp
 	signoff sim $(CONFIG) testmode $(AT)
+
+# BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
+.PHONY: crossings
+crossings: build/denlog_seq.vvp
+	$(PYTHON) scripts/crossings.py
 
 # UNIT TESTS
 test: build/denlog_seq.vvp
