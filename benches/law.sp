@@ -1,21 +1,21 @@
-denlog law: every code in turn, word-line load, test gate off, TBUS at 0 V
+denlog law: every code in turn, word-line load, test gate off, TBUS at VDD
 .include $ROOT/spice/denlog_core.sp
 .include $ROOT/spice/denlog_wires.sp
 .include $ROOT/spice/denlog.sp
 .include $ROOT/benches/wl_load.sp
-.include $ROOT/benches/seq_port.sp
 
 .param dwell=200n
-
-* SEQUENCER RTL, UNPOWERED WHILE TEST IS LOW
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/denlog_seq.vvp"]
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 10
 vdrain vd 0 {vdd/2}
-vtbus tbus 0 0
+
+* SHARED TEST BUS
+* Another macro may hold TBUS anywhere from 0 V to VDD while TEST is low. VDD is the worse level for
+* leakage through the open test gate.
+vtbus tbus 0 {vdd}
 
 * CODE COUNTS UP, ONE DWELL PER CODE
 vcode0 code0_source 0 pulse(0 {vdd} {dwell}    200p 200p {dwell-200p}    {2*dwell})
@@ -36,13 +36,20 @@ vpd pd_source 0 0
 rpd pd_source pd 500
 vtest test_source 0 0
 rtest test_source test 500
-rclock test_source tclk 500
-rreset test_source rst_n 500
+
+* UNPOWERED SEQUENCER
+* Icarus runs once per ngspice process, so the operating points after the transient could not restart the
+* RTL. With TEST low the sequencer's rail is off and its outputs sit at ground, which the bench holds here.
+rtcode0 tcode0 0 500
+rtcode1 tcode1 0 500
+rtcode2 tcode2 0 500
+rtcode3 tcode3 0 500
+rtcode4 tcode4 0 500
+rseqstrobe seqstrobe 0 500
 
 * DUT AND LOAD
 xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
 + vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
-xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
 xload wl vd 0 wl_load
 
 .tran 0.1n {32*dwell} 0 1n
@@ -50,8 +57,40 @@ xload wl vd 0 wl_load
 .control
 set num_threads=1
 set filetype=binary
-save time v(wl) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdrain)
+save time v(wl) v(code0) v(code1) v(code2) v(code3) v(code4)
 run
-write law.raw v(wl) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdrain)
+write law.raw v(wl) v(code0) v(code1) v(code2) v(code3) v(code4)
+
+* ACCESS CURRENT AT EACH CODE
+* The cells carry femtoamperes at ss_cold, far below what the transient resolves and below the gmin
+* current of their drain junctions. Each code gets its own operating point with a tight abstol, and the
+* current is the channel current of the 16 devices. Lowering gmin instead made the operating point fail.
+option abstol=1e-18
+setplot new
+set results = $curplot
+let code = vector(32)
+let level = vector(32)
+let current = vector(32)
+let high = @vsupply[dc]
+let k = 0
+while k < 32
+  alter vcode0 dc = high * (k - 2 * floor(k / 2))
+  alter vcode1 dc = high * (floor(k / 2) - 2 * floor(k / 4))
+  alter vcode2 dc = high * (floor(k / 4) - 2 * floor(k / 8))
+  alter vcode3 dc = high * (floor(k / 8) - 2 * floor(k / 16))
+  alter vcode4 dc = high * floor(k / 16)
+  op
+  set point = $curplot
+  setplot $results
+  let code[k] = k
+  let level[k] = {$point}.v(wl)
+  let current[k] = 0
+  foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    let current[k] = current[k] + @m.xload.xcell{$cell}.msky130_fd_pr__nfet_01v8[id]
+  end
+  destroy $point
+  let k = k + 1
+end
+write law_op.raw code level current
 .endc
 .end

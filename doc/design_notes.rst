@@ -1,19 +1,33 @@
 Design notes
 ============
 
-These notes keep each design failure that we met while building the first cut of denlog, with its cause and the
-fix that went in. Every figure is from the schematic. Figures marked as CI run A come from the run that the README
-names. The others come from single block checks in scratch decks outside the project's benches, run once while the
-block was designed.
+These notes keep each design failure that we met while building denlog, with its cause and the fix that went in.
+Figures marked as CI run A come from the run that the README names, on the schematic. The others come from single
+block checks in scratch decks outside the project's benches, run once while the block was designed, or from single
+``signoff sim`` runs of the project's benches where a note says so. Each note says whether its figure is from the
+schematic or from the extracted core.
 
 Short pfets leak in power-down
 ------------------------------
 
 An off pfet_01v8 at L 0.15 um leaks 56.7 nA/um at ff_hot with 1.98 V across it, against 0.0029 nA/um at L 0.35 um
 (table ioff, ff_hot). A decode of minimum inverters at L 0.15 would have used most of the 100 nA power-down limit
-on its own. Every decode and test-block logic device is now L 0.35, the line drivers included. The test-gate pfet
-stays at L 0.15, because its gate sits at VDD while it is off and it never sees a large drain voltage at zero
-gate-source voltage. The supply bench at ff_hot then gave a power-down current of 0.86 nA for the whole macro (CI run A).
+on its own. Every decode and test-block logic device is now L 0.35, the line drivers included. The supply bench at
+ff_hot then gave a power-down current of 0.86 nA for the whole macro (CI run A).
+
+The test-gate pfet was first kept at L 0.15 on the argument that it never sees a large drain voltage at zero
+gate-source voltage. That holds only while the test bus is low. TBUS is shared, and another macro may hold it at
+VDD while TEST is low, which puts 1.6 V across the off pfet and leaks about 48 nA into the word line (Design
+review, Findings on the first circuit, R10).
+
+Test gate without a pfet
+------------------------
+
+With TBUS at VDD and TEST low, the law bench read 1.41 mV at ff_hot, against 0.13 mV with the bus at 0 V. The
+pfet barely conducts below 0.5 V, so we removed it and kept the nfet of W 4 alone. The open nfet sits at a
+negative gate-source voltage whenever the bus is above the word line. The law bench now holds TBUS at VDD and
+read 0.128 mV at ff_hot. Test mode was unchanged at ss, 85 C, 1.62 V with high resistors (0.3664 mV against
+0.3665 mV with the pfet) and read 0.219 mV at ss_cold. These are single ``signoff sim`` runs on the schematic.
 
 Header too weak at the crossing
 -------------------------------
@@ -47,13 +61,43 @@ Access current at ss_cold
 -------------------------
 
 At ss_cold the access transistors carry femtoamperes at the word-line voltages of the law, below the current that
-the transient resolves (about 10 pA with 16 gates at 0.81 V of drain bias). The recorded exponent of the law bench
-is therefore not meaningful at that corner (0.09 at ss_cold, against 0.98 at tt and 0.88 at ff_hot, CI run A).
-Lowering abstol to 1e-16 and gmin to 1e-15 did not bring the current out of the numerical noise, so the bench keeps
-the default tolerances and the figure is recorded as it comes. No row reads it.
+the transient resolves (about 10 pA with 16 gates at 0.81 V of drain bias). The exponent that the law bench took
+from the transient therefore meant nothing at that corner (0.09 at ss_cold, against 0.98 at tt and 0.88 at
+ff_hot, CI run A). Lowering abstol to 1e-16 and gmin to 1e-15 did not help.
+
+The law bench now takes an operating point at each code after the transient, with abstol 1e-18, and records the
+channel current of the 16 cells from the devices themselves. The drain current at the source is of no use here,
+because gmin across each drain junction adds 0.81 pA per cell at the default 1e-12, and a gmin of 1e-15 or less
+made the operating point fail and fall back to a transient one. Every point is checked against the transient's
+level at its code. The exponent then read 0.986 at tt, 1.132 at ss_cold and 0.884 at ff_hot, with 0.345 fA per
+cell at code 1 at ss_cold (single runs of the law bench on the schematic). No row reads these figures.
+
+One Icarus run per process
+--------------------------
+
+The first version of these operating points voided the law run with d_cosim messages. Icarus's engine runs once
+per ngspice process, so the first operating point after the transient could not start the sequencer again. The
+law bench no longer carries the sequencer. TEST is low throughout, so the sequencer's rail is off and its outputs
+are held at ground through 500 Ohm in its place.
 
 Comments at the end of a netlist line
 -------------------------------------
 
 ngspice takes a ``*`` only at the start of a line as a comment, so a size comment at the end of a device line
 became part of the instance and broke the parse. Size comments now sit on their own line above the device.
+
+Ladder slip hidden by the drawn ladder
+--------------------------------------
+
+The ladder was first drawn with the lengths that the solver returns. Once the whole-circuit benches simulated the
+extracted ladder, a slip in the ladder netlist reached no simulation any more, and LVS does not compare resistor
+bodies, so the planted transposed length of the bottom segment would have passed. The layout script now reads
+every length from the ladder netlist, which ``tests/test_ladder.py`` holds to the solver, and the fault rebuilds
+the layout before law_error is run.
+
+Microvolts read as a unit slip
+------------------------------
+
+The hold rows first came back unmeasured, because signoff took figures of a few thousandths of a millivolt for a
+missing unit prefix. The hold bench lists pd_mv and en_mv under ``as_printed``, since a held word line really does
+sit at microvolts.

@@ -45,7 +45,8 @@ Findings on the plan
      - silicon risk
      - Straps on met1 with two or more contacts at each end, VREF and the footer on wide metal, and a strap list
        written by the layout script with its error held to 0.3 mV.
-     - Belongs to the layout, which is pending.
+     - The strap list that ``make layout`` writes, and ``tests/test_layout.py``, which holds its worst tap error
+       to 0.3 mV (0.121 mV at code 1, tt) and keeps it in step with the drawn met1 and contacts.
    * - R5
      - Settling measured against the run's own final value reports 0 ns for a word line stuck at 0 V, and a test
        mode stuck at code 0 would read 0 mV at every strobe.
@@ -69,13 +70,66 @@ Findings on the plan
      - Several open switches sit at zero gate-source voltage with up to VREF across them: tap 0, the bit-3 and
        bit-4 switches opposite a grounded string 0, the pull-down and the test-gate nfet.
      - wrong argument
-     - Argument corrected. The law bench holds TBUS at 0 V, so the worst leakage is inside the row.
+     - Argument corrected. These switches cost under 0.1 mV at ff_hot. The finding also took a grounded test bus
+       as the worst case, which R10 showed to be wrong: the open test gate leaks most with TBUS at VDD, so the
+       law bench holds TBUS at VDD.
      - law_error at ff_hot.
    * - R9
      - The model fault costs about 3 minutes and the layout fault about 5 minutes at three corners, not one.
      - budget line
      - CPU table restated.
      - CI wall time, recorded in the README for each landing.
+
+Findings on the first circuit
+-----------------------------
+
+The landed netlists, benches and measurement scripts were then read against the specification, with single bench
+runs at one corner each and an independent operating-point check of the law and the access current. The figures
+in the failing cases come from those runs. The figures after each fix are from the schematic, in runs of
+``signoff sim`` on the project's benches with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - TEST low, with the shared test bus held at VDD by another macro. The test-gate pfet (W 2, L 0.15) sat at
+       zero gate-source voltage with 1.6 V across it and leaked about 48 nA into the word line. The law error
+       was 1.41 mV at ff_hot (0.13 mV with the bus at 0 V).
+     - misses law_error at a crossing, silicon risk
+     - The pfet is removed and the test gate is the nfet of W 4 alone, which is held off by a negative
+       gate-source voltage while the bus is above the word line. Test mode read the same without it (0.3664 mV
+       at ss, 85 C, 1.62 V with high resistors, against 0.3665 mV with it, and 0.219 mV at ss_cold).
+     - law_error at every corner, with the law bench holding TBUS at VDD (0.128 mV at ff_hot). The crossing of
+       ff devices with high resistors at 85 C and 1.98 V, which read 0.443 mV (Crossings).
+   * - R11
+     - A pull-down whose gate is tied to VSS passed every row. Code 0 still reaches ground through tap 0, while the
+       word line floats at the last tap voltage through power-down, and no bench drove EN low.
+     - verification hole
+     - The hold bench holds code 31, raises PD and later lowers EN. Two rows of the project's own, hold_pd and
+       hold_en, hold the highest word-line voltage to 1 mV from 20 ns after each assertion.
+     - hold_pd and hold_en at every corner (at most 0.027 mV, ff_hot). The planted fault
+       ``tests/faults/pulldown_gate.patch`` makes hold_pd read 368 mV at tt.
+   * - R12
+     - The access-current exponent came from the transient, where the current of ss_cold (a fraction of a
+       femtoampere per cell at code 1) is numerical noise. The record read 0.09 there.
+     - wrong record
+     - After the transient the law bench takes an operating point at each code with abstol 1e-18 and records
+       the channel current of the 16 cells. The exponent is fitted to it over codes 1 to 31.
+     - The recorded law.exponent, 0.986 at tt, 1.132 at ss_cold and 0.884 at ff_hot. No row reads it.
+   * - R13
+     - The major carry from 16 to 15 dips and then kicks above VREF before it settles, and the settle rows
+       stepped only between codes 0 and 31.
+     - unrecorded behaviour
+     - The settle bench also steps 0/1, 7/8, 15/16 and 23/24 in both directions and records the worst settling
+       time and the worst overshoot above the final value over those steps.
+     - The recorded settle.carry_ns and settle.carry_overshoot_mv, 4.62 ns (0 to 1) and 36.7 mV (16 to 15) at
+       tt. No row reads them.
 
 Second reading
 --------------
@@ -91,7 +145,7 @@ A second reading of the plan added two cases.
      - Severity
      - Fix
      - Covered by
-   * - R10
+   * - R14
      - The RTL in d_cosim drives its outputs to fixed bridge levels whatever VDDT does, so a header of the wrong
        polarity, or one too weak at ss and 1.62 V, leaves test mode dead while every row passes.
      - silicon risk
@@ -100,7 +154,7 @@ A second reading of the plan added two cases.
        sequencer on VDDT comes with the flow.
      - testmode at every corner, and the planted header-polarity fault that sleep_current catches. The run with
        the routed netlist at ss, 85 C, 1.62 V is pending.
-   * - R11
+   * - R15
      - When TEST falls while the strobe is high, VDDT decays through leakage over microseconds to seconds, and a
        STROBE pin taken straight from the sequencer drifts through the receiving gate's threshold.
      - static current outside the IP

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Solve the denlog ladder lengths from the log law with the kit's res_high_po expressions."""
 
 import argparse
 import os
@@ -141,7 +140,7 @@ def netlist(lengths):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="solve the ladder lengths from the log law")
     parser.add_argument("--netlist", action="store_true", help="print the instance lines")
     arguments = parser.parse_args()
     lengths = solve()

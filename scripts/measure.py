@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the law, wake, settle, supply and strobe benches, read from their ngspice raw files.
-
-Usage: measure.py BENCH [RAWFILE]. Without RAWFILE it reads $SIGNOFF_DIR/BENCH.raw, with vref and vdd from
-$SIGNOFF_VREF and $SIGNOFF_VDD. Prints 'name = value' lines, or an error and exit status 1 with no figure.
-"""
 
 import math
 import os
@@ -21,6 +16,9 @@ FINAL_TOLERANCE = 2e-3  # final value against the law, V
 STEADY = 0.05e-3        # allowed drift over the tail, V
 TAIL = 20e-9            # tail over which the final value must be steady, s
 GUARD = 1e-9            # end of a window ahead of the next input edge, s
+GLITCH = 1e-9           # shorter code windows are bits crossing their threshold apart, s
+HOLD_DELAY = 20e-9      # from PD rising or EN falling to the start of a hold window, s
+CELLS = 16
 
 
 class MeasureError(Exception):
@@ -98,30 +96,52 @@ def settling_time(time, wave, start, end, target):
 
 # BENCH FIGURES
 
-def law_figures(plot, vref, vdd):
-    """error_mv, min_step_mv and exponent of a run that visits every code."""
+def law_levels(plot, vdd, prefix="code", net="v(wl)"):
+    """Final level of NET at every code, each visited once, with the code read from PREFIX0..PREFIX4."""
     time = vector(plot, "time")
-    wave = vector(plot, "v(wl)")
-    drain = vector(plot, "i(vdrain)")
+    wave = vector(plot, net)
     level = {}
-    current = {}
-    for code, start, end in code_windows(time, code_trace(plot, vdd)):
+    for code, start, end in code_windows(time, code_trace(plot, vdd, prefix)):
         if end - start < 2 * TAIL:
             continue
-        value = final_value(time, wave, end - GUARD)
         if code in level:
             raise MeasureError(f"code {code} visited twice")
-        level[code] = value
-        current[code] = abs(float(np.interp(end - GUARD, time, drain)))
+        level[code] = final_value(time, wave, end - GUARD)
     missing = sorted(set(range(CODES)) - set(level))
     if missing:
         raise MeasureError(f"codes never held: {missing}")
+    return level
 
+
+def law_figures(plot, vref, vdd):
+    """error_mv and min_step_mv of a run that visits every code."""
+    level = law_levels(plot, vdd)
     errors = [abs(level[k] - law(k, vref)) for k in range(CODES)]
     steps = [level[k + 1] - level[k] for k in range(1, CODES - 1)]
-    codes = np.arange(1, CODES)
-    slope = np.polyfit(np.log(codes), np.log([current[k] for k in codes]), 1)[0]
-    return {"error_mv": max(errors) * 1e3, "min_step_mv": min(steps) * 1e3, "exponent": slope}
+    return {"error_mv": max(errors) * 1e3, "min_step_mv": min(steps) * 1e3}
+
+
+def access_figures(points, level):
+    """Exponent of the cells' current against the code, and the current per cell at codes 1 and 31, from
+    one operating point per code. LEVEL holds the transient's final values, which every point must match."""
+    codes = vector(points, "code")
+    wl = vector(points, "level")
+    current = vector(points, "current")
+    if sorted(np.rint(codes).astype(int).tolist()) != list(range(CODES)):
+        raise MeasureError(f"operating points at codes {codes.tolist()}, expected 0 to {CODES - 1} once each")
+    by_code = {}
+    for k, volts, amps in zip(np.rint(codes).astype(int), wl, current):
+        # a failed operating point falls back to a transient one, which lands anywhere
+        if abs(volts - level[k]) > BAND:
+            raise MeasureError(f"operating point at code {k} puts WL at {volts * 1e3:.3f} mV, "
+                               f"{abs(volts - level[k]) * 1e3:.3f} mV from the transient")
+        by_code[int(k)] = amps / CELLS
+    active = np.arange(1, CODES)
+    cell = np.array([by_code[k] for k in active])
+    if np.any(cell <= 0):
+        raise MeasureError(f"no cell current at codes {active[cell <= 0].tolist()}")
+    slope = np.polyfit(np.log(active), np.log(cell), 1)[0]
+    return {"exponent": slope, "current_1_fa": cell[0] * 1e15, "current_31_fa": cell[-1] * 1e15}
 
 
 def power_down_windows(time, pd, vdd):
@@ -156,23 +176,60 @@ def wake_figures(plot, vref, vdd):
     return {"time_ns": times[worst] * 1e9, "worst_code": worst}
 
 
+def stable_windows(time, code):
+    """code_windows without the glitches of bits that cross their threshold a few ps apart. The window
+    after a glitch starts where the glitch did."""
+    windows = []
+    pending = None
+    for k, start, end in code_windows(time, code):
+        if end - start < GLITCH:
+            pending = start if pending is None else pending
+            continue
+        if windows and windows[-1][0] == k:
+            windows[-1] = (k, windows[-1][1], end)
+        else:
+            windows.append((k, start if pending is None else pending, end))
+        pending = None
+    return windows
+
+
+def overshoot(time, wave, start, end, final):
+    """Highest excursion above FINAL after the word line first crosses it, or 0 if it never does."""
+    inside = (time >= start) & (time <= end)
+    offset = wave[inside] - final
+    crossed = np.sign(offset) != np.sign(offset[0])
+    if not crossed.any():
+        return 0.0
+    return max(0.0, float(np.max(offset[np.argmax(crossed):])))
+
+
+STEPS = {(0, 31): "rise", (31, 0): "fall"}
+CARRIES = [(0, 1), (1, 0), (7, 8), (8, 7), (15, 16), (16, 15), (23, 24), (24, 23)]
+
+
 def settle_figures(plot, vref, vdd):
-    """rise_ns for the step 0 to 31 and fall_ns for 31 to 0."""
+    """rise_ns for 0 to 31, fall_ns for 31 to 0, and the worst settling time and overshoot of the carries."""
     time = vector(plot, "time")
     wave = vector(plot, "v(wl)")
-    windows = code_windows(time, code_trace(plot, vdd))
-    found = {}
-    for (before, _, _), (after, start, end) in zip(windows, windows[1:]):
-        step = {(0, 31): "rise_ns", (31, 0): "fall_ns"}.get((before, after))
-        if step is None:
+    windows = stable_windows(time, code_trace(plot, vdd))
+    settling = {}
+    excursion = {}
+    for (before, _, previous), (after, start, end) in zip(windows, windows[1:]):
+        step = (before, after)
+        if step not in STEPS and step not in CARRIES:
             continue
-        if step in found:
+        if step in settling:
             raise MeasureError(f"step {before} to {after} found twice")
-        found[step] = settling_time(time, wave, start, end - GUARD, law(after, vref)) * 1e9
-    for step in ("rise_ns", "fall_ns"):
-        if step not in found:
-            raise MeasureError(f"no {step[:-3]} step between codes 0 and 31")
-    return found
+        settling[step] = settling_time(time, wave, start, end - GUARD, law(after, vref))
+        # the word line moves by feedthrough before the code lines cross VDD/2
+        final = final_value(time, wave, end - GUARD)
+        excursion[step] = overshoot(time, wave, previous - GUARD, end - GUARD, final)
+    for step in list(STEPS) + CARRIES:
+        if step not in settling:
+            raise MeasureError(f"no step from code {step[0]} to {step[1]}")
+    return {"rise_ns": settling[(0, 31)] * 1e9, "fall_ns": settling[(31, 0)] * 1e9,
+            "carry_ns": max(settling[step] for step in CARRIES) * 1e9,
+            "carry_overshoot_mv": max(excursion[step] for step in CARRIES) * 1e3}
 
 
 def mean_over(time, wave, start, end):
@@ -212,20 +269,86 @@ def strobe_figures(plot, vref, vdd, delay=20e-9):
     return {"idle_mv": float(np.max(strobe[after])) * 1e3}
 
 
+def hold_windows(time, control, vdd, asserted_high, name):
+    """(start, end) from HOLD_DELAY after each assertion of CONTROL to its release."""
+    rises = crossings(time, control, vdd / 2, rising=True)
+    falls = crossings(time, control, vdd / 2, rising=False)
+    asserts, releases = (rises, falls) if asserted_high else (falls, rises)
+    if len(asserts) == 0:
+        raise MeasureError(f"{name} is never asserted")
+    windows = []
+    for edge in asserts:
+        later = releases[releases > edge]
+        if len(later) == 0:
+            raise MeasureError(f"{name} is never released after {edge * 1e9:.1f} ns")
+        if later[0] <= edge + HOLD_DELAY:
+            raise MeasureError(f"{name} is released within {HOLD_DELAY * 1e9:.0f} ns at {edge * 1e9:.1f} ns")
+        windows.append((edge + HOLD_DELAY, later[0]))
+    return windows
+
+
+def hold_figures(plot, vref, vdd):
+    """pd_mv and en_mv: highest |WL| while PD is high and while EN is low, at a code other than 0."""
+    time = vector(plot, "time")
+    wave = vector(plot, "v(wl)")
+    code = code_trace(plot, vdd)
+    pd = vector(plot, "v(pd)")
+    en = vector(plot, "v(en)")
+    cases = {"pd_mv": (pd, True, "PD", en < vdd / 2, "EN is low"),
+             "en_mv": (en, False, "EN", pd > vdd / 2, "PD is high")}
+    figures = {}
+    for figure, (control, asserted_high, name, other, other_name) in cases.items():
+        worst = 0.0
+        for start, end in hold_windows(time, control, vdd, asserted_high, name):
+            inside = (time >= start) & (time <= end)
+            if np.count_nonzero(inside) < 2:
+                raise MeasureError(f"no samples in the {name} window at {start * 1e9:.1f} ns")
+            if np.any(code[inside] == 0):
+                raise MeasureError(f"code 0 in the {name} window at {start * 1e9:.1f} ns, which proves nothing")
+            if np.any(other[inside]):
+                raise MeasureError(f"{other_name} in the {name} window at {start * 1e9:.1f} ns")
+            worst = max(worst, float(np.max(np.abs(wave[inside]))))
+        figures[figure] = worst * 1e3
+    return figures
+
+
+def core_figures(plot, vref, vdd):
+    """error_mv at the tree output with the codes on the select lines, and footer_pct, the highest BOT
+    level as a share of VREF."""
+    level = law_levels(plot, vdd, prefix="s")
+    bottom = law_levels(plot, vdd, prefix="s", net="v(xcore.bot)")
+    errors = [abs(level[k] - law(k, vref)) for k in range(CODES)]
+    return {"error_mv": max(errors) * 1e3, "footer_pct": max(bottom.values()) / vref * 100}
+
+
 BENCHES = {"law": law_figures, "wake": wake_figures, "settle": settle_figures, "supply": supply_figures,
-           "strobe": strobe_figures}
+           "strobe": strobe_figures, "hold": hold_figures, "core": core_figures}
+
+
+# the law bench writes its operating points to a second raw file
+RAW_FILES = {"law": ["law", "law_op"]}
+
+
+def measure(bench, paths, vref, vdd):
+    plot = read_raw(paths[0])
+    figures = BENCHES[bench](plot, vref, vdd)
+    if bench == "law":
+        figures.update(access_figures(read_raw(paths[1]), law_levels(plot, vdd)))
+    return figures
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: {argv[0]} {{{'|'.join(BENCHES)}}} [RAWFILE]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in BENCHES or len(argv) > 2 + len(RAW_FILES.get(argv[1], [argv[1]])):
+        print(f"usage: {argv[0]} {{{'|'.join(BENCHES)}}} [RAWFILE], or law [RAWFILE [OPFILE]]", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
         vref = float(os.environ["SIGNOFF_VREF"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        path = argv[2] if len(argv) == 3 else os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.raw")
-        figures = BENCHES[bench](read_raw(path), vref, vdd)
+        names = RAW_FILES.get(bench, [bench])
+        folder = os.path.dirname(argv[2]) if len(argv) > 2 else os.environ["SIGNOFF_DIR"]
+        paths = argv[2:] + [os.path.join(folder, f"{name}.raw") for name in names[len(argv) - 2:]]
+        figures = measure(bench, paths, vref, vdd)
     except KeyError as error:
         print(f"{bench}: environment variable {error} is not set", file=sys.stderr)
         return 1

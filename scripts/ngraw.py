@@ -1,5 +1,3 @@
-"""Reader for ngspice raw files, binary or ascii."""
-
 import numpy as np
 
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Sizing tables from ngspice: gm/ID, switch on-resistance, off current and inverter delay."""
 
 import argparse
 import csv
@@ -27,7 +26,7 @@ CORNERS = {
     "ss_hot": ("ss", 1.62, 85),
 }
 
-RON_WIDTHS = [0.42, 0.84, 1.26, 1.68, 4.0, 5.0]
+RON_WIDTHS = [0.42, 0.84, 1, 1.26, 1.68, 4.0, 5.0]
 RON_SOURCES = [round(0.05 * k, 3) for k in range(11)]
 RON_STEP = 1e-3
 GMID_LENGTHS = [0.15, 0.35, 0.5]
@@ -332,7 +331,7 @@ def summary():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="sizing tables from ngspice sweeps")
     parser.add_argument("command", nargs="?", default="build", choices=["build", "lookup", "summary"])
     parser.add_argument("table", nargs="?")
     parser.add_argument("keys", nargs="*", help="column=value pairs")

@@ -1,5 +1,3 @@
-"""Test-bus error of the testmode bench, read at each rising edge of STROBE."""
-
 import argparse
 import os
 import sys
@@ -70,7 +68,7 @@ def measure(plot, vref, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="test-bus error at each strobe")
     parser.add_argument("raw", nargs="?", help="raw file (default: $SIGNOFF_DIR/testmode.raw)")
     arguments = parser.parse_args(argv)
 

@@ -6,10 +6,10 @@ xtestn TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1
 xtestp TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * TEST GATE
-* ron ss_hot W4 Vs0.4: 469, beside 15k of tree and tap
-* The pfet barely conducts below 0.5 V and only helps near VREF.
+* ron ss_hot W4 Vs0.4: 469, beside 14k of tree and up to 29k of tap (code 3)
+* nfet only. TBUS is shared and may sit anywhere from 0 V to VDD while TEST is low, and a pfet at zero
+* gate-source voltage from a bus at VDD leaked about 48 nA into WL (1.41 mV of law error at ff_hot).
 xgaten WL TEST TBUS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgatep WL TESTB TBUS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SEQUENCER HEADER
 * ioff ff_hot pfet L0.35 Vds1.98: 0.00285 nA/um

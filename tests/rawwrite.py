@@ -1,5 +1,3 @@
-"""Writer of small ngspice-style binary raw files for the measurement tests."""
-
 import numpy as np
 
 

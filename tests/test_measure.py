@@ -54,10 +54,9 @@ def run(tmp_path, bench, vectors, **options):
 
 def law_case(order, offset=None):
     vectors = stepped(order, 200e-9, 2e-9)
-    codes = sum(((vectors[f"v(code{bit})"] > VDD / 2).astype(int) << bit) for bit in range(5))
-    vectors["i(vdrain)"] = -1e-9 * np.maximum(codes, 0.01) ** 1.0
     if offset:
         code, volts = offset
+        codes = sum(((vectors[f"v(code{bit})"] > VDD / 2).astype(int) << bit) for bit in range(5))
         vectors["v(wl)"] = vectors["v(wl)"] + volts * (codes == code)
     return vectors
 
@@ -66,7 +65,6 @@ def test_law_ideal_ladder(tmp_path):
     figures = run(tmp_path, "law", law_case(list(range(32))))
     assert figures["error_mv"] < 1e-3
     assert figures["min_step_mv"] == pytest.approx((law(31, VREF) - law(30, VREF)) * 1e3, rel=1e-3)
-    assert figures["exponent"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_law_same_in_both_orders(tmp_path):
@@ -94,6 +92,81 @@ def test_law_fails_on_a_missing_code(tmp_path):
 def test_law_fails_on_a_truncated_file(tmp_path):
     with pytest.raises(RawError, match="truncated"):
         run(tmp_path, "law", law_case(list(range(32))), truncate=100)
+
+
+# ACCESS CURRENT FROM THE OPERATING POINTS
+
+def points_case(order=range(32), exponent=0.9, per_cell=1e-15):
+    codes = np.array(list(order), dtype=float)
+    current = 16 * per_cell * np.where(codes > 0, codes, 1e-3) ** exponent
+    return {"code": codes, "level": np.array([law(int(k), VREF) for k in codes]), "current": current}
+
+
+def levels():
+    return {k: law(k, VREF) for k in range(32)}
+
+
+def access(tmp_path, vectors, truncate=0):
+    path = write_raw(tmp_path / "law_op.raw", vectors, truncate=truncate)
+    return measure.access_figures(read_raw(path), levels())
+
+
+def test_access_known_answer(tmp_path):
+    figures = access(tmp_path, points_case(exponent=0.9, per_cell=2e-15))
+    assert figures["exponent"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["current_1_fa"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["current_31_fa"] == pytest.approx(2.0 * 31 ** 0.9, rel=1e-9)
+
+
+def test_access_same_in_both_orders(tmp_path):
+    up = access(tmp_path, points_case(range(32), exponent=1.1))
+    down = access(tmp_path, points_case(range(31, -1, -1), exponent=1.1))
+    assert up == pytest.approx(down, rel=1e-12)
+    assert up["exponent"] == pytest.approx(1.1, abs=1e-9)
+
+
+def test_access_fails_on_a_missing_code(tmp_path):
+    with pytest.raises(MeasureError, match="expected 0 to 31"):
+        access(tmp_path, points_case([k for k in range(32) if k != 9]))
+
+
+def test_access_fails_on_a_failed_operating_point(tmp_path):
+    vectors = points_case()
+    vectors["level"][12] += 3e-3
+    with pytest.raises(MeasureError, match="code 12"):
+        access(tmp_path, vectors)
+
+
+def test_access_fails_without_current(tmp_path):
+    vectors = points_case()
+    vectors["current"][4] = 0.0
+    with pytest.raises(MeasureError, match="no cell current"):
+        access(tmp_path, vectors)
+
+
+def test_access_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError, match="truncated"):
+        access(tmp_path, points_case(), truncate=20)
+
+
+def test_law_command_reads_both_files(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "law.raw", law_case(list(range(32))))
+    write_raw(tmp_path / "law_op.raw", points_case(exponent=1.0))
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "law"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"error_mv", "min_step_mv", "exponent", "current_1_fa", "current_31_fa"}
+    assert float(printed["exponent"]) == pytest.approx(1.0, abs=1e-5)
+
+
+def test_law_command_fails_without_the_operating_points(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "law.raw", law_case(list(range(32))))
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert measure.main(["measure.py", "law", str(tmp_path / "law.raw")]) == 1
+    assert capsys.readouterr().out == ""
 
 
 # WAKE
@@ -163,7 +236,20 @@ def test_wake_fails_on_a_truncated_file(tmp_path):
 
 # SETTLE
 
-def settle_case(order=(0, 31, 0), rise_tau=3e-9, fall_tau=6e-9):
+SEQUENCE = (0, 31, 0, 1, 0, 7, 8, 7, 15, 16, 15, 23, 24, 23)
+SHUFFLED = (0, 31, 0, 23, 24, 23, 15, 16, 15, 7, 8, 7, 0, 1, 0)
+
+
+def carry(elapsed, level, target, dip, kick, tau):
+    """Down to DIP below TARGET at 1 ns, up to KICK above it at 2 ns, then back with TAU."""
+    return np.where(elapsed < 1e-9, level + (target - dip - level) * elapsed / 1e-9,
+                    np.where(elapsed < 2e-9, target - dip + (dip + kick) * (elapsed - 1e-9) / 1e-9,
+                             target + kick * np.exp(-(elapsed - 2e-9) / tau)))
+
+
+def settle_case(order=SEQUENCE, rise_tau=3e-9, fall_tau=6e-9, carry_tau=0.5e-9, kicks=None):
+    """Exponential steps, except those in KICKS, step -> (dip, kick, tau), which follow carry()."""
+    kicks = kicks or {}
     dwell = 400e-9
     time = np.arange(0, len(order) * dwell + STEP / 2, STEP)
     wave = np.zeros_like(time)
@@ -172,14 +258,22 @@ def settle_case(order=(0, 31, 0), rise_tau=3e-9, fall_tau=6e-9):
     for index, code in enumerate(order):
         inside = (time >= index * dwell) & ((time < (index + 1) * dwell) | (index == len(order) - 1))
         target = law(code, VREF)
-        tau = rise_tau if target > level else fall_tau
-        wave[inside] = target + (level - target) * np.exp(-(time[inside] - index * dwell) / tau)
+        elapsed = time[inside] - index * dwell
+        step = (order[index - 1], code) if index else None
+        if step in kicks:
+            wave[inside] = carry(elapsed, level, target, *kicks[step])
+        else:
+            tau = carry_tau if step in measure.CARRIES else (rise_tau if target > level else fall_tau)
+            wave[inside] = target + (level - target) * np.exp(-elapsed / tau)
         codes[inside] = code
         level = wave[inside][-1]
     vectors = {"time": time, "v(wl)": wave}
     for bit in range(5):
         vectors[f"v(code{bit})"] = VDD * ((codes >> bit) & 1)
     return vectors
+
+
+KICKS = {(16, 15): (40e-3, 30e-3, 1e-9), (7, 8): (5e-3, 10e-3, 3e-9)}
 
 
 def test_settle_known_answer_and_edges_not_swapped(tmp_path):
@@ -189,10 +283,43 @@ def test_settle_known_answer_and_edges_not_swapped(tmp_path):
     assert figures["fall_ns"] == pytest.approx(6 * math.log(span), abs=0.6)
 
 
+def test_settle_carry_known_answer(tmp_path):
+    figures = run(tmp_path, "settle", settle_case(kicks=KICKS))
+    assert figures["carry_ns"] == pytest.approx(2 + 3 * math.log(10e-3 / measure.BAND), abs=0.6)
+    assert figures["carry_overshoot_mv"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_settle_plain_carries_have_no_overshoot(tmp_path):
+    figures = run(tmp_path, "settle", settle_case())
+    assert figures["carry_overshoot_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["carry_ns"] == pytest.approx(0.5 * math.log(law(1, VREF) / measure.BAND), abs=0.6)
+
+
 def test_settle_same_in_both_orders(tmp_path):
-    up = run(tmp_path, "settle", settle_case((0, 31, 0)))
-    down = run(tmp_path, "settle", settle_case((31, 0, 31)))
+    up = run(tmp_path, "settle", settle_case(SEQUENCE, kicks=KICKS))
+    down = run(tmp_path, "settle", settle_case(SHUFFLED, kicks=KICKS))
     assert up == pytest.approx(down, abs=0.6)
+    swapped = {(16, 15): KICKS[(7, 8)], (7, 8): KICKS[(16, 15)]}
+    assert run(tmp_path, "settle", settle_case(SHUFFLED, kicks=swapped)) == pytest.approx(up, abs=0.6)
+
+
+def test_settle_drops_a_glitch_between_codes(tmp_path):
+    clean = run(tmp_path, "settle", settle_case(kicks=KICKS))
+    vectors = settle_case(kicks=KICKS)
+    # one sample of code 31 where 15 turns into 16, as when bit 4 crosses first
+    index = int(round(9 * 400e-9 / STEP))
+    vectors["v(code4)"][index] = VDD
+    vectors["v(code0)"][index] = VDD
+    assert run(tmp_path, "settle", vectors) == pytest.approx(clean, abs=0.6)
+
+
+def test_settle_fails_on_a_long_detour(tmp_path):
+    vectors = settle_case(kicks=KICKS)
+    index = int(round(9 * 400e-9 / STEP))
+    vectors["v(code4)"][index:index + 4] = VDD
+    vectors["v(code0)"][index:index + 4] = VDD
+    with pytest.raises(MeasureError, match="no step from code 15 to 16"):
+        run(tmp_path, "settle", vectors)
 
 
 def test_settle_fails_on_a_flat_line(tmp_path):
@@ -208,8 +335,13 @@ def test_settle_fails_on_a_slow_tail(tmp_path):
 
 
 def test_settle_fails_without_both_steps(tmp_path):
-    with pytest.raises(MeasureError, match="no fall step"):
-        run(tmp_path, "settle", settle_case((0, 31)))
+    with pytest.raises(MeasureError, match="no step from code 31 to 0"):
+        run(tmp_path, "settle", settle_case((0, 31) + SEQUENCE[3:]))
+
+
+def test_settle_fails_without_a_carry(tmp_path):
+    with pytest.raises(MeasureError, match="no step from code 24 to 23"):
+        run(tmp_path, "settle", settle_case(SEQUENCE[:-1]))
 
 
 def test_settle_fails_on_a_truncated_file(tmp_path):
@@ -288,3 +420,109 @@ def test_strobe_fails_without_test_falling(tmp_path):
 def test_strobe_fails_on_a_truncated_file(tmp_path):
     with pytest.raises(RawError):
         run(tmp_path, "strobe", strobe_case(), truncate=3)
+
+
+# HOLD
+
+def hold_case(pd_windows=((300e-9, 1.3e-6, 0.3e-3, 800e-9),), en_windows=((1.8e-6, 2.8e-6, 0.7e-3, 2.5e-6),),
+              code=31, stop=3.2e-6):
+    """PD high and EN low over the given (start, end, peak, peak time) windows. WL falls from the code's level
+    with 1 ns, and a 5 ns wide bump of PEAK sits at its time; outside the windows WL holds the code's level."""
+    time = np.arange(0, stop, 1e-9)
+    pd = np.zeros_like(time)
+    en = np.full_like(time, VDD)
+    wave = np.full_like(time, law(code, VREF))
+    for control, value, windows in ((pd, VDD, pd_windows), (en, 0.0, en_windows)):
+        for start, end, peak, at in windows:
+            inside = (time >= start) & (time < end)
+            control[inside] = value
+            wave[inside] = (law(code, VREF) * np.exp(-(time[inside] - start) / 1e-9)
+                            + peak * np.exp(-(((time[inside] - at) / 5e-9) ** 2)))
+    vectors = {"time": time, "v(wl)": wave, "v(pd)": pd, "v(en)": en}
+    for bit in range(5):
+        vectors[f"v(code{bit})"] = np.full_like(time, VDD * ((code >> bit) & 1))
+    return vectors
+
+
+def test_hold_known_answer(tmp_path):
+    figures = run(tmp_path, "hold", hold_case())
+    assert figures["pd_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["en_mv"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_hold_catches_a_floating_word_line(tmp_path):
+    vectors = hold_case()
+    vectors["v(wl)"] = np.full_like(vectors["time"], law(31, VREF))
+    figures = run(tmp_path, "hold", vectors)
+    assert figures["pd_mv"] == pytest.approx(law(31, VREF) * 1e3, abs=1e-6)
+    assert figures["en_mv"] == pytest.approx(law(31, VREF) * 1e3, abs=1e-6)
+
+
+def test_hold_ignores_the_first_20_ns(tmp_path):
+    figures = run(tmp_path, "hold", hold_case(pd_windows=((300e-9, 1.3e-6, 0.3e-3, 310e-9),)))
+    assert figures["pd_mv"] < 0.01
+
+
+def test_hold_worst_window_in_both_orders(tmp_path):
+    first = ((300e-9, 700e-9, 0.6e-3, 500e-9), (900e-9, 1.3e-6, 0.2e-3, 1.1e-6))
+    second = ((300e-9, 700e-9, 0.2e-3, 500e-9), (900e-9, 1.3e-6, 0.6e-3, 1.1e-6))
+    assert run(tmp_path, "hold", hold_case(pd_windows=first))["pd_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert run(tmp_path, "hold", hold_case(pd_windows=second))["pd_mv"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_hold_fails_when_pd_never_falls(tmp_path):
+    with pytest.raises(MeasureError, match="PD is never released"):
+        run(tmp_path, "hold", hold_case(pd_windows=((300e-9, 4e-6, 0.3e-3, 800e-9),)))
+
+
+def test_hold_fails_when_en_never_falls(tmp_path):
+    with pytest.raises(MeasureError, match="EN is never asserted"):
+        run(tmp_path, "hold", hold_case(en_windows=()))
+
+
+def test_hold_fails_at_code_zero(tmp_path):
+    with pytest.raises(MeasureError, match="code 0"):
+        run(tmp_path, "hold", hold_case(code=0))
+
+
+def test_hold_fails_on_overlapping_controls(tmp_path):
+    with pytest.raises(MeasureError, match="EN is low"):
+        run(tmp_path, "hold", hold_case(en_windows=((1.0e-6, 2.8e-6, 0.7e-3, 2.5e-6),)))
+
+
+def test_hold_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError, match="truncated"):
+        run(tmp_path, "hold", hold_case(), truncate=30)
+
+
+# CORE
+
+def core_case(order, offset=None, bottom=0.2e-3):
+    vectors = law_case(order, offset)
+    for bit in range(5):
+        vectors[f"v(s{bit})"] = vectors.pop(f"v(code{bit})")
+    vectors["v(xcore.bot)"] = np.full(len(vectors["time"]), bottom)
+    return vectors
+
+
+def test_core_known_answer(tmp_path):
+    figures = run(tmp_path, "core", core_case(list(range(32)), offset=(1, -1.2e-3), bottom=0.3e-3))
+    assert figures["error_mv"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["footer_pct"] == pytest.approx(0.075, rel=1e-6)
+
+
+def test_core_same_in_both_orders(tmp_path):
+    up = run(tmp_path, "core", core_case(list(range(32)), offset=(17, 0.8e-3)))
+    down = run(tmp_path, "core", core_case(list(range(31, -1, -1)), offset=(17, 0.8e-3)))
+    for name in up:
+        assert down[name] == pytest.approx(up[name], abs=1e-6)
+
+
+def test_core_fails_without_select_lines(tmp_path):
+    with pytest.raises(RawError):
+        run(tmp_path, "core", law_case(list(range(32))))
+
+
+def test_core_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError):
+        run(tmp_path, "core", core_case(list(range(32))), truncate=1000)
