@@ -1,4 +1,4 @@
-denlog hold: word line held at ground by PD and by EN at code 31, word-line load, test gate off
+denlog hold: word line held at ground by PD and by EN at code 31, word-line load, test gate off, TBUS at VDD
 .include $ROOT/spice/denlog_core.sp
 .include $ROOT/spice/denlog_wires.sp
 .include $ROOT/spice/denlog.sp
@@ -15,7 +15,10 @@ vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 10
 vdrain vd 0 {vdd/2}
-vtbus tbus 0 0
+
+* SHARED TEST BUS
+* held at VDD, the worse level for leakage through the open test gate into the held word line
+vtbus tbus 0 {vdd}
 
 * STATIC CODE 31
 vcode code_source 0 {vdd}

@@ -1,4 +1,3 @@
-* sequencer in test mode: the RTL in d_cosim, its input and output cells on the switched rail VDDT
 .subckt seq_port TCLK RST_N TCODE0 TCODE1 TCODE2 TCODE3 TCODE4 SEQSTROBE VDDT VSS
 
 * BRIDGES

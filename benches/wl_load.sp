@@ -1,7 +1,7 @@
-* word-line load: 16 access gates on met1, 0.15 fF/um and 0.9 Ohm/um
 .subckt wl_load WL VD VSS
 
 * FEED, 20 um
+* met1 at 0.15 fF/um and 0.9 Ohm/um
 rfeed WL N0 18
 cfeed0 WL VSS 1.5f
 cfeed1 N0 VSS 1.5f

@@ -55,18 +55,20 @@ How it was run
 --------------
 
 ``make crossings`` runs ``scripts/crossings.py``, which calls
-``signoff sim crossings/denlog_crossings.toml BENCH --corner CROSSING --samples 0 --schematic`` once for each
-bench and crossing, two runs at a time, and writes the table to build/crossings/table.md. Each run keeps its own
+``signoff sim crossings/denlog_crossings.toml BENCH --corner CROSSING --samples 0`` once for each bench and
+crossing, two runs at a time (``--jobs`` sets more), and writes the table to build/crossings/table.md. Each run keeps its own
 folder under build/crossings/runs/.
 
-The run below was made on 2026-12-23, on the schematic of every block with the estimated wire loads and no
-mismatch. It took about 7 minutes on two cores. The law, wake, settle, hold, supply and strobe benches ran at
-every crossing, and testmode at (b) only.
+The run below was made on 2026-12-23 with ``scripts/crossings.py --jobs 5``, on the extracted ladder, footer and
+tree and the schematic of the decode, output stage and test block, with the wire estimates of the routes outside
+the core and no mismatch. It took about 7 minutes. The law, wake, settle, hold, supply and strobe benches ran at
+every crossing, and testmode at (b) only. An earlier run of the same benches on the schematic of every block gave
+the same law errors within 0.001 mV and met every row too.
 
 Results
 -------
 
-Every figure is from the schematic. The limit is that of the specification's row, or of the project's own row for
+Every figure is from the extracted core. The limit is that of the specification's row, or of the project's own row for
 hold_pd, hold_en and strobe_idle. ``signoff sim`` applies every row of a figure at the corner that it is given, so
 active_current and main_tt, which the specification sets at typical, are printed here for information only.
 sleep_current is set at ff and 85 C, which covers (a) and (c).
@@ -94,34 +96,34 @@ sleep_current is set at ff and 85 C, which covers (a) and (c).
      - 0.935
    * - wake (wake.time_ns)
      - at most 150 ns
-     - 9.31
-     - 11.62
-     - 10.15
-     - 7.21
+     - 10.70
+     - 13.19
+     - 11.06
+     - 7.41
    * - settle_rise (settle.rise_ns)
      - at most 60 ns
-     - 3.04
-     - 4.50
-     - 1.97
-     - 2.51
+     - 3.51
+     - 5.15
+     - 2.05
+     - 2.92
    * - settle_fall (settle.fall_ns)
      - at most 60 ns
-     - 1.62
-     - 2.13
-     - 1.20
-     - 2.12
+     - 1.79
+     - 2.34
+     - 1.33
+     - 2.38
    * - hold_pd (hold.pd_mv)
      - at most 1 mV
-     - 0.0018
-     - 0.0020
-     - 0.0018
-     - 0.0012
+     - 0.0019
+     - 0.0022
+     - 0.0019
+     - 0.0013
    * - hold_en (hold.en_mv)
      - at most 1 mV
-     - 0.015
-     - 0.018
-     - 0.021
-     - 0.010
+     - 0.017
+     - 0.020
+     - 0.024
+     - 0.012
    * - active_current (supply.active_ua)
      - at most 22 uA at typical
      - 11.37
@@ -132,13 +134,13 @@ sleep_current is set at ff and 85 C, which covers (a) and (c).
      - at most 100 nA at ff, 85 C
      - 0.799
      - 0.342
-     - 0.872
+     - 0.873
      - 0.115
    * - strobe_idle (strobe.idle_mv)
      - at most 50 mV
      - 5.61
-     - 6.93
-     - 5.95
+     - 6.95
+     - 5.93
      - 4.21
    * - main (testmode.error_mv)
      - at most 2 mV
@@ -174,15 +176,15 @@ no row reads were:
      - 3
      - 3
    * - settle.carry_ns
-     - 5.15
-     - 6.71
-     - 5.23
-     - 4.31
+     - 7.91
+     - 9.75
+     - 8.64
+     - 6.93
    * - settle.carry_overshoot_mv
-     - 24.9
-     - 15.1
-     - 48.9
-     - 25.4
+     - 20.6
+     - 16.6
+     - 28.1
+     - 21.1
 
 Notes
 -----
@@ -195,4 +197,5 @@ Notes
 - The law error is largest at (d), 0.50 mV, where the resistor corner and the cold end pull the heads and bodies
   of the ladder furthest apart. This is inside the 1.3 mV that the error budget of the denlog architecture
   (Budgets) allows at the crossings.
-- Not run: test mode at (a), (c) and (d), mismatch at any crossing, and the extracted core.
+- Not run: test mode at (a), (c) and (d), mismatch at any crossing, and the core bench, which lies in the
+  core's own configuration.

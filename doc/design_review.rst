@@ -60,7 +60,8 @@ Findings on the plan
        5 pF and leave 0.8 to 1.4 mV on the step from code 0 to 1 at the strobe.
      - risk to main
      - Tree switches of W 0.84 um and a test-gate nfet of W 4 um, from the on-resistance table at that crossing.
-     - testmode at the crossing, which is run with the corners work and is pending.
+     - testmode at the crossing of ss, 85 C, 1.62 V with high resistors, 0.366 mV on the extracted core
+       (Crossings). It does not bind, so no row of our own keeps it.
    * - R7
      - At ff_hot the ladder draws 13.3 uA, so the 10 Ohm reference source drops 0.14 mV, above its 0.1 mV line.
      - budget line

@@ -751,28 +751,44 @@ def tree():
 # CORE
 
 def pin_box(cell, net):
+    return pin_shape(cell, net).bounding_box()
+
+
+def pin_shape(cell, net):
     for label in cell.labels:
         if label.text != net:
             continue
         for polygon in cell.polygons:
             if (polygon.layer, polygon.datatype) in PIN.values() and polygon.contain(label.origin):
-                return polygon.bounding_box()
+                return polygon
     raise ValueError(f"{cell.name} has no pin {net}")
+
+
+CORE_PORTS = {"denlog_ladder": ["VREF", "VSS"], "denlog_footer": ["FOOT", "VSS"],
+              "denlog_tree": ["WL", "S0", "SB0", "S1", "SB1", "S2", "SB2", "S3", "SB3", "S4", "SB4", "VSS"]}
 
 
 def core(ladder_cell, footer_cell, tree_cell):
     """Ladder at the origin, the tree against its taps and the footer under its BOT pin."""
     cell = gdstk.Cell("denlog_core")
-    cell.add(gdstk.Reference(ladder_cell))
-
     (_, _), (tap_right, tap_top) = pin_box(ladder_cell, "T1")
     (drain_left, _), (_, drain_top) = pin_box(tree_cell, "T1")
-    cell.add(gdstk.Reference(tree_cell, (snap(tap_right - drain_left), snap(tap_top - drain_top))))
-
     (bottom_left, bottom_low), (bottom_right, _) = pin_box(ladder_cell, "BOT")
     (foot_left, _), (foot_right, foot_high) = pin_box(footer_cell, "BOT")
-    dx = (bottom_left + bottom_right - foot_left - foot_right) / 2
-    cell.add(gdstk.Reference(footer_cell, (snap(dx), snap(bottom_low - foot_high))))
+    places = {ladder_cell: (0, 0),
+              tree_cell: (snap(tap_right - drain_left), snap(tap_top - drain_top)),
+              footer_cell: (snap((bottom_left + bottom_right - foot_left - foot_right) / 2),
+                            snap(bottom_low - foot_high))}
+
+    # PLACEMENT AND PORTS
+    for leaf, (dx, dy) in places.items():
+        cell.add(gdstk.Reference(leaf, (dx, dy)))
+        for net in CORE_PORTS[leaf.name]:
+            shape = pin_shape(leaf, net)
+            layer = next(metal for metal, marker in PIN.items()
+                         if marker == (shape.layer, shape.datatype))
+            (x0, y0), (x1, y1) = shape.bounding_box()
+            pin(cell, net, layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
     return cell
 
 

@@ -28,13 +28,13 @@ production tester.
 
 | block | file | contents |
 |---|---|---|
-| denlog_ladder | spice/denlog_ladder.sp | coarse string and four fine strings, res_high_po W 0.69 um, 40 kOhm, solved by scripts/ladder_solve.py |
-| denlog_footer | spice/denlog_footer.sp | nfet_01v8 W 40 um in 8 fingers, 19 Ohm at tt |
-| denlog_tree | spice/denlog_tree.sp | 62 nfet_01v8 pass switches, W 0.84 um |
+| denlog_ladder | spice/denlog_ladder.sp | coarse string and four fine strings, res_high_po W 0.69 um, 40 kOhm, solved by scripts/ladder_solve.py; drawn |
+| denlog_footer | spice/denlog_footer.sp | nfet_01v8 W 40 um as 8 fingers of W 5 um, 19 Ohm at tt; drawn |
+| denlog_tree | spice/denlog_tree.sp | 62 nfet_01v8 pass switches, W 0.84 um; drawn |
 | denlog_decode | spice/denlog_decode.sp | CODE/TCODE transmission-gate multiplexer, line drivers, ON, FOOT, HOLD with the zero detect |
 | denlog_out | spice/denlog_out.sp | word-line pull-down |
-| denlog_test | spice/denlog_test.sp | test gate, sequencer header, STROBE gating |
-| denlog_wires | spice/denlog_wires.sp | estimated wire capacitance on the core's nets |
+| denlog_test | spice/denlog_test.sp | test gate (nfet W 4 um), sequencer header, STROBE gating |
+| denlog_wires | spice/denlog_wires.sp | estimated wire capacitance of the routes outside the drawn core |
 | denlog_core, denlog | spice/ | the core (ladder, footer, tree) and the macro |
 | denlog_seq | rtl/denlog_seq.sv | test sequencer |
 
@@ -52,10 +52,35 @@ production tester.
 | RST_N | input | VDD logic | sequencer reset, asynchronous, active low, held low while TEST rises |
 | STROBE | output | VDD logic | high while TBUS is valid in test mode, driven low whenever TEST is low |
 | WL | output | 0 to VREF | word line |
-| TBUS | inout | 0 to VREF | shared test bus, 5 pF |
+| TBUS | inout | 0 to VREF in test mode | shared test bus, 5 pF; may sit anywhere from 0 V to VDD while TEST is low |
 
 In test mode the sequencer holds each code for 16 clocks from code 0, raises SEQSTROBE on the 12th clock after each
 change and wraps from 31 to 0. The tester reads TBUS at the rising edge of STROBE.
+
+## Layout
+
+The core (ladder, footer and tree) is drawn by one gdstk script, layout/denlog_core.py, as three leaf cells that
+abut. The ladder's tap pins meet the tree's drains on met1 at a 1.2 um pitch, and its BOT pin meets the footer, so
+every wire of the core lies inside a leaf cell. denlog_core only places the three cells and labels the core's
+ports on the leaves' metal. VSS comes in three labelled pieces, one on each leaf's guard ring, which the macro must
+join in metal. `make layout` writes build/gds/. signoff/denlog_core.toml checks the three leaves and the placed
+core for DRC and LVS.
+
+| cell | size (um) | arrangement |
+|---|---|---|
+| denlog_ladder | 83.1 x 40.9 | one res_high_po of W 0.69 um per segment, lengths read from the ladder netlist, in 31 rows at the tap pitch with a dummy at each end of every row and a p-tap guard ring; the upper coarse segments sit on the bottom segment's centroid (0.002 um off in x, 0.013 um in y) |
+| denlog_footer | 9.1 x 9.1 | eight fingers of W 5 um with shared diffusion in their own ring |
+| denlog_tree | 17.4 x 41.3 | five levels from the ladder to WL, each switch pair on one diffusion strip, select lines on met2 with pins at the bottom edge |
+
+Extraction is capacitance only, so the resistance of the ladder's straps never reaches a simulation. The layout
+script therefore writes build/gds/denlog_ladder.straps.csv, with the resistance of every strap that carries ladder
+current from its drawn squares and contacts and the kit's sheet and contact resistances, and the tap error that
+the straps cause at tt. The worst is 0.121 mV at code 1, against the 0.3 mV that tests/test_layout.py holds, and
+the same test keeps the list in step with the drawing.
+
+![The drawn core: ladder, tree on its right, footer below](doc/denlog_core.png)
+
+doc/denlog_core.png is generated from build/gds/denlog_core.gds by `make layout-plot` (scripts/plot_layout.py).
 
 ## Results
 
@@ -90,8 +115,9 @@ so the exponent printed there (0.09) carries no meaning.
 
 ## Set-up and use
 
-The project needs the machine's `signoff` sign-off command, ngspice 45 with d_cosim and Icarus Verilog 13, the
-sky130A kit under `PDK_ROOT`, and the Python packages numpy, scipy, matplotlib, pytest and gdstk. `.ci/run`
+The project needs the machine's `signoff` sign-off command, ngspice 45 with d_cosim, Icarus Verilog 13, Magic,
+KLayout and netgen (which `signoff` runs for DRC, LVS and extraction), the sky130A kit under `PDK_ROOT`, and the
+Python packages numpy, scipy, matplotlib, pytest and gdstk. `.ci/run`
 installs the packages and checks the tools. On a fresh machine:
 
     make sim          # law and test mode on the whole circuit at tt
@@ -103,9 +129,14 @@ installs the packages and checks the tools. On a fresh machine:
 | `make sim CORNER=ss TEMP=-40` | law and test-mode benches at a process corner (tt, ss or ff) and temperature, VREF scaled as PTAT |
 | `make wake` | wake-up from power-down at every code |
 | `make testmode` | the whole circuit in test mode with the sequencer in d_cosim |
+| `make layout` | the drawn core and the ladder's strap list under build/gds/ |
+| `make pex` | `signoff extract` of the ladder, footer and tree, netlists under build/extracted/ |
+| `make layout-plot` | the picture of the core in doc/ |
+| `make crossings` | block benches at the four crossings of devices, resistors, temperature and supply, outside CI (doc/crossings.rst) |
 | `make test` | the unit tests |
 | `signoff run signoff/denlog.toml` | every row of the specification at every corner, with mismatch and the planted faults |
+| `signoff run signoff/denlog_core.toml` | DRC, LVS and extraction of the drawn core, and the core bench on it |
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Until then the run ends SIGNOFF OPEN, and every
-row that is not met, and every part not built yet, is listed with its reason in signoff/pending. The layout,
-extraction, model and datasheet targets are not built yet and are on that list.
+row that is not met, and every part not built yet, is listed with its reason in signoff/pending. The model, the
+sequencer's own bench and flow, and the datasheet are not built yet and are on that list.
