@@ -37,6 +37,7 @@ production tester.
 | denlog_wires | spice/denlog_wires.sp | estimated wire capacitance of the routes outside the drawn core |
 | denlog_core, denlog | spice/ | the core (ladder, footer, tree) and the macro |
 | denlog_seq | rtl/denlog_seq.sv | test sequencer |
+| core layout | layout/denlog_core.py | gdstk script of the ladder, footer and tree cells, the placed core and the ladder's strap list |
 
 ## Pins
 
@@ -86,32 +87,52 @@ doc/denlog_core.png is generated from build/gds/denlog_core.gds by `make layout-
 
 | row | limit | value | corner | from | run |
 |---|---|---|---|---|---|
-| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | schematic | CI run A |
-| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | schematic | CI run A |
-| law_error_mismatch | at most 3 mV, 30 samples | 1.837 mV | tt, sample 29 | schematic | CI run A |
-| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | schematic | CI run A |
-| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.059 mV | tt, sample 21 | schematic | CI run A |
-| wake | at most 150 ns | 9.65 ns | ss_cold | schematic | CI run A |
-| wake_stretch | at most 50 ns (stretch) | 9.65 ns | ss_cold | schematic | CI run A |
-| settle_rise | at most 60 ns | 2.87 ns | ss_cold | schematic | CI run A |
-| settle_fall | at most 60 ns | 2.45 ns | ss_cold | schematic | CI run A |
-| active_current | at most 22 uA | 9.995 uA | tt | schematic | CI run A |
-| sleep_current | at most 100 nA | 0.861 nA | ff_hot | schematic | CI run A |
-| main_tt | at most 2 mV | 0.105 mV | tt | schematic | CI run A |
-| main | at most 2 mV | 0.219 mV | ss_cold | schematic | CI run A |
-| strobe_idle (own row) | at most 50 mV | 7.12 mV | tt | schematic | CI run A |
+| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run C |
+| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run C |
+| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run C |
+| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run C |
+| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run C |
+| wake | at most 150 ns | 8.93 ns | ff_hot | extracted core | CI run C |
+| wake_stretch | at most 50 ns (stretch) | 8.93 ns | ff_hot | extracted core | CI run C |
+| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run C |
+| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run C |
+| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run C |
+| sleep_current | at most 100 nA | 0.873 nA | ff_hot | extracted core | CI run C |
+| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run C |
+| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run C |
+| strobe_idle (own row) | at most 50 mV | 7.13 mV | tt | extracted core | CI run C |
+| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run C |
+| hold_en (own row) | at most 1 mV | 0.023 mV | ff_hot | extracted core | CI run C |
+| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run C |
+| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run C |
+| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run C |
 | model_agreement | see the specification | not measured | | | pending |
 | seq_failures, seq_unknowns | see the specification | not measured | | | pending |
 | flow_violations and the four slack rows | see the specification | not measured | | | pending |
 
-Run A is `signoff run signoff/denlog.toml` in `.ci/run`, on a fresh clone of commit 2c2cf95 on 2026-12-23, which ended
-SIGNOFF OPEN with every failing row on the pending list. Its CI wall time was 406 s on 8 cores. The same
-`.ci/run` on a fresh clone of c04c9ef (run B, 356 s) printed every figure of run A unchanged. Every figure is from
-the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure
-comes from either. The worst corner of each row is given; the figures at the other corners are in
-build/signoff/denlog/spec/table.md after a run. The access transistors' fitted current exponent, which no row reads,
-was 0.98 at tt and 0.88 at ff_hot in the same run. At ss_cold their current lies below what the transient resolves,
-so the exponent printed there (0.09) carries no meaning.
+CI run C is `.ci/run` on a fresh clone of commit 8fd2f5a on 2026-12-23, with CI=true and an empty HOME. It exited 0
+in 478 s on 8 cores. `signoff run signoff/denlog.toml` ended SIGNOFF OPEN with every failing row on the pending
+list, and `signoff run signoff/denlog_core.toml` ended SIGNOFF PASS. All four planted faults were caught.
+"Extracted core" means the ladder, footer and tree extracted from the layout (capacitance only), with the decode,
+output stage and test block on the schematic with the estimated wires of the routes outside the core, so signoff
+prints these rows as met on the schematic. The worst corner of each row is given, and the figures at the other
+corners are in build/signoff/denlog/spec/table.md after a run.
+
+The same run recorded these figures, which no row reads. The access current comes from an operating point at each
+code, per cell of the 16, and the exponent is the fitted slope of ln I against ln k over codes 1 to 31. The carry
+figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both directions.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| access-current exponent | 0.986 | 1.132 | 0.884 |
+| cell current at code 1 | 25.8 pA | 0.345 fA | 6.27 nA |
+| cell current at code 31 | 764 pA | 16.8 fA | 133 nA |
+| carry settling time | 7.24 ns | 8.19 ns | 6.62 ns |
+| carry overshoot above the final value | 24.4 mV | 20.8 mV | 29.8 mV |
+
+The block benches also ran once at four crossings of devices, resistors, temperature and supply, outside CI, on
+the extracted core. Every row was met there, the worst law error being 0.500 mV with ss devices, low resistors,
+-40 C and 1.62 V (doc/crossings.rst).
 
 ## Set-up and use
 
