@@ -419,10 +419,6 @@ def ladder_layout():
     return cell, straps, devices
 
 
-def ladder():
-    return ladder_layout()[0]
-
-
 # STRAP LIST
 
 def strap_ohms(item):
@@ -482,7 +478,7 @@ def network_taps(straps, corner="tt", lengths=None):
 def strap_errors(straps, corner="tt"):
     """Tap error against the law without and with the straps, codes 1..31, in mV."""
     vref = ladder_solve.CORNERS[corner]["vref"]
-    lengths = ladder_solve.solve()
+    lengths = netlist_lengths()
     bare = ladder_solve.tap_voltages(lengths, corner)
     strapped, _ = network_taps(straps, corner, lengths)
     law = np.array([ladder_solve.law(k, vref) for k in range(1, 32)])
@@ -503,8 +499,7 @@ def format_contacts(item):
     return "; ".join(f"{kind} {count} {' '.join(f'{v:g}' for v in box)}" for kind, count, box in item["contacts"])
 
 
-def write_straps(folder):
-    _, straps, _ = ladder_layout()
+def write_straps(folder, straps):
     for item in straps:
         item["ohms"] = strap_ohms(item)
     _, currents = network_taps(straps)
@@ -794,12 +789,13 @@ def core(ladder_cell, footer_cell, tree_cell):
 
 def main(folder):
     os.makedirs(folder, exist_ok=True)
-    leaves = [draw() for draw in (ladder, footer, tree)]
+    ladder_cell, straps, _ = ladder_layout()
+    leaves = [ladder_cell, footer(), tree()]
     for leaf in leaves:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(leaf)
         library.write_gds(os.path.join(folder, f"{leaf.name}.gds"))
-    write_straps(folder)
+    write_straps(folder, straps)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(core(*leaves), *leaves)
