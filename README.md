@@ -112,7 +112,9 @@ doc/denlog_core.png is generated from build/gds/denlog_core.gds by `make layout-
 
 CI run C is `.ci/run` on a fresh clone of commit 8fd2f5a on 2026-12-23, with CI=true and an empty HOME. It exited 0
 in 478 s on 8 cores. `signoff run signoff/denlog.toml` ended SIGNOFF OPEN with every failing row on the pending
-list, and `signoff run signoff/denlog_core.toml` ended SIGNOFF PASS. All four planted faults were caught.
+list, and `signoff run signoff/denlog_core.toml` ended SIGNOFF PASS. All four planted faults were caught. The same `.ci/run` on a fresh clone of
+1de2bc9 (run D, 390 s), which draws the ladder once instead of twice with the same geometry, printed every figure
+of run C unchanged.
 "Extracted core" means the ladder, footer and tree extracted from the layout (capacitance only), with the decode,
 output stage and test block on the schematic with the estimated wires of the routes outside the core, so signoff
 prints these rows as met on the schematic. The worst corner of each row is given, and the figures at the other
