@@ -281,17 +281,7 @@ def ladder_layout():
     rect(cell, PSDM, ring_left - 0.125, ring_bottom - 0.125, ring_right + 0.125, ring_top + 0.125)
 
     # GUARD RING
-    for x0, y0, x1, y1 in ((ring_left, ring_bottom, ring_right, ring_bottom + RING),
-                           (ring_left, ring_top - RING, ring_right, ring_top),
-                           (ring_left, ring_bottom, ring_left + RING, ring_top),
-                           (ring_right - RING, ring_bottom, ring_right, ring_top)):
-        rect(cell, TAP, x0, y0, x1, y1)
-        rect(cell, LI1, x0, y0, x1, y1)
-    for y in (ring_bottom, ring_top - RING):
-        cut_array(cell, LICON, ring_left + 0.08, y + 0.165, ring_right - 0.08, y + 0.335, 0.17, 0.33)
-    for x in (ring_left, ring_right - RING):
-        cut_array(cell, LICON, x + 0.165, ring_bottom + RING + 0.17, x + 0.335, ring_top - RING - 0.17,
-                  0.17, 0.33)
+    ptap_ring(cell, ring_left, ring_bottom, ring_right, ring_top, RING)
     rect(cell, MET1, ring_left, ring_bottom, ring_left + RING, ring_top)
     cut_array(cell, MCON, ring_left + 0.165, ring_bottom + 0.1, ring_left + 0.335, ring_top - 0.1, 0.17, 0.19)
     middle = (ring_bottom + ring_top) / 2
