@@ -61,7 +61,9 @@ folder under build/crossings/runs/.
 
 The run below was made on 2026-12-23 with ``scripts/crossings.py --jobs 5``, on the extracted ladder, footer and
 tree and the schematic of the decode, output stage and test block, with the wire estimates of the routes outside
-the core and no mismatch. It took about 7 minutes. The law, wake, settle, hold, supply and strobe benches ran at
+the core and no mismatch. It took about 7 minutes. The ladder's guard ring was later redrawn with fewer licons, which moved the locked
+corners' figures by less than 0.03 mV and 0.03 ns, and the crossings were not run again after it. The law, wake,
+settle, hold, supply and strobe benches ran at
 every crossing, and testmode at (b) only. An earlier run of the same benches on the schematic of every block gave
 the same law errors within 0.001 mV and met every row too.
 

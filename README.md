@@ -87,34 +87,34 @@ doc/denlog_core.png is generated from build/gds/denlog_core.gds by `make layout-
 
 | row | limit | value | corner | from | run |
 |---|---|---|---|---|---|
-| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run C |
-| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run C |
-| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run C |
-| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run C |
-| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run C |
-| wake | at most 150 ns | 8.93 ns | ff_hot | extracted core | CI run C |
-| wake_stretch | at most 50 ns (stretch) | 8.93 ns | ff_hot | extracted core | CI run C |
-| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run C |
-| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run C |
-| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run C |
-| sleep_current | at most 100 nA | 0.873 nA | ff_hot | extracted core | CI run C |
-| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run C |
-| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run C |
-| strobe_idle (own row) | at most 50 mV | 7.13 mV | tt | extracted core | CI run C |
-| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run C |
-| hold_en (own row) | at most 1 mV | 0.023 mV | ff_hot | extracted core | CI run C |
-| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run C |
-| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run C |
-| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run C |
+| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run E |
+| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run E |
+| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run E |
+| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run E |
+| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run E |
+| wake | at most 150 ns | 8.92 ns | ff_hot | extracted core | CI run E |
+| wake_stretch | at most 50 ns (stretch) | 8.92 ns | ff_hot | extracted core | CI run E |
+| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run E |
+| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run E |
+| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run E |
+| sleep_current | at most 100 nA | 0.873 nA | ff_hot | extracted core | CI run E |
+| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run E |
+| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run E |
+| strobe_idle (own row) | at most 50 mV | 7.12 mV | tt | extracted core | CI run E |
+| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run E |
+| hold_en (own row) | at most 1 mV | 0.027 mV | ff_hot | extracted core | CI run E |
+| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run E |
+| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run E |
+| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run E |
 | model_agreement | see the specification | not measured | | | pending |
 | seq_failures, seq_unknowns | see the specification | not measured | | | pending |
 | flow_violations and the four slack rows | see the specification | not measured | | | pending |
 
-CI run C is `.ci/run` on a fresh clone of commit 8fd2f5a on 2026-12-23, with CI=true and an empty HOME. It exited 0
-in 478 s on 8 cores. `signoff run signoff/denlog.toml` ended SIGNOFF OPEN with every failing row on the pending
-list, and `signoff run signoff/denlog_core.toml` ended SIGNOFF PASS. All four planted faults were caught. The same `.ci/run` on a fresh clone of
-1de2bc9 (run D, 390 s), which draws the ladder once instead of twice with the same geometry, printed every figure
-of run C unchanged.
+CI run E is `.ci/run` on a fresh clone of commit 0a01adc on 2026-12-23, with CI=true and an empty HOME. It exited 0
+in 440 s on 8 cores. `signoff run signoff/denlog.toml` ended SIGNOFF OPEN with every failing row on the pending
+list, and `signoff run signoff/denlog_core.toml` ended SIGNOFF PASS. All four planted faults were caught. Runs C
+and D on the two commits before it, whose ladder ring had a denser licon pitch, gave the same verdicts, with
+figures within 0.03 mV and 0.03 ns of run E's.
 "Extracted core" means the ladder, footer and tree extracted from the layout (capacitance only), with the decode,
 output stage and test block on the schematic with the estimated wires of the routes outside the core, so signoff
 prints these rows as met on the schematic. The worst corner of each row is given, and the figures at the other
@@ -129,7 +129,7 @@ figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both direction
 | access-current exponent | 0.986 | 1.132 | 0.884 |
 | cell current at code 1 | 25.8 pA | 0.345 fA | 6.27 nA |
 | cell current at code 31 | 764 pA | 16.8 fA | 133 nA |
-| carry settling time | 7.24 ns | 8.19 ns | 6.62 ns |
+| carry settling time | 7.23 ns | 8.19 ns | 6.58 ns |
 | carry overshoot above the final value | 24.4 mV | 20.8 mV | 29.8 mV |
 
 The block benches also ran once at four crossings of devices, resistors, temperature and supply, outside CI, on
