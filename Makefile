@@ -61,6 +61,15 @@ testmode: check-corner build/denlog_seq.vvp
 crossings: build/denlog_seq.vvp
 	$(PYTHON) scripts/crossings.py
 
+# DATASHEET
+# RUN may list several run folders. Give DATASHEET_OPTIONS=--no-model for a run without the model bench.
+RUN ?= build/signoff/denlog
+DATASHEET_OPTIONS ?=
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) $(DATASHEET_OPTIONS)
+
 # UNIT TESTS
 test: build/denlog_seq.vvp
 	$(PYTHON) -m pytest -q tests

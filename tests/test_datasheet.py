@@ -1,0 +1,217 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, HERE)
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+from measure import law  # noqa: E402
+from rawwrite import write_raw  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "datasheet")
+CONFIG = os.path.join(ROOT, "signoff", "denlog.toml")
+CORNERS = {"tt": {}, "ss_cold": {}, "ff_hot": {}}
+DATE = b"Date: Wed Dec 23 23:46:08  2026"
+
+
+def case_values():
+    return datasheet.read_values(os.path.join(CASES, "values.csv"))
+
+
+def row(name, **settings):
+    return {"name": name, "figure": "law.error_mv", **settings}
+
+
+# MIN, TYP AND MAX
+
+def test_summary_known_answer():
+    summary = datasheet.summarize(row("law_error", max=2.0), case_values(), CORNERS)
+    assert summary.least == pytest.approx(0.099)
+    assert summary.least_where == "tt"
+    assert summary.typical == pytest.approx(0.099)
+    assert summary.greatest == pytest.approx(0.205)
+    assert summary.greatest_where == "ss_cold"
+    assert summary.corners == ["tt", "ss_cold", "ff_hot"]
+    assert summary.unit == "mV"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_same_in_both_orders(order):
+    summary = datasheet.summarize(row("monotonic", min=0.5), case_values()[::order], CORNERS)
+    assert (summary.least, summary.least_where) == (pytest.approx(0.923), "ss_cold")
+    assert (summary.greatest, summary.greatest_where) == (pytest.approx(1.411), "ff_hot")
+    assert summary.typical == pytest.approx(1.181)
+
+
+def test_summary_keeps_to_the_rows_corners():
+    summary = datasheet.summarize(row("active_current", corners=["tt"]), case_values(), CORNERS)
+    assert summary.greatest == pytest.approx(9.995)
+    assert summary.corners == ["tt"]
+
+
+def test_summary_of_mismatch_samples():
+    summary = datasheet.summarize(row("law_error_mismatch", corners=["tt"], samples=30), case_values(), CORNERS)
+    assert summary.samples == 3
+    assert summary.typical is None
+    assert summary.least == pytest.approx(0.271)
+    assert summary.greatest == pytest.approx(1.384)
+    assert summary.greatest_where == "tt sample 2"
+
+
+def test_summary_of_a_row_without_figures():
+    assert datasheet.summarize(row("wake"), case_values(), CORNERS) is None
+
+
+def test_results_table_against_the_configuration():
+    config = datasheet.load_config(CONFIG)
+
+    class Holder:
+        values = case_values()
+        source = "extracted core"
+
+    runs = datasheet.Runs.__new__(datasheet.Runs)
+    runs.runs = [Holder()]
+    lines, absent, short = datasheet.results_table(config, runs)
+    table = {line[0]: line for line in lines}
+    assert table["law_error"][1:6] == ["at most 2", "0.099 (tt)", "0.099", "0.205 (ss_cold)", "mV"]
+    assert table["active_current"][2:5] == ["9.995", "9.995", "9.995"]
+    assert table["law_error_mismatch"][6] == "tt, 3 samples"
+    assert "wake" in absent and "model_agreement" in absent
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"max": 1.0, "stretch": True}) == "at most 1 (stretch)"
+    assert datasheet.limit_text({"min": 0.5}) == "at least 0.5"
+
+
+def test_values_that_are_no_number_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nlaw_error,tt,nan mV,mV,schematic\n")
+    with pytest.raises(DatasheetError, match="no number"):
+        datasheet.read_values(path)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# RUN FOLDERS
+
+def make_run(folder, post="exponent = 0.986\n", truncate=0):
+    """A run folder with the law bench at tt: a stepped WL on the ideal law, and its script's log."""
+    spec = folder / "spec"
+    bench = spec / "law" / "tt"
+    bench.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nlaw_error,tt,0.099,mV,schematic\n")
+    time = np.arange(0, 32 * 200e-9, 0.5e-9)
+    codes = np.minimum((time // 200e-9).astype(int), 31)
+    vectors = {"time": time, "v(wl)": np.array([law(k, 0.4) for k in codes])}
+    for bit in range(5):
+        vectors[f"v(code{bit})"] = 1.8 * ((codes >> bit) & 1)
+    path = write_raw(bench / "law.raw", vectors, truncate=truncate)
+    path.write_bytes(path.read_bytes().replace(b"Date: none", DATE))
+    (bench / "post.log").write_text(post)
+    (folder / "netlists").mkdir()
+    for name in ("denlog_ladder.spice", "denlog_tree.spice", "denlog_decode.schematic.spice"):
+        (folder / "netlists" / name).write_text("")
+    return folder
+
+
+def test_run_reads_date_and_extracted_cells(tmp_path):
+    run = datasheet.Run(make_run(tmp_path), datasheet.load_config(CONFIG))
+    assert run.date == "2026-12-23"
+    assert run.extracted == ["denlog_ladder", "denlog_tree"]
+    assert run.source == "extracted denlog_ladder, denlog_tree, the rest schematic"
+
+
+def test_run_without_a_dated_raw_file_fails(tmp_path):
+    folder = make_run(tmp_path)
+    raw = folder / "spec" / "law" / "tt" / "law.raw"
+    raw.write_bytes(raw.read_bytes().replace(DATE, b"Date: none"))
+    with pytest.raises(DatasheetError, match="date"):
+        datasheet.Run(folder, datasheet.load_config(CONFIG))
+
+
+def test_missing_recorded_figure_fails(tmp_path):
+    runs = datasheet.Runs([datasheet.Run(make_run(tmp_path, post="error_mv = 0.099\n"),
+                                         datasheet.load_config(CONFIG))])
+    with pytest.raises(DatasheetError, match="no exponent"):
+        datasheet.recorded_table(runs, [("law.exponent", "exponent", "")], corners=["tt"])
+
+
+def test_recorded_figure_known_answer(tmp_path):
+    runs = datasheet.Runs([datasheet.Run(make_run(tmp_path), datasheet.load_config(CONFIG))])
+    lines = datasheet.recorded_table(runs, [("law.exponent", "exponent", "")], corners=["tt"])
+    assert lines == [["exponent", "0.986"]]
+
+
+def test_missing_bench_at_a_corner_fails(tmp_path):
+    runs = datasheet.Runs([datasheet.Run(make_run(tmp_path), datasheet.load_config(CONFIG))])
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        datasheet.recorded_table(runs, [("law.exponent", "exponent", "")])
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    config = datasheet.load_config(CONFIG)
+    runs = datasheet.Runs([datasheet.Run(make_run(tmp_path, truncate=100), config)])
+    with pytest.raises(DatasheetError, match="truncated"):
+        datasheet.law_levels(runs, config, "tt")
+
+
+def test_failed_generation_writes_nothing(tmp_path):
+    run = make_run(tmp_path / "run", truncate=100)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    (doc / "denlog_core.png").write_bytes(b"")
+    with pytest.raises(DatasheetError):
+        datasheet.generate([run], doc / "datasheet.rst", doc / "datasheet", CONFIG, model=False)
+    assert sorted(os.listdir(doc)) == ["denlog_core.png"]
+
+
+def test_run_without_model_bench_needs_the_option(tmp_path):
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    (doc / "denlog_core.png").write_bytes(b"")
+    with pytest.raises(DatasheetError, match="--no-model"):
+        datasheet.generate([make_run(tmp_path / "run")], doc / "datasheet.rst", doc / "datasheet", CONFIG)
+
+
+# MAC COLUMN
+
+def test_mac_known_answer():
+    vectors, ideal, column = datasheet.read_mac(os.path.join(CASES, "mac.csv"))
+    assert vectors.tolist() == [0, 1, 2, 3, 4, 5]
+    kept, error = datasheet.mac_error_pct(ideal, column)
+    assert kept.tolist() == [True, True, False, True, True, True]
+    assert error == pytest.approx([1.0, -1.0, 2.0, 0.0, -1.0])
+
+
+def test_mac_plot_is_small(tmp_path):
+    class Stamp:
+        stamp = "run tests/cases/datasheet"
+
+    path = tmp_path / "mac.png"
+    datasheet.mac_plot({"tt": os.path.join(CASES, "mac.csv")}, path, {Stamp()}, "model")
+    assert 0 < os.path.getsize(path) < datasheet.LARGEST_PNG
+
+
+def test_mac_with_wrong_columns_fails(tmp_path):
+    path = tmp_path / "mac.csv"
+    path.write_text("vector,ideal,column\n0,1e-9,1e-9\n")
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_mac(path)
+
+
+def test_missing_mac_file_fails(tmp_path):
+    folder = make_run(tmp_path)
+    (folder / "spec" / "model" / "tt").mkdir(parents=True)
+    runs = datasheet.Runs([datasheet.Run(folder, datasheet.load_config(CONFIG))])
+    with pytest.raises(DatasheetError, match="mac.csv"):
+        datasheet.model_sources(runs)
