@@ -3,12 +3,9 @@ denlog strobe: TEST lowered while the sequencer's strobe is high
 .include $ROOT/spice/denlog_wires.sp
 .include $ROOT/spice/denlog.sp
 .include $ROOT/benches/wl_load.sp
-.include $ROOT/benches/seq_port.sp
+.include $ROOT/build/flow/denlog_seq_routed.sp
 
 .param period=100n test_on=200n reset_off=1u test_off=2.3u
-
-* SEQUENCER RTL
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/denlog_seq.vvp"]
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -39,10 +36,10 @@ vclock clock_source 0 pulse(0 {vdd} {period/2} 200p 200p {period/2-200p} {period
 rclock clock_source tclk 500
 ctbus tbus 0 5p
 
-* DUT, SEQUENCER AND LOAD
+* DUT, ROUTED SEQUENCER AND LOAD
 xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
 + vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
-xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
+xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 denlog_seq_routed
 xload wl vd 0 wl_load
 
 .tran 1n {test_off+4u} 0 5n

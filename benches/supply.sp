@@ -3,12 +3,9 @@ denlog supply: enabled at a static code, then power-down with TEST low
 .include $ROOT/spice/denlog_wires.sp
 .include $ROOT/spice/denlog.sp
 .include $ROOT/benches/wl_load.sp
-.include $ROOT/benches/seq_port.sp
+.include $ROOT/build/flow/denlog_seq_routed.sp
 
 .param awake=3u asleep=4u
-
-* SEQUENCER RTL, UNPOWERED WHILE TEST IS LOW
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/denlog_seq.vvp"]
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -36,10 +33,10 @@ rtest test_source test 500
 rclock test_source tclk 500
 rreset test_source rst_n 500
 
-* DUT AND LOAD
+* DUT, ROUTED SEQUENCER ON VDDT AND LOAD
 xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
 + vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
-xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
+xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 denlog_seq_routed
 xload wl vd 0 wl_load
 
 .tran 0.1n {awake+asleep} 0 2n

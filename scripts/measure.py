@@ -312,6 +312,56 @@ def hold_figures(plot, vref, vdd):
     return figures
 
 
+STROBE_CLOCK = 12  # rising clock edges from the reset release to the first strobe
+DWELL = 16         # rising clock edges from the reset release to the first code change
+
+
+def clock_interval(edges, when):
+    """Number of rising clock EDGES at or before WHEN."""
+    return int(np.count_nonzero(edges <= when))
+
+
+def header_figures(plot, vref, vdd):
+    """sequence_errors: first strobe and first code change on the wrong clock, or a code other than 0 and
+    then 1; droop_mv: largest drop of VDDT below VDD from the reset release to the end."""
+    time = vector(plot, "time")
+    code = code_trace(plot, vdd, prefix="tcode")
+    strobe = vector(plot, "v(strobe)")
+    clock = vector(plot, "v(tclk)")
+    releases = crossings(time, vector(plot, "v(rst_n)"), vdd / 2, rising=True)
+    if len(releases) != 1:
+        raise MeasureError(f"expected one release of RST_N, found {len(releases)}")
+    release = releases[0]
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges > release]
+    if len(edges) < DWELL + 1:
+        raise MeasureError(f"only {len(edges)} clock edges after the reset release, {DWELL + 1} needed")
+    if time[-1] < edges[DWELL]:
+        raise MeasureError("the run ends before the clock edge after the first code change")
+
+    errors = 0
+    strobe_rises = crossings(time, strobe, vdd / 2, rising=True)
+    strobe_rises = strobe_rises[strobe_rises > release]
+    if len(strobe_rises) == 0 or clock_interval(edges, strobe_rises[0]) != STROBE_CLOCK:
+        errors += 1
+    after = time > release
+    changes = np.nonzero(np.diff(code[after]))[0]
+    if len(changes) == 0:
+        errors += 1
+    else:
+        first = time[after][changes[0] + 1]
+        if clock_interval(edges, first) != DWELL:
+            errors += 1
+        if code[after][0] != 0 or code[after][changes[0] + 1] != 1:
+            errors += 1
+
+    window = time >= release
+    supply = vector(plot, "v(vdd)")
+    rail = vector(plot, "v(vddt)")
+    droop = float(np.max(supply[window] - rail[window]))
+    return {"sequence_errors": errors, "droop_mv": droop * 1e3}
+
+
 def core_figures(plot, vref, vdd):
     """error_mv at the tree output with the codes on the select lines, and footer_pct, the highest BOT
     level as a share of VREF."""
@@ -322,7 +372,8 @@ def core_figures(plot, vref, vdd):
 
 
 BENCHES = {"law": law_figures, "wake": wake_figures, "settle": settle_figures, "supply": supply_figures,
-           "strobe": strobe_figures, "hold": hold_figures, "core": core_figures}
+           "strobe": strobe_figures, "hold": hold_figures, "core": core_figures,
+           "header": header_figures}
 
 
 # the law bench writes its operating points to a second raw file

@@ -526,3 +526,65 @@ def test_core_fails_without_select_lines(tmp_path):
 def test_core_fails_on_a_truncated_file(tmp_path):
     with pytest.raises(RawError):
         run(tmp_path, "core", core_case(list(range(32))), truncate=1000)
+
+
+# HEADER
+
+def header_case(strobe_clock=12, change_clock=16, first_code=1, dips=((1.6e-6, 0.15),), clocks=17.5):
+    """Sequencer waves after a reset release at 1 us, with clock edges at 50 ns + n * 100 ns. The strobe rises
+    and the code changes 1 ns after the given clock edges counted from the release, and VDDT dips by each
+    (time, depth) for 2 ns. VDDT rises from 0 V at 200 ns, ahead of the release."""
+    release = 1e-6
+    time = np.arange(0, release + clocks * 100e-9, 0.5e-9)
+    clock = np.where(((time - 50e-9) % 100e-9 < 50e-9) & (time >= 50e-9), VDD, 0.0)
+    edges = 50e-9 + 100e-9 * np.arange(1, 40)
+    edges = edges[edges > release]
+    strobe = np.where(time > edges[strobe_clock - 1] + 1e-9, VDD, 0.0)
+    changed = time > edges[change_clock - 1] + 1e-9
+    rail = np.where(time < 200e-9, 0.0, VDD)
+    for at, depth in dips:
+        rail = rail - depth * ((time >= at) & (time < at + 2e-9))
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vddt)": rail, "v(tclk)": clock,
+               "v(rst_n)": np.where(time > release, VDD, 0.0), "v(strobe)": strobe}
+    for bit in range(5):
+        vectors[f"v(tcode{bit})"] = np.where(changed & bool((first_code >> bit) & 1), VDD, 0.0)
+    return vectors
+
+
+def test_header_known_answer(tmp_path):
+    figures = run(tmp_path, "header", header_case())
+    assert figures["sequence_errors"] == 0
+    assert figures["droop_mv"] == pytest.approx(150, abs=1e-6)
+
+
+def test_header_counts_a_strobe_one_clock_early(tmp_path):
+    assert run(tmp_path, "header", header_case(strobe_clock=11))["sequence_errors"] == 1
+
+
+def test_header_counts_a_late_code_change(tmp_path):
+    assert run(tmp_path, "header", header_case(change_clock=17, clocks=18.5))["sequence_errors"] == 1
+
+
+def test_header_counts_a_wrong_first_code(tmp_path):
+    assert run(tmp_path, "header", header_case(first_code=2))["sequence_errors"] == 1
+
+
+def test_header_worst_dip_in_both_orders(tmp_path):
+    first = run(tmp_path, "header", header_case(dips=((1.3e-6, 0.2), (2.1e-6, 0.05))))
+    second = run(tmp_path, "header", header_case(dips=((1.3e-6, 0.05), (2.1e-6, 0.2))))
+    assert first["droop_mv"] == pytest.approx(200, abs=1e-6)
+    assert second["droop_mv"] == pytest.approx(200, abs=1e-6)
+
+
+def test_header_ignores_the_rail_before_the_release(tmp_path):
+    assert run(tmp_path, "header", header_case(dips=((0.5e-6, 0.4),)))["droop_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_header_fails_when_the_run_ends_before_the_change(tmp_path):
+    with pytest.raises(MeasureError, match="clock edges"):
+        run(tmp_path, "header", header_case(change_clock=14, clocks=15.5))
+
+
+def test_header_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError):
+        run(tmp_path, "header", header_case(), truncate=5)

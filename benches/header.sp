@@ -1,0 +1,54 @@
+denlog header: routed sequencer on VDDT with TEST high, from reset to the first code change
+.include $ROOT/spice/denlog_core.sp
+.include $ROOT/spice/denlog_wires.sp
+.include $ROOT/spice/denlog.sp
+.include $ROOT/benches/wl_load.sp
+.include $ROOT/build/flow/denlog_seq_routed.sp
+
+.param period=100n test_on=200n reset_off=1u
+
+* SUPPLIES AND REFERENCE
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+vdrain vd 0 {vdd/2}
+
+* NORMAL INPUTS AT CODE 0, ENABLED
+vcode code_source 0 0
+rcode0 code_source code0 500
+rcode1 code_source code1 500
+rcode2 code_source code2 500
+rcode3 code_source code3 500
+rcode4 code_source code4 500
+ven en_source 0 {vdd}
+ren en_source en 500
+vpd pd_source 0 0
+rpd pd_source pd 500
+
+* TESTER
+* TEST rises with RST_N low, and RST_N is released halfway between two rising clock edges. The run ends
+* half a period after clock 17, past the first code change at clock 16.
+vtest test_source 0 pwl(0 0 {test_on} 0 {test_on+200p} {vdd})
+rtest test_source test 500
+vreset reset_source 0 pwl(0 0 {reset_off} 0 {reset_off+200p} {vdd})
+rreset reset_source rst_n 500
+vclock clock_source 0 pulse(0 {vdd} {period/2} 200p 200p {period/2-200p} {period})
+rclock clock_source tclk 500
+ctbus tbus 0 5p
+
+* DUT, ROUTED SEQUENCER AND LOAD
+xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
++ vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
+xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 denlog_seq_routed
+xload wl vd 0 wl_load
+
+.tran 0.1n {reset_off+17.5*period} 0 1n
+
+.control
+set num_threads=1
+set filetype=binary
+save time v(vdd) v(vddt) v(tclk) v(rst_n) v(strobe) v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4)
+run
+write header.raw v(vdd) v(vddt) v(tclk) v(rst_n) v(strobe) v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4)
+.endc
+.end
