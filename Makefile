@@ -16,9 +16,9 @@ SIGNOFF_CORNER := $(SIGNOFF_CORNER_$(CORNER))
 VREF := $(shell $(PYTHON) -c "print(round(0.4 * ($(TEMP) + 273.15) / 300.15, 6))")
 AT := --corner $(SIGNOFF_CORNER) --samples 0 --at temp=$(TEMP) --at vref=$(VREF)
 
-.PHONY: all tables layout pex layout-plot sim wake testmode test check-corner clean
+.PHONY: all tables layout pex layout-plot sim wake testmode test check-corner clean flow flow-figures seq
 
-all: build/denlog_seq.vvp tables layout
+all: build/denlog_seq.vvp tables layout flow
 
 build:
 	mkdir -p build
@@ -41,6 +41,40 @@ layout-plot: layout
 # SEQUENCER FOR D_COSIM
 build/denlog_seq.vvp: rtl/denlog_seq.sv | build
 	iverilog -g2012 -o $@ $<
+
+# SEQUENCER FLOW
+FLOW_NETLIST := build/flow/denlog_seq.v
+FLOW_SOURCES := rtl/denlog_seq.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl scripts/flow.sh
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	scripts/flow.sh
+
+flow-figures: flow
+	$(PYTHON) scripts/seq_figures.py flow build/flow
+
+# SEQUENCER TESTBENCHES ON THE RTL AND THE ROUTED NETLIST
+PDK_ROOT ?= /opt/pdk
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+SEQ_BENCH := tests/seq
+SEQ_RTL := rtl/denlog_seq.sv
+SEQ_GATES := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(FLOW_NETLIST)
+
+# Every run starts from an empty folder, so a log that a failed run left behind is never read.
+seq: $(FLOW_NETLIST)
+	rm -rf build/seq
+	mkdir -p build/seq
+	iverilog -g2012 -o build/seq/check_rtl.vvp -s seq_check_tb $(SEQ_BENCH)/seq_model.sv $(SEQ_BENCH)/seq_check_tb.sv $(SEQ_RTL)
+	iverilog -g2012 -o build/seq/check_gates.vvp -s seq_check_tb $(SEQ_BENCH)/seq_model.sv $(SEQ_BENCH)/seq_check_tb.sv $(SEQ_GATES)
+	iverilog -g2012 -o build/seq/reset_rtl.vvp -s seq_reset_tb $(SEQ_BENCH)/seq_reset_tb.sv $(SEQ_RTL)
+	iverilog -g2012 -o build/seq/reset_gates.vvp -s seq_reset_tb $(SEQ_BENCH)/seq_reset_tb.sv $(SEQ_GATES)
+	for run in check_rtl check_gates reset_rtl reset_gates; do \
+	  vvp -n build/seq/$$run.vvp >build/seq/$$run.log || exit 1; \
+	done
+	$(PYTHON) scripts/seq_figures.py seq \
+	  --check build/seq/check_rtl.log build/seq/check_gates.log \
+	  --reset build/seq/reset_rtl.log build/seq/reset_gates.log
 
 # SIMULATION AT ONE CORNER
 check-corner:

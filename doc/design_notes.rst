@@ -101,3 +101,27 @@ Microvolts read as a unit slip
 The hold rows first came back unmeasured, because signoff took figures of a few thousandths of a millivolt for a
 missing unit prefix. The hold bench lists pd_mv and en_mv under ``as_printed``, since a held word line really does
 sit at microvolts.
+
+Unknown outputs reported on a known sequencer
+---------------------------------------------
+
+The first run of the self-checking testbench on the RTL counted 5760 failures, every one an "unknown output" on
+outputs that printed as plain 0 and 1. Icarus 13 returned 1 from ``$isunknown`` on the concatenation
+``{tcode, strobe}`` even though no bit was x or z. The testbench now tests the reduction XOR of the outputs against
+x, the reset test counts unknown bits one at a time, and neither uses ``$isunknown``. The same testbench then
+counted no failure on the RTL or on the routed netlist (``make seq``).
+
+Slack of one corner out of a two-corner session
+------------------------------------------------
+
+The stock flow loads the slow and fast Liberty in one session, and its finish report gives the worst slack over
+both, so the report alone cannot tell which corner a slack belongs to. ``report_worst_slack -corner`` is refused by
+the OpenROAD installed here (STA-0562). The flow now sources flow/corner_slack.tcl after its final report, which
+lists ``report_checks -corner`` for each corner and each of setup and hold into 6_corner_slack.rpt.
+
+Cut slack report read as whole
+------------------------------
+
+In a unit test, a per-corner slack report cut after the fast corner's asynchronous hold group still parsed, and
+gave a hold slack of 19.6 ns in place of the worst one. The report now ends with its own closing line, and the figure script fails
+on a report without it.
