@@ -5,6 +5,8 @@ CONFIG := signoff/denlog.toml
 CORE_CONFIG := signoff/denlog_core.toml
 CORE_CELLS := denlog_ladder denlog_footer denlog_tree
 SIM_BENCHES ?= law testmode
+FLOW_NETLIST := build/flow/denlog_seq.v
+ROUTED_SPICE := build/flow/denlog_seq_routed.sp
 
 # process corner to the locked corner that carries its supply and resistor corner
 SIGNOFF_CORNER_tt := tt
@@ -18,7 +20,7 @@ AT := --corner $(SIGNOFF_CORNER) --samples 0 --at temp=$(TEMP) --at vref=$(VREF)
 
 .PHONY: all tables layout pex layout-plot sim wake testmode test check-corner clean flow flow-figures seq
 
-all: build/denlog_seq.vvp tables layout flow
+all: build/denlog_seq.vvp tables layout flow $(ROUTED_SPICE)
 
 build:
 	mkdir -p build
@@ -43,13 +45,16 @@ build/denlog_seq.vvp: rtl/denlog_seq.sv | build
 	iverilog -g2012 -o $@ $<
 
 # SEQUENCER FLOW
-FLOW_NETLIST := build/flow/denlog_seq.v
 FLOW_SOURCES := rtl/denlog_seq.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl scripts/flow.sh
 
 flow: $(FLOW_NETLIST)
 
 $(FLOW_NETLIST): $(FLOW_SOURCES)
 	scripts/flow.sh
+
+# the routed netlist at transistor level, for the benches that put the sequencer on VDDT
+$(ROUTED_SPICE): $(FLOW_NETLIST) scripts/routed_spice.py
+	$(PYTHON) scripts/routed_spice.py $< $@
 
 flow-figures: flow
 	$(PYTHON) scripts/seq_figures.py flow build/flow
