@@ -16,9 +16,9 @@ SIGNOFF_CORNER := $(SIGNOFF_CORNER_$(CORNER))
 VREF := $(shell $(PYTHON) -c "print(round(0.4 * ($(TEMP) + 273.15) / 300.15, 6))")
 AT := --corner $(SIGNOFF_CORNER) --samples 0 --at temp=$(TEMP) --at vref=$(VREF)
 
-.PHONY: all tables layout pex layout-plot sim wake testmode test check-corner clean
+.PHONY: all tables layout pex layout-plot model sim wake testmode test check-corner clean
 
-all: build/denlog_seq.vvp tables layout
+all: build/denlog_seq.vvp tables layout model
 
 build:
 	mkdir -p build
@@ -41,6 +41,13 @@ layout-plot: layout
 # SEQUENCER FOR D_COSIM
 build/denlog_seq.vvp: rtl/denlog_seq.sv | build
 	iverilog -g2012 -o $@ $<
+
+# VERILOG-A MODEL
+model: build/model/denlog.osdi
+
+build/model/denlog.osdi: model/denlog.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # SIMULATION AT ONE CORNER
 check-corner:

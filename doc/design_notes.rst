@@ -101,3 +101,33 @@ Microvolts read as a unit slip
 The hold rows first came back unmeasured, because signoff took figures of a few thousandths of a millivolt for a
 missing unit prefix. The hold bench lists pd_mv and en_mv under ``as_printed``, since a held word line really does
 sit at microvolts.
+
+Model output resistance without the ladder
+------------------------------------------
+
+The model's output resistance was first taken from the tree, decode, output stage and test block alone, with
+every tap held by an ideal source. That gave 6.4 to 7.5 kOhm over the codes at tt, while the ladder itself puts
+up to 25.4 kOhm behind a tap (code 3). A model built on it would have settled about four times faster than the
+circuit at the low codes. The model bench now also drives an AC current into each tap of the ladder and footer
+block and adds that tap's source resistance to the tree's. The output resistance and capacitance are taken at the
+code with the longest time constant, which is code 3 (32.1 kOhm and 17.3 fF at tt, single ``signoff sim`` run of
+the model bench on the extracted core). The static figures did not move, because the word line carries no DC
+current.
+
+Whole-circuit MAC column too slow to expand
+-------------------------------------------
+
+The first MAC column of 16 whole macros spent 61 s of a 78 s model bench at tt, almost all of it in ngspice's
+subcircuit and parameter expansion. That step grows with the square of the deck's size (0.7 s for one macro,
+4.2 s for four, 21.6 s for eight and 64 s for sixteen), while the eleven operating points took about 1.5 s each.
+The bench now runs the column as four decks of four macros. The bit line is an ideal source at VDD/2, so the
+column current is the sum over the four decks, and the figures were unchanged to the printed digits. The model
+bench then took 30 s at tt and about 18 s at ss_cold and ff_hot on one core. These are single ``signoff sim``
+runs of the model bench on the extracted core.
+
+Model agreement read as a unit slip
+-----------------------------------
+
+The model_agreement row first came back unmeasured, because the model and the whole circuit agree to a fraction of
+a microvolt (0.26 uV at tt) and signoff took that for a missing unit prefix. The model bench lists agreement_mv
+under ``as_printed``, in the same way as the hold bench.

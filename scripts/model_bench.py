@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+
+import csv
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import BAND, CODES, MeasureError, access_figures, law, law_levels  # noqa: E402
+from ngraw import RawError, read_raw, vector  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+OSDI = os.path.join(ROOT, "build", "model", "denlog.osdi")
+LAW_DECK = os.path.join(ROOT, "benches", "law.sp")
+WIRES = os.path.join(ROOT, "spice", "denlog_wires.sp")
+PARENTS = [os.path.join(ROOT, "spice", "denlog_core.sp"), WIRES, os.path.join(ROOT, "spice", "denlog.sp")]
+
+BITS = 5
+TAPS = 31
+PROBE_FREQUENCY = 1e6  # Hz, far below the output pole
+ROWS = 16
+VECTORS = 200
+CIRCUIT_VECTORS = 10
+SEED = 2718
+CIRCUIT_CORNER = "tt"
+GROUP = 4  # whole macros a deck
+ACCESS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+MODEL = "denlog_va"
+
+
+class SimulationError(Exception):
+    pass
+
+
+# FIGURES
+
+def law_errors(level, vref):
+    """Log-law error of every code, V, from a dict of levels that must hold codes 0 to 31."""
+    missing = sorted(set(range(CODES)) - set(level))
+    if missing:
+        raise MeasureError(f"no level at codes {missing}")
+    return np.array([level[k] - law(k, vref) for k in range(CODES)])
+
+
+def agreement_mv(model_level, circuit_level, vref):
+    """Worst difference between the model's and the whole circuit's log-law errors, mV."""
+    difference = law_errors(model_level, vref) - law_errors(circuit_level, vref)
+    return float(np.max(np.abs(difference))) * 1e3
+
+
+def error_mv(level, vref):
+    """Worst log-law error, mV."""
+    return float(np.max(np.abs(law_errors(level, vref)))) * 1e3
+
+
+def mac_errors(ideal, column):
+    """Worst and rms relative error of the column currents against the ideal ones, %."""
+    ideal = np.asarray(ideal, dtype=float)
+    column = np.asarray(column, dtype=float)
+    if ideal.shape != column.shape or ideal.size == 0:
+        raise MeasureError(f"{column.size} column currents against {ideal.size} ideal ones")
+    if np.any(ideal <= 0):
+        raise MeasureError(f"no ideal current at vectors {np.nonzero(ideal <= 0)[0].tolist()}")
+    error = (column - ideal) / ideal
+    return {"worst_pct": float(np.max(np.abs(error))) * 100, "rms_pct": float(np.sqrt(np.mean(error ** 2))) * 100}
+
+
+def code_vectors(seed=SEED, count=VECTORS, rows=ROWS):
+    """Random codes for the column, one row of ROWS codes per vector."""
+    return np.random.default_rng(seed).integers(0, CODES, size=(count, rows))
+
+
+# RESULT FILES
+
+def read_taps(path):
+    """Tap voltages of codes 0 to 31 from the ladder's operating point. Code 0 is ground through the tree."""
+    plot = read_raw(path)
+    taps = [0.0] + [float(vector(plot, f"v(t{k})")[0]) for k in range(1, TAPS + 1)]
+    if any(b <= a for a, b in zip(taps[1:], taps[2:])):
+        raise MeasureError(f"taps not rising: {[round(v * 1e3, 3) for v in taps]} mV")
+    return taps
+
+
+def read_sources(path):
+    """Source resistance of every tap, Ohm, with code 0 on ground."""
+    source = vector(read_raw(path), "source")
+    if len(source) != TAPS:
+        raise MeasureError(f"{len(source)} tap resistances, expected {TAPS}")
+    if np.any(source <= 0):
+        raise MeasureError(f"tap resistance not positive at codes {(np.nonzero(source <= 0)[0] + 1).tolist()}")
+    return np.concatenate(([0.0], source))
+
+
+def read_output(path, taps):
+    """Output resistance and capacitance of every code, each from its own operating point and AC point."""
+    plot = read_raw(path)
+    codes = np.rint(vector(plot, "code")).astype(int)
+    if sorted(codes.tolist()) != list(range(CODES)):
+        raise MeasureError(f"output points at codes {codes.tolist()}, expected 0 to {CODES - 1} once each")
+    level = vector(plot, "level")
+    resistance = vector(plot, "resistance")
+    capacitance = vector(plot, "capacitance")
+    for k, volts in zip(codes, level):
+        if abs(volts - taps[k]) > BAND:
+            raise MeasureError(f"WL at {volts * 1e3:.3f} mV at code {k}, {abs(volts - taps[k]) * 1e3:.3f} mV "
+                               f"from its tap")
+    if np.any(resistance <= 0) or np.any(capacitance <= 0):
+        raise MeasureError("output resistance or capacitance not positive")
+    order = np.argsort(codes)
+    return resistance[order], capacitance[order]
+
+
+def read_column(path, codes, expected):
+    """Column current of the unit vector, then of every vector in CODES. Each row's word line must sit
+    within the band of EXPECTED at its code, since a failed operating point lands anywhere."""
+    plot = read_raw(path)
+    column = vector(plot, "column")
+    if len(column) != len(codes) + 1:
+        raise MeasureError(f"{len(column)} column currents for {len(codes) + 1} vectors")
+    applied = np.vstack([np.ones((1, codes.shape[1]), dtype=int), codes])
+    for row in range(codes.shape[1]):
+        level = vector(plot, f"level{row + 1}")
+        target = np.array([expected[k] for k in applied[:, row]])
+        if len(level) != len(target):
+            raise MeasureError(f"{len(level)} levels of row {row + 1} for {len(target)} vectors")
+        wrong = np.nonzero(np.abs(level - target) > BAND)[0]
+        if len(wrong):
+            raise MeasureError(f"row {row + 1} at {level[wrong[0]] * 1e3:.3f} mV in vector {wrong[0]}, "
+                               f"expected {target[wrong[0]] * 1e3:.3f} mV")
+    if np.any(column <= 0):
+        raise MeasureError("no column current")
+    return column[0] / codes.shape[1], column[1:]
+
+
+# DECKS
+
+def includes(*paths):
+    return [f".include {path}" for path in paths]
+
+
+def preamble():
+    return includes(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def select_sources(prefix, code, vdd):
+    return [f"alter {prefix}{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(BITS)]
+
+
+def tap_deck():
+    """Operating point of the ladder and footer, then the source resistance of every tap from an AC current
+    into that tap alone."""
+    taps = range(1, TAPS + 1)
+    lines = ["denlog model bench: taps of the ladder and footer", *preamble(), "",
+             "vreference vref_source 0 {vref}", "rreference vref_source vref 10", "vfoot foot 0 {vdd}",
+             "xladder vref bot " + " ".join(f"t{k}" for k in taps) + " 0 denlog_ladder",
+             "xfooter bot foot 0 denlog_footer"]
+    lines += [f"iprobe{k} 0 t{k} dc 0 ac 0" for k in taps]
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary", "op",
+              "write taps.raw " + " ".join(f"v(t{k})" for k in taps),
+              "setplot new", "set results = $curplot", f"let source = vector({TAPS})"]
+    for k in taps:
+        lines += [f"alter iprobe{k} acmag = 1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+                  "set point = $curplot", "setplot $results",
+                  f"let source[{k - 1}] = real({{$point}}.v(t{k}))", "destroy $point", f"alter iprobe{k} acmag = 0"]
+    lines += ["write sources.raw source", ".endc", ".end"]
+    return lines
+
+
+def output_deck(taps, vdd):
+    """Tree, decode, output stage and test block with the taps held by ideal sources. An AC current into
+    WL gives the admittance of every code."""
+    lines = ["denlog model bench: output resistance and capacitance", *preamble(), *includes(WIRES), "",
+             "vsupply vdd 0 {vdd}", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
+             "vreference vref 0 {vref}", "rseqstrobe seqstrobe 0 500"]
+    lines += [f"vtap{k} t{k} 0 {taps[k]:.9g}" for k in range(1, TAPS + 1)]
+    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(BITS)]
+    lines += [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)]
+    lines += ["iprobe 0 wl dc 0 ac 1",
+              "xdecode code0 code1 code2 code3 code4 tcode0 tcode1 tcode2 tcode3 tcode4 test en pd",
+              "+ s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vdd 0 denlog_decode",
+              "xtree " + " ".join(f"t{k}" for k in range(1, TAPS + 1)),
+              "+ wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 0 denlog_tree",
+              "xout wl hold 0 denlog_out",
+              "xtest wl tbus test seqstrobe strobe vddt vdd 0 denlog_test",
+              "xwires vref wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold 0 denlog_wires", "",
+              ".control", "set num_threads=1", "set filetype=binary",
+              "setplot new", "set results = $curplot",
+              f"let code = vector({CODES})", f"let level = vector({CODES})",
+              f"let resistance = vector({CODES})", f"let capacitance = vector({CODES})"]
+    for k in range(CODES):
+        lines += select_sources("vcode", k, vdd)
+        lines += ["op", "set point = $curplot", "setplot $results",
+                  f"let code[{k}] = {k}", f"let level[{k}] = {{$point}}.v(wl)", "destroy $point",
+                  f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}", "set point = $curplot", "setplot $results",
+                  "let admittance = 1 / {$point}.v(wl)",
+                  f"let resistance[{k}] = 1 / real(admittance)",
+                  f"let capacitance[{k}] = imag(admittance) / {2 * np.pi * PROBE_FREQUENCY:.9g}",
+                  "destroy $point"]
+    lines += ["write output.raw code level resistance capacitance", ".endc", ".end"]
+    return lines
+
+
+def model_card(taps, resistance, capacitance, vdd):
+    values = " ".join(f"v{k}={volts:.9g}" for k, volts in enumerate(taps))
+    return f".model {MODEL} denlog {values} r_out={resistance:.6g} c_out={capacitance:.6g} vdd={vdd:g}"
+
+
+def law_stimulus(title, head, dut=None, control=()):
+    """The law bench's deck under a new TITLE with HEAD after it, the project's paths made absolute, its
+    DUT swapped for the lines of DUT if given, and the lines of CONTROL first in its control section."""
+    with open(LAW_DECK) as handle:
+        source = handle.read().replace("$ROOT", ROOT).splitlines()
+    body = []
+    found = {"dut": 0, "control": 0}
+    skipping = False
+    for line in source[1:]:
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        if dut is not None and line.split()[:1] == ["xdut"]:
+            found["dut"] += 1
+            body += dut
+            skipping = True
+            continue
+        body.append(line)
+        if line.strip().lower() == ".control":
+            found["control"] += 1
+            body += list(control)
+    if found["control"] != 1 or (dut is not None and found["dut"] != 1):
+        raise SimulationError(f"{LAW_DECK}: expected one xdut and one .control, found {found}")
+    return [title, *head, *body]
+
+
+def column_control(sources, currents, levels, codes, vdd, raw):
+    """Operating points of the unit vector (every row at code 1) and then of each vector of CODES."""
+    count = len(codes) + 1
+    lines = ["option abstol=1e-18", "setplot new", "set results = $curplot", f"let column = vector({count})"]
+    lines += [f"let level{row + 1} = vector({count})" for row in range(len(sources))]
+    applied = np.vstack([np.ones((1, codes.shape[1]), dtype=int), codes])
+    previous = np.zeros_like(applied[0])
+    for index, vector_codes in enumerate(applied):
+        for row, code in enumerate(vector_codes):
+            for bit in range(BITS):
+                level = (code >> bit) & 1
+                if index == 0 or level != (previous[row] >> bit) & 1:
+                    lines.append(f"alter {sources[row]}{bit} dc = {vdd * level:g}")
+        previous = vector_codes
+        lines += ["op", "set point = $curplot", "setplot $results",
+                  f"let column[{index}] = " + " + ".join(currents)]
+        lines += [f"let level{row + 1}[{index}] = {{$point}}.{net}" for row, net in enumerate(levels)]
+        lines.append("destroy $point")
+    lines.append(f"write {raw} column " + " ".join(f"level{row + 1}" for row in range(len(sources))))
+    return lines
+
+
+def model_column_deck(card, codes, vdd):
+    lines = ["denlog model bench: MAC column of models", *preamble(), card, "", "vbitline bitline 0 {vdd/2}"]
+    for row in range(1, ROWS + 1):
+        lines += [f"vrow{row}bit{bit} row{row}code{bit} 0 0" for bit in range(BITS)]
+        lines.append(f"nrow{row} " + " ".join(f"row{row}code{bit}" for bit in range(BITS)) +
+                     f" row{row}wl 0 {MODEL}")
+        lines.append(f"xrow{row}cell bitline row{row}wl 0 0 {ACCESS}")
+    lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set filetype=binary"]
+    lines += column_control([f"vrow{row}bit" for row in range(1, ROWS + 1)],
+                            [f"@m.xrow{row}cell.msky130_fd_pr__nfet_01v8[id]" for row in range(1, ROWS + 1)],
+                            [f"v(row{row}wl)" for row in range(1, ROWS + 1)], codes, vdd, "column.raw")
+    lines += [".endc", ".end"]
+    return lines
+
+
+def circuit_column_deck(codes, vdd, rows, raw):
+    """Whole macros on ROWS of the column, each with its own VREF behind 10 Ohm as on the law bench."""
+    lines = ["denlog model bench: MAC column of whole circuits", *preamble(), *includes(*PARENTS), "",
+             "vsupply vdd 0 {vdd}", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
+             "rseqstrobe seqstrobe 0 500", "vbitline bitline 0 {vdd/2}"]
+    lines += [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)]
+    for row in rows:
+        lines += [f"vrow{row}ref row{row}source 0 {{vref}}", f"rrow{row}ref row{row}source row{row}vref 10"]
+        lines += [f"vrow{row}bit{bit} row{row}code{bit} 0 0" for bit in range(BITS)]
+        lines += [f"xrow{row} vdd 0 row{row}vref " + " ".join(f"row{row}code{bit}" for bit in range(BITS)) +
+                  f" en pd test row{row}strobe row{row}wl tbus",
+                  f"+ row{row}vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog",
+                  f"xrow{row}cell bitline row{row}wl 0 0 {ACCESS}"]
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
+    lines += column_control([f"vrow{row}bit" for row in rows],
+                            [f"@m.xrow{row}cell.msky130_fd_pr__nfet_01v8[id]" for row in rows],
+                            [f"v(row{row}wl)" for row in rows], codes[:, [row - 1 for row in rows]], vdd, raw)
+    lines += [".endc", ".end"]
+    return lines
+
+
+# RUNS
+
+FATAL = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|"
+                   r"no such vector|unknown (model|subckt|parameter)|could not find", re.IGNORECASE)
+
+
+def simulate(folder, name, lines, outputs):
+    """Write deck NAME in FOLDER, run it and check that it wrote OUTPUTS."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    started = time.monotonic()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if result.returncode != 0 or fatal:
+        reason = fatal[0] if fatal else f"exit status {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}), see {log}")
+    for output in outputs:
+        if not os.path.exists(os.path.join(folder, output)):
+            raise SimulationError(f"{name}: ngspice wrote no {output}, see {log}")
+    print(f"model: {name} took {time.monotonic() - started:.1f} s", file=sys.stderr)
+    return [os.path.join(folder, output) for output in outputs]
+
+
+def write_csv(path, codes, ideal, column, circuit_ideal=None, circuit=None):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["vector", "code_sum", "ideal_a", "column_a", "circuit_ideal_a", "circuit_a"])
+        for index, row in enumerate(codes):
+            extra = ["", ""]
+            if circuit is not None and index < len(circuit):
+                extra = [f"{circuit_ideal[index]:.6e}", f"{circuit[index]:.6e}"]
+            writer.writerow([index, int(row.sum()), f"{ideal[index]:.6e}", f"{column[index]:.6e}", *extra])
+
+
+def bench(folder, corner, vref, vdd):
+    if not os.path.exists(OSDI):
+        raise SimulationError(f"{OSDI} is missing, run make model")
+    figures = {}
+
+    # LADDER TAPS
+    tap_raw, source_raw = simulate(folder, "taps", tap_deck(), ["taps.raw", "sources.raw"])
+    taps = read_taps(tap_raw)
+    source = read_sources(source_raw)
+
+    # OUTPUT RESISTANCE AND CAPACITANCE
+    # One pair serves every code, so it is taken at the code with the longest time constant.
+    tree, capacitance = read_output(*simulate(folder, "output", output_deck(taps, vdd), ["output.raw"]), taps)
+    resistance = source + tree
+    worst = int(np.argmax(resistance * capacitance))
+    card = model_card(taps, resistance[worst], capacitance[worst], vdd)
+    with open(os.path.join(folder, "denlog_model.lib"), "w") as handle:
+        handle.write(card + "\n")
+    figures["r_out_kohm"] = resistance[worst] * 1e-3
+    figures["c_out_ff"] = capacitance[worst] * 1e15
+
+    # MODEL ON THE LAW STIMULUS
+    instance = ["ndut code0 code1 code2 code3 code4 wl 0 " + MODEL]
+    deck = law_stimulus("denlog model bench: model on the law stimulus", [*preamble(), card], instance,
+                        [f"pre_osdi {OSDI}"])
+    model_folder = os.path.join(folder, "model")
+    os.makedirs(model_folder, exist_ok=True)
+    model_raw, _ = simulate(model_folder, "law", deck, ["law.raw", "law_op.raw"])
+    model_level = law_levels(read_raw(model_raw), vdd)
+
+    # WHOLE CIRCUIT ON THE LAW STIMULUS
+    deck = law_stimulus("denlog model bench: whole circuit on the law stimulus", preamble())
+    circuit_folder = os.path.join(folder, "circuit")
+    os.makedirs(circuit_folder, exist_ok=True)
+    circuit_raw, circuit_op = simulate(circuit_folder, "law", deck, ["law.raw", "law_op.raw"])
+    circuit_level = law_levels(read_raw(circuit_raw), vdd)
+
+    figures["agreement_mv"] = agreement_mv(model_level, circuit_level, vref)
+    figures["error_mv"] = error_mv(model_level, vref)
+    figures.update(access_figures(read_raw(circuit_op), circuit_level))
+
+    # MAC COLUMN OF MODELS
+    codes = code_vectors()
+    column_raw, = simulate(folder, "column", model_column_deck(card, codes, vdd), ["column.raw"])
+    unit, column = read_column(column_raw, codes, taps)
+    ideal = codes.sum(axis=1) * unit
+    for name, value in mac_errors(ideal, column).items():
+        figures[f"mac_{name}"] = value
+
+    # MAC COLUMN OF WHOLE CIRCUITS
+    circuit_ideal = circuit = None
+    if corner == CIRCUIT_CORNER:
+        first = codes[:CIRCUIT_VECTORS]
+        circuit_unit = 0.0
+        circuit = np.zeros(CIRCUIT_VECTORS)
+        # ngspice expands subcircuits in a time that grows with the square of the deck (64 s for 16 macros,
+        # 4 s for 4), so the rows run in decks of GROUP. The bit line is an ideal source, so the column
+        # current is the sum over the decks.
+        for start in range(0, ROWS, GROUP):
+            rows = list(range(start + 1, start + GROUP + 1))
+            name = f"circuit_rows{rows[0]}to{rows[-1]}"
+            raw, = simulate(folder, name, circuit_column_deck(first, vdd, rows, f"{name}.raw"), [f"{name}.raw"])
+            unit, current = read_column(raw, first[:, start:start + GROUP], circuit_level)
+            circuit_unit += unit * GROUP / ROWS
+            circuit += current
+        circuit_ideal = first.sum(axis=1) * circuit_unit
+        for name, value in mac_errors(circuit_ideal, circuit).items():
+            figures[f"mac_circuit_{name}"] = value
+        for name, value in mac_errors(ideal[:CIRCUIT_VECTORS], column[:CIRCUIT_VECTORS]).items():
+            figures[f"mac_model10_{name}"] = value
+
+    write_csv(os.path.join(folder, "mac.csv"), codes, ideal, column, circuit_ideal, circuit)
+    return figures
+
+
+def main():
+    started = time.monotonic()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vref = float(os.environ["SIGNOFF_VREF"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = bench(folder, corner, vref, vdd)
+    except KeyError as error:
+        print(f"model: environment variable {error} is not set", file=sys.stderr)
+        return 1
+    except (RawError, MeasureError, SimulationError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model: {corner} took {time.monotonic() - started:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
