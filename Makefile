@@ -18,9 +18,9 @@ SIGNOFF_CORNER := $(SIGNOFF_CORNER_$(CORNER))
 VREF := $(shell $(PYTHON) -c "print(round(0.4 * ($(TEMP) + 273.15) / 300.15, 6))")
 AT := --corner $(SIGNOFF_CORNER) --samples 0 --at temp=$(TEMP) --at vref=$(VREF)
 
-.PHONY: all tables layout pex layout-plot sim wake testmode test check-corner clean flow flow-figures seq
+.PHONY: all tables layout pex layout-plot model sim wake testmode test check-corner clean flow flow-figures seq
 
-all: build/denlog_seq.vvp tables layout flow $(ROUTED_SPICE)
+all: build/denlog_seq.vvp tables layout model flow $(ROUTED_SPICE)
 
 build:
 	mkdir -p build
@@ -43,6 +43,13 @@ layout-plot: layout
 # SEQUENCER FOR D_COSIM
 build/denlog_seq.vvp: rtl/denlog_seq.sv | build
 	iverilog -g2012 -o $@ $<
+
+# VERILOG-A MODEL
+model: build/model/denlog.osdi
+
+build/model/denlog.osdi: model/denlog.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # SEQUENCER FLOW
 FLOW_SOURCES := rtl/denlog_seq.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl scripts/flow.sh
