@@ -155,3 +155,18 @@ Model agreement read as a unit slip
 The model_agreement row first came back unmeasured, because the model and the whole circuit agree to a fraction of
 a microvolt (0.26 uV at tt) and signoff took that for a missing unit prefix. The model bench lists agreement_mv
 under ``as_printed``, in the same way as the hold bench.
+
+VDDT dips at the routed sequencer's clock edges
+-----------------------------------------------
+
+The header was first sized at W 16 for the sequencer's average current, with the RTL and a 1 pF rail standing in
+for the cells. Once the routed netlist sat on VDDT at transistor level, each clock edge pulled VDDT down for a few
+hundred picoseconds, because the clock buffers and flip-flops draw milliamperes at the edge and nothing but the
+cells' own capacitance holds the rail. The header bench gave dips of 208 mV at tt, 176 mV at ss, 85 C, 1.62 V and
+270 mV at ff_hot, which took VDDT to 1.44 V at ss, below the 1.60 V Liberty that the flow then timed the slow
+corner with. The sequence itself was still right. We widened the header to W 48 (the dips fell to 91 mV at tt,
+71 mV at ss, 85 C, 1.62 V and 117 mV at ff_hot) and time the flow's slow corner with the 1.44 V Liberty, so the
+lowest VDDT of the header bench (1.549 V at ss, 85 C, 1.62 V) stays above the voltage at which the timing is signed.
+The rows header_rail and header_rail_ss_hot hold that. The wider header adds about 0.02 nA to the power-down
+current at ff_hot (0.893 nA). These are single ``signoff sim`` runs of the header and supply benches, with the
+ladder, footer and tree extracted.

@@ -10,9 +10,10 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# At 1.60 V the ss cells are slower at -40 C than at 100 C, so the cold view is the slow corner.
+# The clock edges pull VDDT about 0.1 V below the lowest VDD of 1.62 V behind the header, so the slow corner is
+# timed at 1.44 V. The ss cells are slower at -40 C than at 100 C on this netlist.
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN

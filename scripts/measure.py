@@ -323,7 +323,7 @@ def clock_interval(edges, when):
 
 def header_figures(plot, vref, vdd):
     """sequence_errors: first strobe and first code change on the wrong clock, or a code other than 0 and
-    then 1; droop_mv: largest drop of VDDT below VDD from the reset release to the end."""
+    then 1; vddt_min_v and droop_mv: lowest VDDT and largest drop below VDD from the reset release to the end."""
     time = vector(plot, "time")
     code = code_trace(plot, vdd, prefix="tcode")
     strobe = vector(plot, "v(strobe)")
@@ -359,7 +359,7 @@ def header_figures(plot, vref, vdd):
     supply = vector(plot, "v(vdd)")
     rail = vector(plot, "v(vddt)")
     droop = float(np.max(supply[window] - rail[window]))
-    return {"sequence_errors": errors, "droop_mv": droop * 1e3}
+    return {"sequence_errors": errors, "vddt_min_v": float(np.min(rail[window])), "droop_mv": droop * 1e3}
 
 
 def core_figures(plot, vref, vdd):

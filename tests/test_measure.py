@@ -555,6 +555,7 @@ def test_header_known_answer(tmp_path):
     figures = run(tmp_path, "header", header_case())
     assert figures["sequence_errors"] == 0
     assert figures["droop_mv"] == pytest.approx(150, abs=1e-6)
+    assert figures["vddt_min_v"] == pytest.approx(VDD - 0.15, abs=1e-9)
 
 
 def test_header_counts_a_strobe_one_clock_early(tmp_path):
@@ -574,6 +575,7 @@ def test_header_worst_dip_in_both_orders(tmp_path):
     second = run(tmp_path, "header", header_case(dips=((1.3e-6, 0.05), (2.1e-6, 0.2))))
     assert first["droop_mv"] == pytest.approx(200, abs=1e-6)
     assert second["droop_mv"] == pytest.approx(200, abs=1e-6)
+    assert first["vddt_min_v"] == second["vddt_min_v"] == pytest.approx(VDD - 0.2, abs=1e-9)
 
 
 def test_header_ignores_the_rail_before_the_release(tmp_path):
