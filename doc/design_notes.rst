@@ -170,3 +170,14 @@ lowest VDDT of the header bench (1.549 V at ss, 85 C, 1.62 V) stays above the vo
 The rows header_rail and header_rail_ss_hot hold that. The wider header adds about 0.02 nA to the power-down
 current at ff_hot (0.893 nA). These are single ``signoff sim`` runs of the header and supply benches, with the
 ladder, footer and tree extracted.
+
+Header polarity fault no longer seen by the power-down current
+--------------------------------------------------------------
+
+The planted fault that drives the header's gate from TEST instead of its complement used to fail sleep_current,
+while the sequencer's rail carried the RTL's port cells. With the routed netlist at transistor level on VDDT, the
+powered sequencer at ff_hot costs 8.14 nA in power-down against 0.893 nA with the header off (single ``signoff
+sim`` runs of the supply bench), so the slip passes the 100 nA row. The hand estimate of about 7 nA per flip-flop
+was pessimistic, and the 43 routed cells leak about 7.3 nA in all. The header still stays off outside test mode,
+because it costs nothing. The same slip cuts the rail in test mode, where the header bench counts 2 sequence errors
+and VDDT sits at 0.56 V at tt, so the fault now names header_sequence.
