@@ -54,7 +54,7 @@ build/model/denlog.osdi: model/denlog.va
 # SEQUENCER FLOW
 FLOW_SOURCES := rtl/denlog_seq.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl scripts/flow.sh
 
-flow: $(FLOW_NETLIST)
+flow: $(FLOW_NETLIST) $(ROUTED_SPICE)
 
 $(FLOW_NETLIST): $(FLOW_SOURCES)
 	scripts/flow.sh

@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from build/signoff/sheet_corners (2026-12-23) and build/signoff/sheet_testmode (2026-12-23). Edit the generator, not this file.
+.. Written by scripts/datasheet.py from CI run F0 (2026-12-24). Edit the generator, not this file.
 
 denlog datasheet
 ================
@@ -110,8 +110,7 @@ Results
 
 The figures come from the following runs.
 
-- build/signoff/sheet_corners, made on 2026-12-23 by ``signoff sim``, which gives no verdict. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
-- build/signoff/sheet_testmode, made on 2026-12-23 by ``signoff sim``, which gives no verdict. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
+- CI run F0, made on 2026-12-24 by ``signoff run``, which ended SIGNOFF FAIL. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
 
 "Extracted core" means the ladder, footer and tree extracted from the layout, with the decode,
 output stage and test block as schematics and the estimated wires of the routes outside the core.
@@ -132,19 +131,27 @@ occur. The limits are the specification's.
      - from
    * - law_error
      - at most 2
-     - 0.09927 (tt)
-     - 0.09927
+     - 0.09925 (tt)
+     - 0.09925
      - 0.2045 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - law_error_stretch
      - at most 1 (stretch)
-     - 0.09927 (tt)
-     - 0.09927
+     - 0.09925 (tt)
+     - 0.09925
      - 0.2045 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
+     - extracted core
+   * - law_error_mismatch
+     - at most 3
+     - 0.3225
+     - 
+     - 1.384
+     - mV
+     - tt, 30 samples
      - extracted core
    * - monotonic
      - at least 0.5
@@ -154,34 +161,42 @@ occur. The limits are the specification's.
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
+   * - monotonic_mismatch
+     - at least 0.5
+     - 1.079
+     - 
+     - 1.247
+     - mV
+     - tt, 30 samples
+     - extracted core
    * - wake
      - at most 150
      - 8.185 (ss_cold)
-     - 8.823
-     - 8.921 (ff_hot)
+     - 8.845
+     - 8.923 (ff_hot)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - wake_stretch
      - at most 50 (stretch)
      - 8.185 (ss_cold)
-     - 8.823
-     - 8.921 (ff_hot)
+     - 8.845
+     - 8.923 (ff_hot)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - settle_rise
      - at most 60
-     - 2.022 (ff_hot)
-     - 2.366
-     - 2.943 (ss_cold)
+     - 2.023 (ff_hot)
+     - 2.368
+     - 2.944 (ss_cold)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - settle_fall
      - at most 60
-     - 1.322 (ff_hot)
-     - 1.654
+     - 1.318 (ff_hot)
+     - 1.648
      - 2.382 (ss_cold)
      - ns
      - tt, ss_cold, ff_hot
@@ -196,9 +211,9 @@ occur. The limits are the specification's.
      - extracted core
    * - sleep_current
      - at most 100
-     - 0.8725
+     - 0.8927
      - 
-     - 0.8725
+     - 0.8927
      - nA
      - ff_hot
      - extracted core
@@ -212,17 +227,81 @@ occur. The limits are the specification's.
      - extracted core
    * - main
      - at most 2
+     - 0.1049 (tt)
      - 0.1049
-     - 0.1049
-     - 0.1049
+     - 0.2191 (ss_cold)
      - mV
-     - tt
+     - tt, ss_cold, ff_hot
      - extracted core
+   * - model_agreement
+     - at most 0.5
+     - 0.0002561 (tt)
+     - 0.0002561
+     - 0.0009936 (ff_hot)
+     - mV
+     - tt, ss_cold, ff_hot
+     - model against the extracted core
+   * - seq_failures
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - logic levels
+     - RTL and routed netlist in Icarus
+   * - seq_unknowns
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - logic levels
+     - RTL and routed netlist in Icarus
+   * - flow_violations
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty
+     - routed sequencer, stock flow
+   * - setup_slack_slow
+     - at least 0
+     - 75.59
+     - 75.59
+     - 75.59
+     - ns
+     - slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty
+     - routed sequencer, stock flow
+   * - hold_slack_slow
+     - at least 0
+     - 1.601
+     - 1.601
+     - 1.601
+     - ns
+     - slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty
+     - routed sequencer, stock flow
+   * - setup_slack_fast
+     - at least 0
+     - 78.88
+     - 78.88
+     - 78.88
+     - ns
+     - slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty
+     - routed sequencer, stock flow
+   * - hold_slack_fast
+     - at least 0
+     - 0.1318
+     - 0.1318
+     - 0.1318
+     - ns
+     - slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty
+     - routed sequencer, stock flow
    * - strobe_idle
      - at most 50
-     - 4.211 (ss_cold)
-     - 7.121
-     - 7.121 (tt)
+     - 0.004633 (ss_cold)
+     - 0.01436
+     - 0.0737 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
@@ -237,15 +316,51 @@ occur. The limits are the specification's.
    * - hold_en
      - at most 1
      - 0.01183 (ss_cold)
-     - 0.01464
-     - 0.0269 (ff_hot)
+     - 0.01479
+     - 0.02767 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
-
-Some rows were measured at fewer corners than their limits name: main at tt alone (its limit names tt, ss_cold and ff_hot).
-
-These rows have no figure in the runs above, so they were not measured here: law_error_mismatch, monotonic_mismatch, model_agreement, seq_failures, seq_unknowns, flow_violations, setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast.
+   * - header_sequence
+     - at most 0
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     - 
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - header_rail
+     - at least 1.44
+     - 1.554 (ss_cold)
+     - 1.709
+     - 1.863 (ff_hot)
+     - V
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - header_sequence_ss_hot
+     - at most 0
+     - 0
+     - 
+     - 0
+     - 
+     - ss_cold
+     - extracted core
+   * - header_rail_ss_hot
+     - at least 1.44
+     - 1.549
+     - 
+     - 1.549
+     - V
+     - ss_cold
+     - extracted core
+   * - model_error
+     - at most 2
+     - 0.09921 (tt)
+     - 0.09921
+     - 0.2043 (ss_cold)
+     - mV
+     - tt, ss_cold, ff_hot
+     - model
 
 The benches also record figures that no row reads. The access current comes from an operating point
 at each code, per cell of the 16, and the exponent is the fitted slope of ln I against ln k over
@@ -274,15 +389,60 @@ These figures come from the extracted core.
      - 16.8 fA
      - 133 nA
    * - carry settling time
-     - 7.228 ns
-     - 8.194 ns
-     - 6.584 ns
+     - 7.223 ns
+     - 8.224 ns
+     - 6.588 ns
    * - carry overshoot above the final value
-     - 24.41 mV
+     - 24.42 mV
      - 20.83 mV
-     - 29.84 mV
+     - 29.83 mV
 
-The model bench is not in these runs, so no model figure is given.
+The model bench records the model's own law error and the error of the 16-row MAC column over
+its random code vectors, once with the model and once with the circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - log-law error of the model
+     - 0.09921 mV
+     - 0.2043 mV
+     - 0.1276 mV
+   * - MAC column error, worst vector, model
+     - 3.966 %
+     - 51.45 %
+     - 28.8 %
+   * - MAC column error, rms over the vectors, model
+     - 3.606 %
+     - 47.28 %
+     - 26.65 %
+   * - MAC column error, worst of the first 10 vectors, model
+     - 3.721 %
+     - not run
+     - not run
+   * - MAC column error, worst of the first 10 vectors, circuit
+     - 3.721 %
+     - not run
+     - not run
+   * - MAC column error, rms of the first 10 vectors, model
+     - 3.492 %
+     - not run
+     - not run
+   * - MAC column error, rms of the first 10 vectors, circuit
+     - 3.492 %
+     - not run
+     - not run
+   * - model output resistance
+     - 32.12 kOhm
+     - 34.94 kOhm
+     - 28.79 kOhm
+   * - model output capacitance
+     - 17.28 fF
+     - 18.05 fF
+     - 16.45 fF
 
 Static transfer
 ---------------
@@ -290,12 +450,12 @@ Static transfer
 .. figure:: datasheet/law.png
    :width: 100%
 
-   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, run build/signoff/sheet_corners of 2026-12-23, extracted core.
+   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, run CI run F0 of 2026-12-24, extracted core.
 
 .. figure:: datasheet/access.png
    :width: 100%
 
-   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). Run build/signoff/sheet_corners of 2026-12-23, extracted core.
+   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). Run CI run F0 of 2026-12-24, extracted core.
 
 Wake-up and settling
 --------------------
@@ -306,12 +466,12 @@ value. The settling rows use the word-line load with the test gate off.
 .. figure:: datasheet/wake.png
    :width: 100%
 
-   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. Run build/signoff/sheet_corners of 2026-12-23, extracted core.
+   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. Run CI run F0 of 2026-12-24, extracted core.
 
 .. figure:: datasheet/settle.png
    :width: 100%
 
-   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. Run build/signoff/sheet_corners of 2026-12-23, extracted core.
+   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. Run CI run F0 of 2026-12-24, extracted core.
 
 Test mode
 ---------
@@ -323,12 +483,15 @@ STROBE.
 .. figure:: datasheet/testmode.png
    :width: 100%
 
-   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.105 mV at code 31. Run build/signoff/sheet_testmode of 2026-12-23, extracted core.
+   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.105 mV at code 31. Run CI run F0 of 2026-12-24, extracted core.
 
 MAC column
 ----------
 
-The model bench is not in these runs, so the MAC column is not shown.
+.. figure:: datasheet/mac.png
+   :width: 100%
+
+   The 16-row MAC column against its ideal current. Top, column current against the ideal one. Bottom, the difference in percent of the ideal current for each random code vector, at tt, ss_cold and ff_hot. From the model bench, run CI run F0 of 2026-12-24. Dots are the model, and crosses, where the bench ran them, the whole circuit with the extracted core.
 
 Layout
 ------

@@ -34,6 +34,7 @@ LARGEST_PNG = 150_000   # bytes
 DPI = 100
 MAC_FILE = "mac.csv"
 MAC_COLUMNS = ["vector", "ideal_a", "column_a"]
+MAC_CIRCUIT_COLUMNS = ["circuit_ideal_a", "circuit_a"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # recorded figures, which no row reads
@@ -48,9 +49,22 @@ MODEL_RECORDED = [
     ("model.error_mv", "log-law error of the model", "mV"),
     ("model.mac_worst_pct", "MAC column error, worst vector, model", "%"),
     ("model.mac_rms_pct", "MAC column error, rms over the vectors, model", "%"),
-    ("model.mac_circuit_worst_pct", "MAC column error, worst vector, circuit", "%"),
-    ("model.mac_circuit_rms_pct", "MAC column error, rms over the vectors, circuit", "%"),
+    ("model.mac_model10_worst_pct", "MAC column error, worst of the first 10 vectors, model", "%"),
+    ("model.mac_circuit_worst_pct", "MAC column error, worst of the first 10 vectors, circuit", "%"),
+    ("model.mac_model10_rms_pct", "MAC column error, rms of the first 10 vectors, model", "%"),
+    ("model.mac_circuit_rms_pct", "MAC column error, rms of the first 10 vectors, circuit", "%"),
+    ("model.r_out_kohm", "model output resistance", "kOhm"),
+    ("model.c_out_ff", "model output capacitance", "fF"),
 ]
+# Benches that no analog corner bears on: what they ran on, and the corners that they cover instead.
+LOGIC_SOURCES = {
+    "seq": ("RTL and routed netlist in Icarus", "logic levels"),
+    "flow": ("routed sequencer, stock flow", "slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty"),
+}
+
+# The model bench runs the whole-circuit column at tt alone.
+TYPICAL_ONLY = {"model.mac_model10_worst_pct", "model.mac_circuit_worst_pct", "model.mac_model10_rms_pct",
+                "model.mac_circuit_rms_pct"}
 
 
 class DatasheetError(Exception):
@@ -184,7 +198,7 @@ class Run:
         if not os.path.isdir(self.spec):
             raise DatasheetError(f"{folder}: no spec folder, so no run of signoff is there")
         self.values = read_values(os.path.join(self.spec, "values.csv"))
-        self.name = display_path(self.folder)
+        self.name = "run " + display_path(self.folder)
         self.extracted, self.extraction_record = extracted_cells(self.folder, config)
         self.verdict = None
         report = os.path.join(self.folder, "report.json")
@@ -228,7 +242,7 @@ class Run:
 
     @property
     def stamp(self):
-        return f"run {self.name} of {self.date}"
+        return f"{self.name} of {self.date}"
 
     def holds(self, bench, corner):
         return os.path.isdir(os.path.join(self.spec, bench, corner))
@@ -372,11 +386,16 @@ def results_table(config, runs):
             continue
         sources = {run for value, run in everything if value.row == row["name"]}
         bench = row["figure"].rpartition(".")[0]
-        source = "model" if bench == "model" else ", ".join(sorted({run.source for run in sources}))
-        if summary.samples:
-            where = f"{', '.join(summary.corners)}, {summary.samples} samples"
+        if bench in LOGIC_SOURCES:
+            source, where = LOGIC_SOURCES[bench]
         else:
-            where = ", ".join(summary.corners)
+            source = ", ".join(sorted({run.source for run in sources}))
+            if bench == "model":
+                source = "model against the " + source if row["name"] == "model_agreement" else "model"
+            if summary.samples:
+                where = f"{', '.join(summary.corners)}, {summary.samples} samples"
+            else:
+                where = ", ".join(summary.corners)
         least, greatest = number(summary.least), number(summary.greatest)
         if len(summary.corners) > 1 and not summary.samples:
             least += f" ({summary.least_where})"
@@ -394,7 +413,8 @@ def recorded_table(runs, recorded, corners=CORNERS):
     lines = []
     for figure, label, unit in recorded:
         bench, _, name = figure.partition(".")
-        cells = [with_unit(runs.printed(bench, corner, name), unit) for corner in corners]
+        cells = [with_unit(runs.printed(bench, corner, name), unit)
+                 if corner == TYPICAL or figure not in TYPICAL_ONLY else "not run" for corner in corners]
         lines.append([label] + cells)
     return lines
 
@@ -626,32 +646,38 @@ def testmode_plot(runs, config, path):
 
 
 def read_mac(path):
-    """(vector, ideal, column) arrays of the MAC column's CSV at PATH."""
+    """(vector, ideal, column, circuit ideal, circuit) arrays of the MAC column's CSV at PATH. The circuit
+    columns are optional and may be blank, which reads as NaN."""
     try:
         with open(path, newline="") as handle:
             reader = csv.reader(handle)
             header = next(reader, None)
-            lines = list(reader)
+            lines = [line for line in reader if line]
     except OSError as error:
         raise DatasheetError(f"{path}: {error.strerror}") from error
-    if header != MAC_COLUMNS:
-        raise DatasheetError(f"{path}: header {header}, expected {','.join(MAC_COLUMNS)}")
+    if header is None or any(name not in header for name in MAC_COLUMNS):
+        raise DatasheetError(f"{path}: header {header}, expected at least {','.join(MAC_COLUMNS)}")
     if not lines:
         raise DatasheetError(f"{path}: no vectors")
+    if any(len(line) != len(header) for line in lines):
+        raise DatasheetError(f"{path}: every line must have {len(header)} fields")
+    names = MAC_COLUMNS + [name for name in MAC_CIRCUIT_COLUMNS if name in header]
     try:
-        table = np.array([[float(field) for field in line] for line in lines if line])
+        table = np.array([[float(line[header.index(name)]) if line[header.index(name)].strip() else np.nan
+                           for name in names] for line in lines])
     except ValueError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(MAC_COLUMNS):
-        raise DatasheetError(f"{path}: every line must have {len(MAC_COLUMNS)} fields")
-    if not np.all(np.isfinite(table)):
+    if not np.all(np.isfinite(table[:, :len(MAC_COLUMNS)])):
         raise DatasheetError(f"{path}: values that are not finite")
     vectors = table[:, 0].astype(int)
     if len(set(vectors.tolist())) != len(vectors):
         raise DatasheetError(f"{path}: a vector is listed twice")
     if np.any(table[:, 1] < 0):
         raise DatasheetError(f"{path}: a negative ideal current")
-    return vectors, table[:, 1], table[:, 2]
+    circuit = np.full((len(lines), 2), np.nan)
+    if table.shape[1] == len(names) and len(names) > len(MAC_COLUMNS):
+        circuit = table[:, len(MAC_COLUMNS):]
+    return vectors, table[:, 1], table[:, 2], circuit[:, 0], circuit[:, 1]
 
 
 def mac_error_pct(ideal, column):
@@ -664,10 +690,16 @@ def mac_plot(sources, path, stamp_runs, source):
     """SOURCES maps a corner to its MAC CSV."""
     figure, (top, bottom) = new_figure(2)
     for corner, csv_path in sources.items():
-        vectors, ideal, column = read_mac(csv_path)
+        vectors, ideal, column, circuit_ideal, circuit = read_mac(csv_path)
         nonzero, error = mac_error_pct(ideal, column)
-        top.loglog(ideal[nonzero], column[nonzero], ".", markersize=3, label=corner)
-        bottom.plot(vectors[nonzero], error, ".", markersize=3, label=corner)
+        top.loglog(ideal[nonzero], column[nonzero], ".", markersize=3, label=f"model, {corner}")
+        bottom.plot(vectors[nonzero], error, ".", markersize=3, label=f"model, {corner}")
+        measured = np.isfinite(circuit_ideal) & np.isfinite(circuit)
+        if np.any(measured):
+            kept, circuit_error = mac_error_pct(circuit_ideal[measured], circuit[measured])
+            top.loglog(circuit_ideal[measured][kept], circuit[measured][kept], "x", markersize=5,
+                       label=f"circuit, {corner}")
+            bottom.plot(vectors[measured][kept], circuit_error, "x", markersize=5, label=f"circuit, {corner}")
     limits = top.get_xlim()
     top.loglog(limits, limits, "-", color="0.5", linewidth=0.6)
     top.set_xlabel("ideal column current (A)")
@@ -859,9 +891,12 @@ def model_sources(runs):
     return found
 
 
-def generate(folders, rst_path, figure_folder, config_path, model=True):
+def generate(folders, rst_path, figure_folder, config_path, model=True, names=()):
     config = load_config(config_path)
-    runs = Runs([Run(folder, config) for folder in folders])
+    runs = [Run(folder, config) for folder in folders]
+    for run, name in zip(runs, names):
+        run.name = name
+    runs = Runs(runs)
     if model and not runs.has("model"):
         raise DatasheetError("the runs hold no model bench; give --no-model to leave the model out")
     layout_picture = os.path.join(os.path.dirname(os.path.abspath(rst_path)), "denlog_core.png")
@@ -906,7 +941,8 @@ def generate(folders, rst_path, figure_folder, config_path, model=True):
             captions["mac.png"] = ("The 16-row MAC column against its ideal current. Top, column current against "
                                    "the ideal one. Bottom, the difference in percent of the ideal current for each "
                                    f"random code vector, at {words(sources)}. From the model bench, "
-                                   f"{'; '.join(sorted(run.stamp for run in used))}, model.")
+                                   f"{'; '.join(sorted(run.stamp for run in used))}. Dots are the model, and "
+                                   "crosses, where the bench ran them, the whole circuit with the extracted core.")
 
         folder = os.path.relpath(os.path.abspath(figure_folder), os.path.dirname(os.path.abspath(rst_path)))
         text = document(config, runs, model, captions, folder.replace(os.sep, "/"))
@@ -932,9 +968,15 @@ def main(argv=None):
     parser.add_argument("--figures", default=os.path.join(ROOT, "doc", "datasheet"))
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "denlog.toml"))
     parser.add_argument("--no-model", action="store_true", help="leave out the model bench's figures and plot")
+    parser.add_argument("--name", action="append", default=[],
+                        help="name of each run in the datasheet, in the order of the folders, in place of its path")
     arguments = parser.parse_args(argv)
+    if arguments.name and len(arguments.name) != len(arguments.runs):
+        print(f"datasheet: {len(arguments.name)} names for {len(arguments.runs)} runs", file=sys.stderr)
+        return 2
     try:
-        generate(arguments.runs, arguments.rst, arguments.figures, arguments.config, model=not arguments.no_model)
+        generate(arguments.runs, arguments.rst, arguments.figures, arguments.config, model=not arguments.no_model,
+                 names=arguments.name)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

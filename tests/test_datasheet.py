@@ -186,11 +186,21 @@ def test_run_without_model_bench_needs_the_option(tmp_path):
 # MAC COLUMN
 
 def test_mac_known_answer():
-    vectors, ideal, column = datasheet.read_mac(os.path.join(CASES, "mac.csv"))
+    vectors, ideal, column, circuit_ideal, circuit = datasheet.read_mac(os.path.join(CASES, "mac.csv"))
     assert vectors.tolist() == [0, 1, 2, 3, 4, 5]
     kept, error = datasheet.mac_error_pct(ideal, column)
     assert kept.tolist() == [True, True, False, True, True, True]
     assert error == pytest.approx([1.0, -1.0, 2.0, 0.0, -1.0])
+    assert np.all(np.isnan(circuit_ideal)) and np.all(np.isnan(circuit))
+
+
+def test_mac_circuit_columns():
+    vectors, ideal, column, circuit_ideal, circuit = datasheet.read_mac(os.path.join(CASES, "mac_circuit.csv"))
+    assert vectors.tolist() == [0, 1, 2]
+    assert column.tolist() == pytest.approx([1.616e-09, 2.376e-09, 3.3e-09])
+    assert circuit_ideal[:2].tolist() == pytest.approx([1.6e-09, 2.4e-09])
+    assert circuit[:2].tolist() == pytest.approx([1.632e-09, 2.352e-09])
+    assert np.isnan(circuit_ideal[2]) and np.isnan(circuit[2])
 
 
 def test_mac_plot_is_small(tmp_path):
@@ -215,3 +225,7 @@ def test_missing_mac_file_fails(tmp_path):
     runs = datasheet.Runs([datasheet.Run(folder, datasheet.load_config(CONFIG))])
     with pytest.raises(DatasheetError, match="mac.csv"):
         datasheet.model_sources(runs)
+
+
+def test_names_must_match_the_runs(tmp_path):
+    assert datasheet.main([str(tmp_path), "--name", "first", "--name", "second"]) == 2

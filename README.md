@@ -33,10 +33,11 @@ production tester.
 | denlog_tree | spice/denlog_tree.sp | 62 nfet_01v8 pass switches, W 0.84 um; drawn |
 | denlog_decode | spice/denlog_decode.sp | CODE/TCODE transmission-gate multiplexer, line drivers, ON, FOOT, HOLD with the zero detect |
 | denlog_out | spice/denlog_out.sp | word-line pull-down |
-| denlog_test | spice/denlog_test.sp | test gate (nfet W 4 um), sequencer header, STROBE gating |
+| denlog_test | spice/denlog_test.sp | test gate (nfet W 4 um), sequencer header (pfet W 48 um, L 0.35 um), STROBE gating |
 | denlog_wires | spice/denlog_wires.sp | estimated wire capacitance of the routes outside the drawn core |
 | denlog_core, denlog | spice/ | the core (ladder, footer, tree) and the macro |
-| denlog_seq | rtl/denlog_seq.sv | test sequencer |
+| denlog_seq | rtl/denlog_seq.sv | test sequencer, placed and routed on sky130hd by the stock flow (flow/) |
+| model | model/denlog.va | Verilog-A model of the macro, with its parameters measured at each corner |
 | core layout | layout/denlog_core.py | gdstk script of the ladder, footer and tree cells, the placed core and the ladder's strap list |
 
 ## Pins
@@ -83,42 +84,96 @@ the same test keeps the list in step with the drawing.
 
 doc/denlog_core.png is generated from build/gds/denlog_core.gds by `make layout-plot` (scripts/plot_layout.py).
 
+## Model
+
+model/denlog.va is a Verilog-A model of the macro for records too long for transistors. Each code pin passes a
+tanh threshold at VDD/2 of 30 mV width, the five bits blend a table of the 32 tap voltages in the order of the
+pass-gate tree, and WL is driven through r_out onto c_out. OpenVAF compiles it (`make model`).
+
+The model bench (scripts/model_bench.py) measures the parameters at each corner in the same run. The tap voltages
+come from an operating point of the extracted ladder and footer. r_out and c_out come from an AC point of the
+extracted tree with the decode, output stage and test block, plus the tap's own source resistance in the ladder,
+at the code with the longest time constant (code 3). The bench then runs the model and the whole circuit on the
+law bench's stimulus and compares their log-law errors, code by code.
+
+The bench also carries the multiply-accumulate column. Each of 16 rows is a model driving one access transistor
+(nfet_01v8, W 0.42 um, L 0.15 um) on a bit line held at VDD/2, over 200 random code vectors from a fixed seed. The
+ideal column current is the sum of the codes times the code-1 cell current of that corner. At tt the first 10
+vectors also run on 16 whole circuits with the extracted core.
+
+| MAC column error | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst of 200 vectors, model | 3.97 % | 51.5 % | 28.8 % |
+| rms of 200 vectors, model | 3.61 % | 47.3 % | 26.7 % |
+| worst of the first 10 vectors, model / whole circuit | 3.72 % / 3.72 % | not run | not run |
+
+The column error comes from the access-current exponent (1.13 at ss_cold and 0.88 at ff_hot), not from the
+model. A law whose slope is set by VREF alone cannot match the cells' subthreshold slope factor at every corner.
+These figures are from CI run G.
+
+## Sequencer
+
+denlog_seq is checked by a self-checking testbench around an independent reference model (tests/seq/), with 12
+resets at random times from a fixed seed and two full passes of the 32 codes after the last one. It checks the
+code, the dwell of 16 clocks, the strobe from the 12th clock and the wrap on every clock, on the RTL and on the
+routed netlist with the kit's cell models in Icarus. A reset test on both fails on any unknown or floating output
+after reset (`make seq`).
+
+`make flow` runs the stock OpenROAD flow on sky130hd (flow/config.mk) with a 10 MHz clock, a 5 % derate and the
+slow and fast corners. The slow corner is timed with the ss Liberty at -40 C and 1.44 V, and the fast one with
+ff at -40 C and 1.95 V. The routed netlist (43 cells) is turned into a transistor-level netlist of the kit's cell
+SPICE by scripts/routed_spice.py, which adds junction areas that the kit's cell netlists leave out. That netlist
+sits on VDDT behind the header in the supply, strobe and header benches, so the power-down current counts the
+real cells' leakage. The header bench starts the sequencer with TEST high and holds the first strobe, the first
+code change and the lowest VDDT in rows of our own. The clock edges pull VDDT down by up to 117 mV (ff_hot), and
+the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V.
+
 ## Results
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the
+corners, the recorded figures and the main curves. `make datasheet` writes it with scripts/datasheet.py from the
+run folder of `signoff run signoff/denlog.toml`, and it names that run and its date.
 
 | row | limit | value | corner | from | run |
 |---|---|---|---|---|---|
-| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run E |
-| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run E |
-| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run E |
-| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run E |
-| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run E |
-| wake | at most 150 ns | 8.92 ns | ff_hot | extracted core | CI run E |
-| wake_stretch | at most 50 ns (stretch) | 8.92 ns | ff_hot | extracted core | CI run E |
-| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run E |
-| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run E |
-| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run E |
-| sleep_current | at most 100 nA | 0.873 nA | ff_hot | extracted core | CI run E |
-| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run E |
-| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run E |
-| strobe_idle (own row) | at most 50 mV | 7.12 mV | tt | extracted core | CI run E |
-| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run E |
-| hold_en (own row) | at most 1 mV | 0.027 mV | ff_hot | extracted core | CI run E |
-| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run E |
-| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run E |
-| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run E |
-| model_agreement | see the specification | not measured | | | pending |
-| seq_failures, seq_unknowns | see the specification | not measured | | | pending |
-| flow_violations and the four slack rows | see the specification | not measured | | | pending |
+| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run G |
+| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run G |
+| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run G |
+| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run G |
+| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run G |
+| wake | at most 150 ns | 8.92 ns | ff_hot | extracted core | CI run G |
+| wake_stretch | at most 50 ns (stretch) | 8.92 ns | ff_hot | extracted core | CI run G |
+| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run G |
+| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run G |
+| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run G |
+| sleep_current | at most 100 nA | 0.893 nA | ff_hot | extracted core, routed sequencer on VDDT | CI run G |
+| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run G |
+| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run G |
+| model_agreement | at most 0.5 mV | 0.00099 mV | ff_hot | model against the extracted core | CI run G |
+| model_error (own row) | at most 2 mV | 0.204 mV | ss_cold | model | CI run G |
+| seq_failures | 0 | 0 | | RTL and routed netlist in Icarus | CI run G |
+| seq_unknowns | 0 | 0 | | RTL and routed netlist in Icarus | CI run G |
+| flow_violations | 0 | 0 | | routed sequencer | CI run G |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 75.59 ns, 1.601 ns | ss, -40 C, 1.44 V | routed sequencer | CI run G |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | 78.88 ns, 0.132 ns | ff, -40 C, 1.95 V | routed sequencer | CI run G |
+| strobe_idle (own row) | at most 50 mV | 0.074 mV | ff_hot | extracted core, routed sequencer on VDDT | CI run G |
+| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run G |
+| hold_en (own row) | at most 1 mV | 0.028 mV | ff_hot | extracted core | CI run G |
+| header_sequence (own row) | 0 | 0 | every corner | extracted core, routed sequencer on VDDT | CI run G |
+| header_rail (own row) | at least 1.44 V | 1.554 V | ss_cold | extracted core, routed sequencer on VDDT | CI run G |
+| header_sequence_ss_hot (own row) | 0 | 0 | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run G |
+| header_rail_ss_hot (own row) | at least 1.44 V | 1.549 V | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run G |
+| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run G |
+| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run G |
+| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run G |
 
-CI run E is `.ci/run` on a fresh clone of commit 0a01adc on 2026-12-23, with CI=true and an empty HOME. It exited 0
-in 440 s on 8 cores. `signoff run signoff/denlog.toml` ended SIGNOFF OPEN with every failing row on the pending
-list, and `signoff run signoff/denlog_core.toml` ended SIGNOFF PASS. All four planted faults were caught. Runs C
-and D on the two commits before it, whose ladder ring had a denser licon pitch, gave the same verdicts, with
-figures within 0.03 mV and 0.03 ns of run E's.
+CI run G is `.ci/run` on a fresh clone of commit COMMIT_G on 2026-12-24, with CI=true and an empty HOME. It exited 0
+in WALL_G s on 8 cores. `signoff run signoff/denlog.toml` and `signoff run signoff/denlog_core.toml` both ended SIGNOFF
+PASS, with nothing on the pending list, and all six planted faults (five in denlog.toml, one in denlog_core.toml) were caught.
 "Extracted core" means the ladder, footer and tree extracted from the layout (capacitance only), with the decode,
 output stage and test block on the schematic with the estimated wires of the routes outside the core, so signoff
 prints these rows as met on the schematic. The worst corner of each row is given, and the figures at the other
-corners are in build/signoff/denlog/spec/table.md after a run.
+corners are in the datasheet.
 
 The same run recorded these figures, which no row reads. The access current comes from an operating point at each
 code, per cell of the 16, and the exponent is the fitted slope of ln I against ln k over codes 1 to 31. The carry
@@ -129,7 +184,7 @@ figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both direction
 | access-current exponent | 0.986 | 1.132 | 0.884 |
 | cell current at code 1 | 25.8 pA | 0.345 fA | 6.27 nA |
 | cell current at code 31 | 764 pA | 16.8 fA | 133 nA |
-| carry settling time | 7.23 ns | 8.19 ns | 6.58 ns |
+| carry settling time | 7.22 ns | 8.22 ns | 6.59 ns |
 | carry overshoot above the final value | 24.4 mV | 20.8 mV | 29.8 mV |
 
 The block benches also ran once at four crossings of devices, resistors, temperature and supply, outside CI, on
@@ -138,10 +193,10 @@ the extracted core. Every row was met there, the worst law error being 0.500 mV 
 
 ## Set-up and use
 
-The project needs the machine's `signoff` sign-off command, ngspice 45 with d_cosim, Icarus Verilog 13, Magic,
-KLayout and netgen (which `signoff` runs for DRC, LVS and extraction), the sky130A kit under `PDK_ROOT`, and the
-Python packages numpy, scipy, matplotlib, pytest and gdstk. `.ci/run`
-installs the packages and checks the tools. On a fresh machine:
+The project needs the machine's `signoff` sign-off command, ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF,
+Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Magic, KLayout and netgen (which `signoff` runs
+for DRC, LVS and extraction), the sky130A kit under `PDK_ROOT`, and the Python packages numpy, scipy, matplotlib,
+pytest and gdstk. `.ci/run` installs the packages and checks the tools. On a fresh machine:
 
     make sim          # law and test mode on the whole circuit at tt
     make test         # unit tests of the solver, the tables and the measurement scripts
@@ -152,6 +207,10 @@ installs the packages and checks the tools. On a fresh machine:
 | `make sim CORNER=ss TEMP=-40` | law and test-mode benches at a process corner (tt, ss or ff) and temperature, VREF scaled as PTAT |
 | `make wake` | wake-up from power-down at every code |
 | `make testmode` | the whole circuit in test mode with the sequencer in d_cosim |
+| `make model` | the Verilog-A model, compiled by OpenVAF into build/model/ |
+| `make flow` | the stock OpenROAD flow of the sequencer in build/flow/, and its transistor-level netlist |
+| `make seq` | the sequencer's self-checking testbench and reset test on the RTL and the routed netlist |
+| `make datasheet` | doc/datasheet.rst and its plots from a run folder (`RUN=`, default build/signoff/denlog) |
 | `make layout` | the drawn core and the ladder's strap list under build/gds/ |
 | `make pex` | `signoff extract` of the ladder, footer and tree, netlists under build/extracted/ |
 | `make layout-plot` | the picture of the core in doc/ |
@@ -160,6 +219,5 @@ installs the packages and checks the tools. On a fresh machine:
 | `signoff run signoff/denlog.toml` | every row of the specification at every corner, with mismatch and the planted faults |
 | `signoff run signoff/denlog_core.toml` | DRC, LVS and extraction of the drawn core, and the core bench on it |
 
-Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. Until then the run ends SIGNOFF OPEN, and every
-row that is not met, and every part not built yet, is listed with its reason in signoff/pending. The model, the
-sequencer's own bench and flow, and the datasheet are not built yet and are on that list.
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A row that is not met, or a part not built, is
+listed with its reason in signoff/pending, and the run then ends SIGNOFF OPEN. The list is empty.
