@@ -126,7 +126,7 @@ SPICE by scripts/routed_spice.py, which adds junction areas that the kit's cell 
 sits on VDDT behind the header in the supply, strobe and header benches, so the power-down current counts the
 real cells' leakage. The header bench starts the sequencer with TEST high and holds the first strobe, the first
 code change and the lowest VDDT in rows of our own. The clock edges pull VDDT down by up to 117 mV (ff_hot), and
-the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V.
+the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V (CI run G, extracted core).
 
 ## Results
 
@@ -167,9 +167,11 @@ run folder of `signoff run signoff/denlog.toml`, and it names that run and its d
 | footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run G |
 | DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run G |
 
-CI run G is `.ci/run` on a fresh clone of commit COMMIT_G on 2026-12-24, with CI=true and an empty HOME. It exited 0
-in WALL_G s on 8 cores. `signoff run signoff/denlog.toml` and `signoff run signoff/denlog_core.toml` both ended SIGNOFF
-PASS, with nothing on the pending list, and all six planted faults (five in denlog.toml, one in denlog_core.toml) were caught.
+CI run G is `.ci/run` on a fresh clone of commit f87e669 on 2026-12-24, with CI=true and an empty HOME. It exited 0
+in 538 s on 8 cores. `signoff run signoff/denlog.toml` and `signoff run signoff/denlog_core.toml` both ended SIGNOFF
+PASS, with nothing on the pending list, and all six planted faults (five in denlog.toml, one in denlog_core.toml)
+were caught. The datasheet was generated from that run's folder, and the commit after f87e669 changes only
+README.md and the datasheet.
 "Extracted core" means the ladder, footer and tree extracted from the layout (capacitance only), with the decode,
 output stage and test block on the schematic with the estimated wires of the routes outside the core, so signoff
 prints these rows as met on the schematic. The worst corner of each row is given, and the figures at the other
