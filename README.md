@@ -94,7 +94,8 @@ The model bench (scripts/model_bench.py) measures the parameters at each corner 
 come from an operating point of the extracted ladder and footer. r_out and c_out come from an AC point of the
 extracted tree with the decode, output stage and test block, plus the tap's own source resistance in the ladder,
 at the code with the longest time constant (code 3). The bench then runs the model and the whole circuit on the
-law bench's stimulus and compares their log-law errors, code by code.
+law bench's stimulus and compares their log-law errors, code by code. The model has no EN or PD pin, and one r_out and
+c_out serve every code, so it settles a little slower than the circuit at the codes with low tap resistance.
 
 The bench also carries the multiply-accumulate column. Each of 16 rows is a model driving one access transistor
 (nfet_01v8, W 0.42 um, L 0.15 um) on a bit line held at VDD/2, over 200 random code vectors from a fixed seed. The
