@@ -20,7 +20,7 @@ AT := --corner $(SIGNOFF_CORNER) --samples 0 --at temp=$(TEMP) --at vref=$(VREF)
 
 .PHONY: all tables layout pex layout-plot model sim wake testmode test check-corner clean flow flow-figures seq
 
-all: build/denlog_seq.vvp tables layout model flow $(ROUTED_SPICE)
+all: build/denlog_seq.vvp tables layout model flow
 
 build:
 	mkdir -p build

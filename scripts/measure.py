@@ -336,8 +336,6 @@ def header_figures(plot, vref, vdd):
     edges = edges[edges > release]
     if len(edges) < DWELL + 1:
         raise MeasureError(f"only {len(edges)} clock edges after the reset release, {DWELL + 1} needed")
-    if time[-1] < edges[DWELL]:
-        raise MeasureError("the run ends before the clock edge after the first code change")
 
     errors = 0
     strobe_rises = crossings(time, strobe, vdd / 2, rising=True)

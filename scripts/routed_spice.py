@@ -116,10 +116,28 @@ def with_junctions(line):
     return f"{line} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
 
 
-def spice_net(name, ports):
-    if name in ports:
-        return ports[name]
-    return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
+CONSTANT = re.compile(r"^\d*'[bBhHdD][0-9a-fA-FxXzZ_]+$")
+
+
+class SpiceNames:
+    """SPICE names of Verilog nets and instances. Two Verilog names that clean to one SPICE name would
+    short two nets without a word, so they are refused."""
+
+    def __init__(self, ports):
+        self.ports = ports
+        self.owner = {}
+
+    def clean(self, prefix, name):
+        spice = prefix + re.sub(r"[^A-Za-z0-9_]", "_", name)
+        if self.owner.setdefault(spice, name) != name:
+            raise NetlistError(f"'{name}' and '{self.owner[spice]}' both become {spice}")
+        return spice
+
+    def net(self, name):
+        return self.ports[name] if name in self.ports else self.clean("n_", name)
+
+    def instance(self, name):
+        return self.clean("x", name)
 
 
 def resolve(aliases):
@@ -131,7 +149,11 @@ def resolve(aliases):
         return net
 
     for left, right in aliases:
+        if CONSTANT.match(left) or CONSTANT.match(right):
+            raise NetlistError(f"assign of {left} to {right} ties a net to a constant")
         root_left, root_right = find(left), find(right)
+        if root_left in PORTS and root_right in PORTS:
+            raise NetlistError(f"assign joins the ports {root_left} and {root_right}")
         if root_left != root_right:
             # keep a port's name as the root
             if root_right in PORTS:
@@ -143,6 +165,7 @@ def resolve(aliases):
 
 def write_spice(instances, aliases, cells, out, kit_paths):
     ports = {port: re.sub(r"\W", "", port) for port in PORTS}
+    names = SpiceNames(ports)
     find = resolve(aliases)
     used = {}
     lines = []
@@ -160,13 +183,17 @@ def write_spice(instances, aliases, cells, out, kit_paths):
             elif pin in connections:
                 if connections[pin] in ("1'b0", "1'b1", ""):
                     raise NetlistError(f"instance {name} pin {pin} is tied to a constant or left open")
-                nodes.append(spice_net(find(connections[pin]), ports))
+                nodes.append(names.net(find(connections[pin])))
             elif pin in OUTPUTS:
                 # the clock tree's load cells leave their outputs open
-                nodes.append(spice_net(f"open_{name}_{pin}", ports))
+                nodes.append(names.net(f"open_{name}_{pin}"))
             else:
                 raise NetlistError(f"instance {name} ({cell}) leaves input {pin} unconnected")
-        lines.append(f"x{re.sub(r'[^A-Za-z0-9_]', '_', name)} {' '.join(nodes)} {cell}")
+        lines.append(f"{names.instance(name)} {' '.join(nodes)} {cell}")
+    reached = {node for line in lines for node in line.split()[1:-1]}
+    for port, node in ports.items():
+        if node not in reached:
+            raise NetlistError(f"port {port} reaches no cell")
 
     with open(out, "w") as handle:
         handle.write(f"* Written by scripts/routed_spice.py from the routed netlist and the kit's cell SPICE:\n")

@@ -86,3 +86,25 @@ def test_cut_netlist_fails(tmp_path):
 def test_kit_cells_of_the_flow_are_there():
     cells = routed_spice.read_cells(sorted(os.path.join(KIT, name) for name in os.listdir(KIT)))
     assert cells["sky130_fd_sc_hd__dfrtp_1"]["ports"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def test_names_that_clean_alike_fail(tmp_path):
+    verilog = tmp_path / "alike.v"
+    text = open(CASE).read().replace(".A(_1_), .X(tcode[3])", ".A(x_1_), .X(tcode[3])")
+    verilog.write_text(text.replace(".A(_1_), .X(tcode[4])", ".A(\\x[1] ), .X(tcode[4])"))
+    with pytest.raises(NetlistError, match="both become n_x_1_"):
+        convert(tmp_path, verilog)
+
+
+def test_constant_assign_fails(tmp_path):
+    verilog = tmp_path / "constant.v"
+    verilog.write_text(open(CASE).read().replace("assign tcode[0] = \\phase[0] ;", "assign tcode[1] = 1'b0;"))
+    with pytest.raises(NetlistError, match="constant"):
+        convert(tmp_path, verilog)
+
+
+def test_port_that_reaches_no_cell_fails(tmp_path):
+    verilog = tmp_path / "port.v"
+    verilog.write_text(open(CASE).read().replace(".X(strobe)", ".X(_4_)"))
+    with pytest.raises(NetlistError, match="port strobe reaches no cell"):
+        convert(tmp_path, verilog)

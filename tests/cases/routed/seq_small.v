@@ -12,4 +12,8 @@ module denlog_seq (clk, rst_n, tcode, strobe);
   sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
   assign tcode[0] = \phase[0] ;
   sky130_fd_sc_hd__buf_1 _3_ (.A(\phase[0] ), .X(strobe));
+  sky130_fd_sc_hd__buf_1 _4b_ (.A(_1_), .X(tcode[1]));
+  sky130_fd_sc_hd__buf_1 _5b_ (.A(_1_), .X(tcode[2]));
+  sky130_fd_sc_hd__buf_1 _6b_ (.A(_1_), .X(tcode[3]));
+  sky130_fd_sc_hd__buf_1 _7b_ (.A(_1_), .X(tcode[4]));
 endmodule
