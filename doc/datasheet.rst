@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from CI run H (2026-12-24). Edit the generator, not this file.
+.. Written by scripts/datasheet.py from CI run I (2026-12-24). Edit the generator, not this file.
 
 denlog datasheet
 ================
@@ -110,7 +110,7 @@ Results
 
 The figures come from the following runs.
 
-- CI run H, made on 2026-12-24 by ``signoff run``, which ended SIGNOFF PASS. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
+- CI run I, made on 2026-12-24 by ``signoff run``, which ended SIGNOFF PASS. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
 
 "Extracted core" means the ladder, footer and tree extracted from the layout, with the decode,
 output stage and test block as schematics and the estimated wires of the routes outside the core.
@@ -450,12 +450,12 @@ Static transfer
 .. figure:: datasheet/law.png
    :width: 100%
 
-   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, CI run H of 2026-12-24, extracted core.
+   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, CI run I of 2026-12-24, extracted core.
 
 .. figure:: datasheet/access.png
    :width: 100%
 
-   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). CI run H of 2026-12-24, extracted core.
+   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). CI run I of 2026-12-24, extracted core.
 
 Wake-up and settling
 --------------------
@@ -466,12 +466,12 @@ value. The settling rows use the word-line load with the test gate off.
 .. figure:: datasheet/wake.png
    :width: 100%
 
-   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. CI run H of 2026-12-24, extracted core.
+   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. CI run I of 2026-12-24, extracted core.
 
 .. figure:: datasheet/settle.png
    :width: 100%
 
-   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. CI run H of 2026-12-24, extracted core.
+   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. CI run I of 2026-12-24, extracted core.
 
 Test mode
 ---------
@@ -483,7 +483,7 @@ STROBE.
 .. figure:: datasheet/testmode.png
    :width: 100%
 
-   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.105 mV at code 31. CI run H of 2026-12-24, extracted core.
+   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.105 mV at code 31. CI run I of 2026-12-24, extracted core.
 
 MAC column
 ----------
@@ -491,7 +491,7 @@ MAC column
 .. figure:: datasheet/mac.png
    :width: 100%
 
-   The 16-row MAC column against its ideal current. Top, column current against the ideal one. Bottom, the difference in percent of the ideal current for each random code vector, at tt, ss_cold and ff_hot. From the model bench, CI run H of 2026-12-24. Dots are the model, and crosses, where the bench ran them, the whole circuit with the extracted core.
+   The 16-row MAC column against its ideal current. Top, column current against the ideal one. Bottom, the difference in percent of the ideal current for each random code vector, at tt, ss_cold and ff_hot. From the model bench, CI run I of 2026-12-24. Dots are the model, and crosses, where the bench ran them, the whole circuit with the extracted core.
 
 Layout
 ------

@@ -110,7 +110,7 @@ vectors also run on 16 whole circuits with the extracted core.
 
 The column error comes from the access-current exponent (1.13 at ss_cold and 0.88 at ff_hot), not from the
 model. A law whose slope is set by VREF alone cannot match the cells' subthreshold slope factor at every corner.
-These figures are from CI run H.
+These figures are from CI run I.
 
 ## Sequencer
 
@@ -127,7 +127,7 @@ SPICE by scripts/routed_spice.py, which adds junction areas that the kit's cell 
 sits on VDDT behind the header in the supply, strobe and header benches, so the power-down current counts the
 real cells' leakage. The header bench starts the sequencer with TEST high and holds the first strobe, the first
 code change and the lowest VDDT in rows of our own. The clock edges pull VDDT down by up to 117 mV (ff_hot), and
-the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V (CI run H, extracted core).
+the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V (CI run I, extracted core).
 
 ## Results
 
@@ -137,43 +137,43 @@ run folder of `signoff run signoff/denlog.toml`, and it names that run and its d
 
 | row | limit | value | corner | from | run |
 |---|---|---|---|---|---|
-| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run H |
-| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run H |
-| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run H |
-| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run H |
-| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run H |
-| wake | at most 150 ns | 8.92 ns | ff_hot | extracted core | CI run H |
-| wake_stretch | at most 50 ns (stretch) | 8.92 ns | ff_hot | extracted core | CI run H |
-| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run H |
-| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run H |
-| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run H |
-| sleep_current | at most 100 nA | 0.893 nA | ff_hot | extracted core, routed sequencer on VDDT | CI run H |
-| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run H |
-| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run H |
-| model_agreement | at most 0.5 mV | 0.00099 mV | ff_hot | model against the extracted core | CI run H |
-| model_error (own row) | at most 2 mV | 0.204 mV | ss_cold | model | CI run H |
-| seq_failures | 0 | 0 | | RTL and routed netlist in Icarus | CI run H |
-| seq_unknowns | 0 | 0 | | RTL and routed netlist in Icarus | CI run H |
-| flow_violations | 0 | 0 | | routed sequencer | CI run H |
-| setup_slack_slow, hold_slack_slow | at least 0 ns | 75.59 ns, 1.601 ns | ss, -40 C, 1.44 V | routed sequencer | CI run H |
-| setup_slack_fast, hold_slack_fast | at least 0 ns | 78.88 ns, 0.132 ns | ff, -40 C, 1.95 V | routed sequencer | CI run H |
-| strobe_idle (own row) | at most 50 mV | 0.074 mV | ff_hot | extracted core, routed sequencer on VDDT | CI run H |
-| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run H |
-| hold_en (own row) | at most 1 mV | 0.028 mV | ff_hot | extracted core | CI run H |
-| header_sequence (own row) | 0 | 0 | every corner | extracted core, routed sequencer on VDDT | CI run H |
-| header_rail (own row) | at least 1.44 V | 1.554 V | ss_cold | extracted core, routed sequencer on VDDT | CI run H |
-| header_sequence_ss_hot (own row) | 0 | 0 | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run H |
-| header_rail_ss_hot (own row) | at least 1.44 V | 1.549 V | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run H |
-| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run H |
-| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run H |
-| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run H |
+| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run I |
+| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run I |
+| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run I |
+| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run I |
+| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run I |
+| wake | at most 150 ns | 8.92 ns | ff_hot | extracted core | CI run I |
+| wake_stretch | at most 50 ns (stretch) | 8.92 ns | ff_hot | extracted core | CI run I |
+| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run I |
+| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run I |
+| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run I |
+| sleep_current | at most 100 nA | 0.893 nA | ff_hot | extracted core, routed sequencer on VDDT | CI run I |
+| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run I |
+| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run I |
+| model_agreement | at most 0.5 mV | 0.00099 mV | ff_hot | model against the extracted core | CI run I |
+| model_error (own row) | at most 2 mV | 0.204 mV | ss_cold | model | CI run I |
+| seq_failures | 0 | 0 | | RTL and routed netlist in Icarus | CI run I |
+| seq_unknowns | 0 | 0 | | RTL and routed netlist in Icarus | CI run I |
+| flow_violations | 0 | 0 | | routed sequencer | CI run I |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 75.59 ns, 1.601 ns | ss, -40 C, 1.44 V | routed sequencer | CI run I |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | 78.88 ns, 0.132 ns | ff, -40 C, 1.95 V | routed sequencer | CI run I |
+| strobe_idle (own row) | at most 50 mV | 0.074 mV | ff_hot | extracted core, routed sequencer on VDDT | CI run I |
+| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run I |
+| hold_en (own row) | at most 1 mV | 0.028 mV | ff_hot | extracted core | CI run I |
+| header_sequence (own row) | 0 | 0 | every corner | extracted core, routed sequencer on VDDT | CI run I |
+| header_rail (own row) | at least 1.44 V | 1.554 V | ss_cold | extracted core, routed sequencer on VDDT | CI run I |
+| header_sequence_ss_hot (own row) | 0 | 0 | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run I |
+| header_rail_ss_hot (own row) | at least 1.44 V | 1.549 V | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run I |
+| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run I |
+| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run I |
+| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run I |
 
-CI run H is `.ci/run` on a fresh clone of commit 1603145 on 2026-12-24, with CI=true and an empty HOME. It exited 0
-in 493 s on 8 cores. `signoff run signoff/denlog.toml` and `signoff run signoff/denlog_core.toml` both ended SIGNOFF
+CI run I is `.ci/run` on a fresh clone of commit 1e4fb6f on 2026-12-24, with CI=true and an empty HOME. It exited 0
+in 581 s on 8 cores. `signoff run signoff/denlog.toml` and `signoff run signoff/denlog_core.toml` both ended SIGNOFF
 PASS, with nothing on the pending list, and all six planted faults (five in denlog.toml, one in denlog_core.toml)
-were caught. The datasheet was generated from that run's folder, and the commit after 1603145 changes only
-README.md and the datasheet. Run G, on f87e669 before the last tests and README text were added, printed the same
-values to every digit of signoff's values.csv.
+were caught. The datasheet was generated from that run's folder, and the commit after 1e4fb6f changes only
+README.md and the datasheet. Runs G (f87e669) and H (1603145), before the last checks of the routed netlist's
+conversion and tests were added, printed the same values to every digit of signoff's values.csv.
 "Extracted core" means the ladder, footer and tree extracted from the layout (capacitance only), with the decode,
 output stage and test block on the schematic with the estimated wires of the routes outside the core, so signoff
 prints these rows as met on the schematic. The worst corner of each row is given, and the figures at the other
