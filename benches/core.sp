@@ -37,7 +37,7 @@ vfoot foot_source 0 {vdd}
 rfoot foot_source foot 500
 
 * CORE AND LOAD
-xcore vref wl foot s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 0 denlog_core
+xcore vref t1 wl foot s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 0 denlog_core
 xload wl vd 0 wl_load
 
 .tran 0.1n {32*dwell} 0 1n

@@ -24,6 +24,8 @@ ven en_source 0 {vdd}
 ren en_source en 500
 vpd pd_source 0 0
 rpd pd_source pd 500
+vtrack track_source 0 0
+rtrack track_source track 500
 
 * TESTER
 * TEST falls at 2.3 us, in the middle of the first strobe (2.15 to 2.55 us), and the run goes on for 4 us
@@ -37,7 +39,7 @@ rclock clock_source tclk 500
 ctbus tbus 0 5p
 
 * DUT, ROUTED SEQUENCER AND LOAD
-xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
+xdut vdd 0 vref code0 code1 code2 code3 code4 en pd track test strobe wl tbus
 + vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
 xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 denlog_seq_routed
 xload wl vd 0 wl_load

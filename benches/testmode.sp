@@ -27,6 +27,8 @@ ven en_source 0 {vdd}
 ren en_source en 500
 vpd pd_source 0 0
 rpd pd_source pd 500
+vtrack track_source 0 0
+rtrack track_source track 500
 
 * TESTER
 * TEST rises with RST_N low. RST_N is released halfway between two rising clock edges, and the run stops
@@ -40,7 +42,7 @@ rclock clock_source tclk 500
 ctbus tbus 0 5p
 
 * DUT, SEQUENCER AND LOAD
-xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
+xdut vdd 0 vref code0 code1 code2 code3 code4 en pd track test strobe wl tbus
 + vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
 xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
 xload wl vd 0 wl_load

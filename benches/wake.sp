@@ -34,13 +34,15 @@ ven en_source 0 {vdd}
 ren en_source en 500
 vpd pd_source 0 pulse({vdd} 0 {asleep} 200p 200p {dwell-asleep-200p} {dwell})
 rpd pd_source pd 500
+vtrack track_source 0 0
+rtrack track_source track 500
 vtest test_source 0 0
 rtest test_source test 500
 rclock test_source tclk 500
 rreset test_source rst_n 500
 
 * DUT AND LOAD
-xdut vdd 0 vref code0 code1 code2 code3 code4 en pd test strobe wl tbus
+xdut vdd 0 vref code0 code1 code2 code3 code4 en pd track test strobe wl tbus
 + vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
 xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
 xload wl vd 0 wl_load

@@ -425,7 +425,8 @@ def strap_squares(item):
 
 
 def network_taps(straps, corner="tt", lengths=None):
-    """Tap voltages BOT, T1..T31 of the ladder with every strap in place, and each strap's current."""
+    """Tap voltages BOT, T1..T31 of the ladder with every strap in place, and each strap's current. The
+    ladder's VREF point sits behind the top switch from the pin, which is the fixed point PIN."""
     lengths = netlist_lengths() if lengths is None else lengths
     setting = ladder_solve.CORNERS[corner]
     branches = []
@@ -441,7 +442,8 @@ def network_taps(straps, corner="tt", lengths=None):
         raise ValueError(f"no strap reaches {', '.join(missing)}")
     for item in straps:
         branches.append((item["start"], item["end"], item["ohms"]))
-    points = sorted({point for a, b, _ in branches for point in (a, b)} - {"VREF"})
+    branches.append(("PIN", "VREF", setting["top"]))
+    points = sorted({point for a, b, _ in branches for point in (a, b)} - {"PIN"})
     index = {point: i for i, point in enumerate(points)}
     conductance = np.zeros((len(points), len(points)))
     drive = np.zeros(len(points))
@@ -449,17 +451,17 @@ def network_taps(straps, corner="tt", lengths=None):
     for a, b, value in branches:
         g = 1 / value
         for p, q in ((a, b), (b, a)):
-            if p == "VREF":
+            if p == "PIN":
                 continue
             conductance[index[p], index[p]] += g
-            if q == "VREF":
+            if q == "PIN":
                 drive[index[p]] += g * setting["vref"]
             else:
                 conductance[index[p], index[q]] -= g
     solution = np.linalg.solve(conductance, drive)
 
     def voltage(point):
-        return setting["vref"] if point == "VREF" else solution[index[point]]
+        return setting["vref"] if point == "PIN" else solution[index[point]]
 
     currents = [(voltage(item["start"]) - voltage(item["end"])) / item["ohms"] for item in straps]
     return np.array([voltage("BOT")] + [voltage(f"T{k}") for k in range(1, 32)]), currents
@@ -472,7 +474,7 @@ def strap_errors(straps, corner="tt"):
     bare = ladder_solve.tap_voltages(lengths, corner)
     strapped, _ = network_taps(straps, corner, lengths)
     law = np.array([ladder_solve.law(k, vref) for k in range(1, 32)])
-    return (bare[1:] - law) * 1e3, (strapped[1:] - law) * 1e3
+    return (bare[1:32] - law) * 1e3, (strapped[1:] - law) * 1e3
 
 
 def worst(values):
@@ -749,7 +751,7 @@ def pin_shape(cell, net):
     raise ValueError(f"{cell.name} has no pin {net}")
 
 
-CORE_PORTS = {"denlog_ladder": ["VREF", "VSS"], "denlog_footer": ["FOOT", "VSS"],
+CORE_PORTS = {"denlog_ladder": ["VREF", "T1", "VSS"], "denlog_footer": ["FOOT", "VSS"],
               "denlog_tree": ["WL", "S0", "SB0", "S1", "SB1", "S2", "SB2", "S3", "SB3", "S4", "SB4", "VSS"]}
 
 

@@ -16,10 +16,12 @@ CURRENT = 10e-6
 FINE_RATIO = 10.0
 COARSE_NODES = [1, 8, 16, 24, 32]
 
-# Footer on-resistance from ngspice operating points of denlog_footer (FOOT at the corner's VDD,
-# 1 mV across BOT). tests/test_ladder.py reruns the tt point and holds FOOTER_TT to it; the
+# Footer and top-switch on-resistance from ngspice operating points of denlog_footer (FOOT at the
+# corner's VDD, 1 mV across BOT) and of denlog_track's top switch (TRACK low, 10 uA from VREF).
+# tests/test_ladder.py reruns the tt points and holds FOOTER_TT and TOP_SWITCH_TT to them; the
 # corner values only feed the drift report.
 FOOTER_TT = 19.05
+TOP_SWITCH_TT = 13.56
 
 # RES_HIGH_PO MODEL
 # Body and head as in the kit's continuous models_resistors.spice. The width shift 2e6*sw_polycd
@@ -35,9 +37,10 @@ TC2 = 0.122e-5
 TNOM = 30.0
 
 CORNERS = {
-    "tt": {"process": "tt", "res": "nom", "temp": 27.0, "vref": 0.4, "footer": FOOTER_TT},
-    "ss_cold": {"process": "ss", "res": "high", "temp": -40.0, "vref": 0.310711, "footer": 18.67},
-    "ff_hot": {"process": "ff", "res": "low", "temp": 85.0, "vref": 0.477295, "footer": 21.13},
+    "tt": {"process": "tt", "res": "nom", "temp": 27.0, "vref": 0.4, "footer": FOOTER_TT, "top": TOP_SWITCH_TT},
+    "ss_cold": {"process": "ss", "res": "high", "temp": -40.0, "vref": 0.310711, "footer": 18.67,
+                "top": 14.42},
+    "ff_hot": {"process": "ff", "res": "low", "temp": 85.0, "vref": 0.477295, "footer": 21.13, "top": 15.39},
 }
 
 
@@ -66,7 +69,8 @@ def length_for(r, w=WIDTH, process="tt", res="nom", temp=27.0):
 
 
 # NETWORK
-# Node 32 is VREF and node 0 is BOT. Every segment is (name, upper node, lower node).
+# Node 32 is the ladder top behind the top switch from VREF, and node 0 is BOT. Every segment is
+# (name, upper node, lower node).
 
 def segments():
     coarse = [("xc0", 1, 0)]
@@ -79,55 +83,58 @@ def node_name(k):
     return {0: "BOT", 32: "VREF"}.get(k, f"T{k}")
 
 
-def ideal_resistances(vref=VREF, current=CURRENT, footer=FOOTER_TT):
+def ideal_resistances(vref=VREF, current=CURRENT, footer=FOOTER_TT, top_switch=TOP_SWITCH_TT):
     """Exact resistances that put every tap on the law with the fine strings loading their segments."""
+    def node(k):
+        # the ladder top sits one top-switch drop below VREF
+        return law(k, vref) - (current * top_switch if k == 32 else 0.0)
+
     values = {"xc0": law(1, vref) / current - footer}
     for i in range(1, 5):
         bottom, top = COARSE_NODES[i - 1], COARSE_NODES[i]
-        drop = law(top, vref) - law(bottom, vref)
+        drop = node(top) - node(bottom)
         # segment and fine string in parallel must carry CURRENT at DROP
         coarse = drop / current * (1 + 1 / FINE_RATIO)
         string = FINE_RATIO * coarse
         values[f"xc{i}"] = coarse
         for k in range(bottom, top):
-            values[f"xf{k}"] = (law(k + 1, vref) - law(k, vref)) / drop * string
+            values[f"xf{k}"] = (node(k + 1) - node(k)) / drop * string
     return values
 
 
-def solve(footer=FOOTER_TT):
+def solve(footer=FOOTER_TT, top_switch=TOP_SWITCH_TT):
     """Drawn lengths on the grid, keyed by instance name."""
     lengths = {}
-    for name, value in ideal_resistances(footer=footer).items():
+    for name, value in ideal_resistances(footer=footer, top_switch=top_switch).items():
         lengths[name] = round(round(length_for(value) / GRID) * GRID, 3)
     return lengths
 
 
-def tap_voltages(lengths, corner="tt", vref=None, footer=None):
-    """Node voltages BOT, T1..T31 (index 0..31) of the ladder on the footer, by nodal analysis."""
+def tap_voltages(lengths, corner="tt", vref=None, footer=None, top_switch=None):
+    """Node voltages BOT, T1..T31 and the ladder top (index 0..32) of the ladder between its top switch
+    and its footer, by nodal analysis."""
     setting = CORNERS[corner]
     vref = setting["vref"] if vref is None else vref
     footer = setting["footer"] if footer is None else footer
-    conductance = np.zeros((32, 32))
-    drive = np.zeros(32)
+    top_switch = setting["top"] if top_switch is None else top_switch
+    conductance = np.zeros((33, 33))
+    drive = np.zeros(33)
     conductance[0, 0] += 1 / footer
+    conductance[32, 32] += 1 / top_switch
+    drive[32] += vref / top_switch
     for name, upper, lower in segments():
         g = 1 / resistance(lengths[name], process=setting["process"], res=setting["res"],
                            temp=setting["temp"])
         for a, b in ((upper, lower), (lower, upper)):
-            if a == 32:
-                continue
             conductance[a, a] += g
-            if b == 32:
-                drive[a] += g * vref
-            else:
-                conductance[a, b] -= g
+            conductance[a, b] -= g
     return np.linalg.solve(conductance, drive)
 
 
-def errors_mv(lengths, corner="tt", vref=None, footer=None):
+def errors_mv(lengths, corner="tt", vref=None, footer=None, top_switch=None):
     """Tap error against the law, codes 1..31, in mV."""
     vref = CORNERS[corner]["vref"] if vref is None else vref
-    nodes = tap_voltages(lengths, corner, vref, footer)
+    nodes = tap_voltages(lengths, corner, vref, footer, top_switch)
     return np.array([(nodes[k] - law(k, vref)) * 1e3 for k in range(1, 32)])
 
 

@@ -154,9 +154,10 @@ def tap_deck():
     """Operating point of the ladder and footer, then the source resistance of every tap from an AC current
     into that tap alone."""
     taps = range(1, TAPS + 1)
-    lines = ["denlog model bench: taps of the ladder and footer", *preamble(), "",
+    lines = ["denlog model bench: taps of the ladder, footer and top switch", *preamble(), "",
              "vreference vref_source 0 {vref}", "rreference vref_source vref 10", "vfoot foot 0 {vdd}",
-             "xladder vref bot " + " ".join(f"t{k}" for k in taps) + " 0 denlog_ladder",
+             "vtrack track 0 0", "xtrack vref top t1 track 0 ready foot 0 denlog_track",
+             "xladder top bot " + " ".join(f"t{k}" for k in taps) + " 0 denlog_ladder",
              "xfooter bot foot 0 denlog_footer"]
     lines += [f"iprobe{k} 0 t{k} dc 0 ac 0" for k in taps]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", "op",
@@ -175,12 +176,12 @@ def output_deck(taps, vdd):
     WL gives the admittance of every code."""
     lines = ["denlog model bench: output resistance and capacitance", *preamble(), *includes(WIRES), "",
              "vsupply vdd 0 {vdd}", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
-             "vreference vref 0 {vref}", "rseqstrobe seqstrobe 0 500"]
+             "vtrack track 0 0", "vready ready 0 0", "vreference vref 0 {vref}", "rseqstrobe seqstrobe 0 500"]
     lines += [f"vtap{k} t{k} 0 {taps[k]:.9g}" for k in range(1, TAPS + 1)]
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(BITS)]
     lines += [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)]
     lines += ["iprobe 0 wl dc 0 ac 1",
-              "xdecode code0 code1 code2 code3 code4 tcode0 tcode1 tcode2 tcode3 tcode4 test en pd",
+              "xdecode code0 code1 code2 code3 code4 tcode0 tcode1 tcode2 tcode3 tcode4 test en pd track ready",
               "+ s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vdd 0 denlog_decode",
               "xtree " + " ".join(f"t{k}" for k in range(1, TAPS + 1)),
               "+ wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 0 denlog_tree",
@@ -276,13 +277,13 @@ def circuit_column_deck(codes, vdd, rows, raw):
     """Whole macros on ROWS of the column, each with its own VREF behind 10 Ohm as on the law bench."""
     lines = ["denlog model bench: MAC column of whole circuits", *preamble(), *includes(*PARENTS), "",
              "vsupply vdd 0 {vdd}", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
-             "rseqstrobe seqstrobe 0 500", "vbitline bitline 0 {vdd/2}"]
+             "vtrack track 0 0", "rseqstrobe seqstrobe 0 500", "vbitline bitline 0 {vdd/2}"]
     lines += [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)]
     for row in rows:
         lines += [f"vrow{row}ref row{row}source 0 {{vref}}", f"rrow{row}ref row{row}source row{row}vref 10"]
         lines += [f"vrow{row}bit{bit} row{row}code{bit} 0 0" for bit in range(BITS)]
         lines += [f"xrow{row} vdd 0 row{row}vref " + " ".join(f"row{row}code{bit}" for bit in range(BITS)) +
-                  f" en pd test row{row}strobe row{row}wl tbus",
+                  f" en pd track test row{row}strobe row{row}wl tbus",
                   f"+ row{row}vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog",
                   f"xrow{row}cell bitline row{row}wl 0 0 {ACCESS}"]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]

@@ -1,5 +1,5 @@
 .subckt denlog_decode CODE0 CODE1 CODE2 CODE3 CODE4 TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
-+ TEST EN PD S0 SB0 S1 SB1 S2 SB2 S3 SB3 S4 SB4 FOOT HOLD VDD VSS
++ TEST EN PD TRACK READY S0 SB0 S1 SB1 S2 SB2 S3 SB3 S4 SB4 FOOT HOLD VDD VSS
 
 * Every device is L 0.35 because an off pfet_01v8 of L 0.15 leaks tens of nA at ff_hot.
 * ioff ff_hot pfet L0.15 Vds1.98: 56.7 nA/um, L0.35: 0.00285 nA/um
@@ -58,12 +58,21 @@ xc4bn C4B C4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 p
 xc4bp C4B C4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ENABLE
+* ON = EN and not PD, and in track mode only once READY: ONB = NAND(EN, PDB, TREADY)
 xpdbn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdbp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadybn READYB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadybp READYB READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtreadytn TREADY TRACK TREADYX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xtreadyrn TREADYX READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtreadytp TREADY TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtreadyrp TREADY READYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xonben ONB EN ONBX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-xonbpdn ONBX PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xonbpdn ONBX PDB ONBY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xonbtrn ONBY TREADY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xonbenp ONB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xonbpdp ONB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xonbtrp ONB TREADY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xonn ON ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xonp ON ONB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -80,9 +89,12 @@ xsb4cp SB4X C4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.1218 as=0.2436
 xsb4op SB4 ONB SB4X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 
 * FOOTER DRIVER
-* rising edge on the 40 um footer gate, pfet W1.26 from invdelay tt wn0.42 wp0.84 L0.35 fo8: 358 ps
-xfootn FOOT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfootp FOOT PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* FOOT = NOR(PD, TRACK). The footer is open in track mode, so the bottom segment carries no current.
+* rising edge on the 40 um footer gate, each series pfet twice the W1.26 of an inverter (invdelay tt fo8: 358 ps)
+xfootpn FOOT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoottn FOOT TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfootpp FOOTX PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.3654 as=0.7308 pd=2.81 ps=5.62
+xfoottp FOOT TRACK FOOTX VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.3654 pd=5.62 ps=2.81
 
 * ZERO DETECT
 * NZ = NAND(SB0, SB1, SB2, SB3, C4B) is high for every code but 0. Its five-high nfet stack is W0.84.

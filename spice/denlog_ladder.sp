@@ -1,10 +1,10 @@
 .subckt denlog_ladder VREF BOT T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS
 
-* lengths solved by scripts/ladder_solve.py at tt with the footer, w 0.69 for every device
+* lengths solved by scripts/ladder_solve.py at tt with the footer and the top switch, w 0.69 for every device
 
 * COARSE STRING, 10 uA, 40k with the fine strings
-xc4 VREF T24 VSS sky130_fd_pr__res_high_po_0p69 l=1.305
+xc4 VREF T24 VSS sky130_fd_pr__res_high_po_0p69 l=1.275
 xc3 T24 T16 VSS sky130_fd_pr__res_high_po_0p69 l=2.3
 xc2 T16 T8 VSS sky130_fd_pr__res_high_po_0p69 l=4.725
 xc1 T8 T1 VSS sky130_fd_pr__res_high_po_0p69 l=16.4
@@ -13,7 +13,7 @@ xc1 T8 T1 VSS sky130_fd_pr__res_high_po_0p69 l=16.4
 xc0 T1 BOT VSS sky130_fd_pr__res_high_po_0p69 l=57.235
 
 * FINE STRING 3, ten times its 1.14k segment
-xf31 VREF T31 VSS sky130_fd_pr__res_high_po_0p69 l=1.56
+xf31 VREF T31 VSS sky130_fd_pr__res_high_po_0p69 l=1.24
 xf30 T31 T30 VSS sky130_fd_pr__res_high_po_0p69 l=1.645
 xf29 T30 T29 VSS sky130_fd_pr__res_high_po_0p69 l=1.74
 xf28 T29 T28 VSS sky130_fd_pr__res_high_po_0p69 l=1.84

@@ -13,6 +13,7 @@ import tables  # noqa: E402
 
 LADDER = ROOT / "spice" / "denlog_ladder.sp"
 FOOTER = ROOT / "spice" / "denlog_footer.sp"
+TRACK = ROOT / "spice" / "denlog_track.sp"
 PROBE_LENGTHS = [1.56, 10.0, 57.235]
 
 
@@ -82,12 +83,18 @@ def operating_point(tmp_path_factory):
         ".temp 27",
         f".include {LADDER}",
         f".include {FOOTER}",
+        f".include {TRACK}",
         "VREF vref 0 0.4",
         "VFOOT foot 0 1.8",
-        f"xladder {ports} denlog_ladder",
+        "VTRACK track 0 0",
+        "xswitch vref top t1 track 0 ready foot 0 denlog_track",
+        f"xladder {ports.replace('vref', 'top', 1)} denlog_ladder",
         "xfooter bot foot 0 denlog_footer",
         "VBOT fbot 0 1m",
         "xalone fbot foot 0 denlog_footer",
+        "VSWITCH svref 0 0.4",
+        "ISWITCH stop 0 10u",
+        "xalone_switch svref stop st1 track 0 sready foot 0 denlog_track",
         *probes,
         ".control",
         "set num_threads=1",
@@ -118,6 +125,11 @@ def test_device_resistance(operating_point):
 def test_footer_constant(operating_point):
     simulated = 1e-3 / abs(value(operating_point, "vbot"))
     assert ladder_solve.FOOTER_TT == pytest.approx(simulated, rel=0.01)
+
+
+def test_top_switch_constant(operating_point):
+    simulated = (0.4 - value(operating_point, "stop")) / 10e-6
+    assert ladder_solve.TOP_SWITCH_TT == pytest.approx(simulated, rel=0.01)
 
 
 def test_whole_ladder_taps(operating_point):
