@@ -1,6 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 TEMP ?= 27
+
+# iverilog and Python's tempfile take TEMP from the environment as their scratch folder, so the
+# temperature given on the command line must never reach a recipe's environment.
+unexport TEMP
 CONFIG := signoff/denlog.toml
 CORE_CONFIG := signoff/denlog_core.toml
 CORE_CELLS := denlog_ladder denlog_footer denlog_tree
@@ -30,6 +34,7 @@ tables: | build
 	$(PYTHON) scripts/tables.py
 
 # CORE LAYOUT
+# The script takes 2 s and reads the ladder netlist, so it runs every time rather than trust a timestamp.
 layout: | build
 	$(PYTHON) layout/denlog_core.py build/gds
 
@@ -93,18 +98,19 @@ check-corner:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "unknown CORNER '$(CORNER)': use tt, ss or ff" >&2; exit 2; }
 	@test -n "$(VREF)" || { echo "TEMP must be a number in C, not '$(TEMP)'" >&2; exit 2; }
 
-sim: check-corner build/denlog_seq.vvp
+# The benches simulate the drawn core as extracted, so each builds the layout first.
+sim: check-corner build/denlog_seq.vvp layout
 	signoff sim $(CONFIG) $(SIM_BENCHES) $(AT)
 
-wake: check-corner build/denlog_seq.vvp
+wake: check-corner build/denlog_seq.vvp layout
 	signoff sim $(CONFIG) wake $(AT)
 
-testmode: check-corner build/denlog_seq.vvp
+testmode: check-corner build/denlog_seq.vvp layout
 	signoff sim $(CONFIG) testmode $(AT)
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 .PHONY: crossings
-crossings: build/denlog_seq.vvp
+crossings: build/denlog_seq.vvp layout flow
 	$(PYTHON) scripts/crossings.py
 
 # DATASHEET

@@ -196,7 +196,8 @@ class Run:
         self.folder = os.path.abspath(folder)
         self.spec = os.path.join(self.folder, "spec")
         if not os.path.isdir(self.spec):
-            raise DatasheetError(f"{folder}: no spec folder, so no run of signoff is there")
+            raise DatasheetError(f"{folder}: no spec folder, so no run of signoff is there; "
+                                 "`signoff run signoff/denlog.toml` writes one in build/signoff/denlog")
         self.values = read_values(os.path.join(self.spec, "values.csv"))
         self.name = "run " + display_path(self.folder)
         self.extracted, self.extraction_record = extracted_cells(self.folder, config)
