@@ -187,7 +187,7 @@ def output_deck(taps, vdd):
               "+ wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 0 denlog_tree",
               "xout wl hold 0 denlog_out",
               "xtest wl tbus test seqstrobe strobe vddt vdd 0 denlog_test",
-              "xwires vref wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold 0 denlog_wires", "",
+              "xwires vref vref_far wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vss_core 0 denlog_wires", "",
               ".control", "set num_threads=1", "set filetype=binary",
               "setplot new", "set results = $curplot",
               f"let code = vector({CODES})", f"let level = vector({CODES})",
