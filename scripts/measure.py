@@ -17,6 +17,8 @@ STEADY = 0.05e-3        # allowed drift over the tail, V
 TAIL = 20e-9            # tail over which the final value must be steady, s
 GUARD = 1e-9            # end of a window ahead of the next input edge, s
 GLITCH = 1e-9           # shorter code windows are bits crossing their threshold apart, s
+SKEW = 300e-12          # bit spacing of the settle bench's skewed steps, s
+FIRST_BITS = (0, 4)     # a skewed step starts from bit 0 or from bit 4
 HOLD_DELAY = 20e-9      # from PD rising or EN falling to the start of a hold window, s
 CELLS = 16
 
@@ -176,60 +178,121 @@ def wake_figures(plot, vref, vdd):
     return {"time_ns": times[worst] * 1e9, "worst_code": worst}
 
 
+def stable_runs(time, code):
+    """(code, start, end, via) for each stretch of constant CODE once the short windows of bits crossing
+    their threshold apart are dropped. A stretch starts where the first short window before it did, and VIA
+    holds the (code, length) of those short windows. A short visit away and back joins the stretches."""
+    windows = code_windows(time, code)
+    runs = []
+    short = []
+    for index, (k, start, end) in enumerate(windows):
+        following = windows[index + 1][1] if index + 1 < len(windows) else time[-1]
+        if end - start < GLITCH:
+            short.append((k, start, following - start))
+            continue
+        if runs and runs[-1][0] == k:
+            runs[-1] = (k, runs[-1][1], end, runs[-1][3])
+        else:
+            first = short[0][1] if short else start
+            runs.append((k, first, end, tuple((glitch, length) for glitch, _, length in short)))
+        short = []
+    return runs
+
+
 def stable_windows(time, code):
     """code_windows without the glitches of bits that cross their threshold a few ps apart. The window
     after a glitch starts where the glitch did."""
-    windows = []
-    pending = None
-    for k, start, end in code_windows(time, code):
-        if end - start < GLITCH:
-            pending = start if pending is None else pending
-            continue
-        if windows and windows[-1][0] == k:
-            windows[-1] = (k, windows[-1][1], end)
-        else:
-            windows.append((k, start if pending is None else pending, end))
-        pending = None
-    return windows
+    return [(k, start, end) for k, start, end, _ in stable_runs(time, code)]
 
 
-def overshoot(time, wave, start, end, final):
-    """Highest excursion above FINAL after the word line first crosses it, or 0 if it never does."""
+def skew_path(before, after, first):
+    """(code, length) of each code between BEFORE and AFTER when the bits cross one SKEW apart, from bit 0 up
+    (FIRST = 0) or from bit 4 down (FIRST = 4). A bit that does not change keeps its slot."""
+    order = list(range(BITS)) if first == 0 else list(range(BITS - 1, -1, -1))
+    slots = [slot for slot, bit in enumerate(order) if (before ^ after) >> bit & 1]
+    code = before
+    path = []
+    for slot, following in zip(slots, slots[1:]):
+        code ^= 1 << order[slot]
+        path.append((code, (following - slot) * SKEW))
+    return path
+
+
+def bus_order(before, after, via):
+    """None for a step whose bits crossed together, or the first bit of a step skewed by SKEW per bit."""
+    if all(length < SKEW / 2 for _, length in via):
+        return None
+    for first in FIRST_BITS:
+        path = skew_path(before, after, first)
+        if len(path) == len(via) and all(k == code and abs(length - expected) < SKEW / 2
+                                         for (k, length), (code, expected) in zip(via, path)):
+            return first
+    lengths = ", ".join(f"{k} for {length * 1e12:.0f} ps" for k, length in via)
+    raise MeasureError(f"step {before} to {after} passes through {lengths}, neither together nor "
+                       f"{SKEW * 1e12:.0f} ps apart from bit 0 or bit 4")
+
+
+def bus_steps(time, code):
+    """(before, after, first, leave, start, end) for each change of the stable code. FIRST is None for bits
+    that crossed together, or the first bit of a skewed step. LEAVE ends the old code's window, and START
+    begins the new one at the first bit that crossed."""
+    runs = stable_runs(time, code)
+    return [(before, after, bus_order(before, after, via), leave, start, end)
+            for (before, _, leave, _), (after, start, end, via) in zip(runs, runs[1:])]
+
+
+def excursion(time, wave, start, end, initial, final):
+    """Furthest that WAVE strays from START to END outside the span from INITIAL to FINAL, so that the step
+    itself does not count: above the higher of the two or below the lower."""
     inside = (time >= start) & (time <= end)
-    offset = wave[inside] - final
-    crossed = np.sign(offset) != np.sign(offset[0])
-    if not crossed.any():
-        return 0.0
-    return max(0.0, float(np.max(offset[np.argmax(crossed):])))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return max(0.0, float(np.max(wave[inside])) - max(initial, final),
+               min(initial, final) - float(np.min(wave[inside])))
 
 
 STEPS = {(0, 31): "rise", (31, 0): "fall"}
 CARRIES = [(0, 1), (1, 0), (7, 8), (8, 7), (15, 16), (16, 15), (23, 24), (24, 23)]
+SKEWED = [(16, 15), (15, 16), (8, 7), (7, 8), (24, 23), (23, 24)]
 
 
 def settle_figures(plot, vref, vdd):
-    """rise_ns for 0 to 31, fall_ns for 31 to 0, and the worst settling time and overshoot of the carries."""
+    """rise_ns for 0 to 31 and fall_ns for 31 to 0, the worst settling time and excursion of the carries, and
+    the same of the skewed steps, each taken from its first bit."""
     time = vector(plot, "time")
     wave = vector(plot, "v(wl)")
-    windows = stable_windows(time, code_trace(plot, vdd))
     settling = {}
-    excursion = {}
-    for (before, _, previous), (after, start, end) in zip(windows, windows[1:]):
+    strayed = {}
+    for before, after, first, leave, start, end in bus_steps(time, code_trace(plot, vdd)):
         step = (before, after)
-        if step not in STEPS and step not in CARRIES:
+        if first is None and step not in STEPS and step not in CARRIES:
             continue
-        if step in settling:
-            raise MeasureError(f"step {before} to {after} found twice")
-        settling[step] = settling_time(time, wave, start, end - GUARD, law(after, vref))
+        if first is not None and step not in SKEWED:
+            raise MeasureError(f"step {before} to {after} skewed from bit {first}, which the bench never asks for")
+        key = (before, after, first)
+        if key in settling:
+            raise MeasureError(f"step {before} to {after}{skew_words(first)} found twice")
+        settling[key] = settling_time(time, wave, start, end - GUARD, law(after, vref))
         # the word line moves by feedthrough before the code lines cross VDD/2
+        initial = final_value(time, wave, leave - GUARD)
         final = final_value(time, wave, end - GUARD)
-        excursion[step] = overshoot(time, wave, previous - GUARD, end - GUARD, final)
-    for step in list(STEPS) + CARRIES:
-        if step not in settling:
-            raise MeasureError(f"no step from code {step[0]} to {step[1]}")
-    return {"rise_ns": settling[(0, 31)] * 1e9, "fall_ns": settling[(31, 0)] * 1e9,
-            "carry_ns": max(settling[step] for step in CARRIES) * 1e9,
-            "carry_overshoot_mv": max(excursion[step] for step in CARRIES) * 1e3}
+        strayed[key] = excursion(time, wave, leave - GUARD, end - GUARD, initial, final)
+    wanted = [step + (None,) for step in list(STEPS) + CARRIES]
+    wanted += [step + (first,) for first in FIRST_BITS for step in SKEWED]
+    for before, after, first in wanted:
+        if (before, after, first) not in settling:
+            raise MeasureError(f"no step from code {before} to {after}{skew_words(first)}")
+    carries = [step + (None,) for step in CARRIES]
+    skewed = [step + (first,) for first in FIRST_BITS for step in SKEWED]
+    return {"rise_ns": settling[(0, 31, None)] * 1e9, "fall_ns": settling[(31, 0, None)] * 1e9,
+            "carry_ns": max(settling[key] for key in carries) * 1e9,
+            "carry_excursion_mv": max(strayed[key] for key in carries) * 1e3,
+            "skew_ns": max(settling[key] for key in skewed) * 1e9,
+            "skew_excursion_mv": max(strayed[key] for key in skewed) * 1e3}
+
+
+def skew_words(first):
+    return "" if first is None else f" skewed from bit {first}"
 
 
 def mean_over(time, wave, start, end):

@@ -236,8 +236,15 @@ def test_wake_fails_on_a_truncated_file(tmp_path):
 
 # SETTLE
 
-SEQUENCE = (0, 31, 0, 1, 0, 7, 8, 7, 15, 16, 15, 23, 24, 23)
-SHUFFLED = (0, 31, 0, 23, 24, 23, 15, 16, 15, 7, 8, 7, 0, 1, 0)
+ALIGNED = (0, 31, 0, 1, 0, 7, 8, 7, 15, 16, 15, 23, 24, 23)
+SKEWED = ((24, 0), (23, 0), (24, 4), (23, 4), 16, (15, 0), (16, 0), (15, 4), (16, 4),
+          8, (7, 0), (8, 0), (7, 4), (8, 4))
+SEQUENCE = ALIGNED + SKEWED
+SHUFFLED = ((0, 31, 0, 23, 24, 23, 15, 16, 15, 7, 8, 7, 0, 1, 0)
+            + (7, (8, 4), (7, 4), (8, 0), (7, 0), 15, (16, 4), (15, 4), (16, 0), (15, 0),
+               23, (24, 4), (23, 4), (24, 0), (23, 0)))
+DWELL = 400e-9
+FINE = 5e-12
 
 
 def carry(elapsed, level, target, dip, kick, tau):
@@ -247,30 +254,56 @@ def carry(elapsed, level, target, dip, kick, tau):
                              target + kick * np.exp(-(elapsed - 2e-9) / tau)))
 
 
-def settle_case(order=SEQUENCE, rise_tau=3e-9, fall_tau=6e-9, carry_tau=0.5e-9, kicks=None):
-    """Exponential steps, except those in KICKS, step -> (dip, kick, tau), which follow carry()."""
+def entries(order):
+    """(code, first bit) of each dwell; a bare code has its bits together."""
+    return [item if isinstance(item, tuple) else (item, None) for item in order]
+
+
+def bit_slot(bit, first):
+    return 0 if first is None else (bit if first == 0 else 4 - bit)
+
+
+def settle_case(order=SEQUENCE, rise_tau=3e-9, fall_tau=6e-9, carry_tau=0.5e-9, kicks=None, skew=measure.SKEW):
+    """Exponential steps, except those in KICKS, which follow carry(). A key of KICKS is (before, after) for a
+    step with its bits together and (before, after, first bit) for a skewed one. A skewed step's bits cross
+    SKEW apart from the start of its dwell, and the word line moves from there."""
     kicks = kicks or {}
-    dwell = 400e-9
-    time = np.arange(0, len(order) * dwell + STEP / 2, STEP)
+    steps = entries(order)
+    edges = [index * DWELL for index in range(1, len(steps))]
+    time = np.unique(np.concatenate([np.arange(0, len(steps) * DWELL + STEP / 2, STEP)]
+                                    + [edge + np.arange(-0.5e-9, 2e-9, FINE) for edge in edges]))
     wave = np.zeros_like(time)
-    codes = np.zeros(len(time), dtype=int)
-    level = law(order[0], VREF)
-    for index, code in enumerate(order):
-        inside = (time >= index * dwell) & ((time < (index + 1) * dwell) | (index == len(order) - 1))
+    bits = {bit: np.zeros(len(time)) for bit in range(5)}
+    level = law(steps[0][0], VREF)
+    for index, (code, first) in enumerate(steps):
+        begin = index * DWELL
+        inside = (time >= begin) & ((time < begin + DWELL) | (index == len(steps) - 1))
         target = law(code, VREF)
-        elapsed = time[inside] - index * dwell
-        step = (order[index - 1], code) if index else None
-        if step in kicks:
-            wave[inside] = carry(elapsed, level, target, *kicks[step])
+        elapsed = time[inside] - begin
+        before = steps[index - 1][0] if index else code
+        key = (before, code) if first is None else (before, code, first)
+        if key in kicks:
+            wave[inside] = carry(elapsed, level, target, *kicks[key])
         else:
-            tau = carry_tau if step in measure.CARRIES else (rise_tau if target > level else fall_tau)
+            tau = carry_tau if first is not None or key in measure.CARRIES else (rise_tau if target > level else fall_tau)
             wave[inside] = target + (level - target) * np.exp(-elapsed / tau)
-        codes[inside] = code
+        for bit in range(5):
+            crossed = elapsed >= bit_slot(bit, first) * skew
+            bits[bit][inside] = VDD * np.where(crossed, (code >> bit) & 1, (before >> bit) & 1)
         level = wave[inside][-1]
     vectors = {"time": time, "v(wl)": wave}
     for bit in range(5):
-        vectors[f"v(code{bit})"] = VDD * ((codes >> bit) & 1)
+        vectors[f"v(code{bit})"] = bits[bit]
     return vectors
+
+
+def before_edge(vectors, index, width=0.0):
+    """Samples over WIDTH before dwell INDEX begins, or the last sample alone."""
+    time = vectors["time"]
+    begin = index * DWELL
+    if width == 0:
+        return np.searchsorted(time, begin) - 1
+    return (time >= begin - width) & (time < begin)
 
 
 KICKS = {(16, 15): (40e-3, 30e-3, 1e-9), (7, 8): (5e-3, 10e-3, 3e-9)}
@@ -286,12 +319,25 @@ def test_settle_known_answer_and_edges_not_swapped(tmp_path):
 def test_settle_carry_known_answer(tmp_path):
     figures = run(tmp_path, "settle", settle_case(kicks=KICKS))
     assert figures["carry_ns"] == pytest.approx(2 + 3 * math.log(10e-3 / measure.BAND), abs=0.6)
-    assert figures["carry_overshoot_mv"] == pytest.approx(30.0, abs=0.05)
+    # the dip of 16 to 15 lies beyond its final value, the kick on the side where the step began
+    assert figures["carry_excursion_mv"] == pytest.approx(40.0, abs=0.05)
 
 
-def test_settle_plain_carries_have_no_overshoot(tmp_path):
+def test_settle_carry_undershoot_alone(tmp_path):
+    figures = run(tmp_path, "settle", settle_case(kicks={(16, 15): (60e-3, 0.0, 1e-9)}))
+    assert figures["carry_excursion_mv"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_settle_carry_dip_against_a_rising_step(tmp_path):
+    figures = run(tmp_path, "settle", settle_case(kicks={(15, 16): (30e-3, 0.0, 1e-9)}))
+    step = (law(16, VREF) - law(15, VREF)) * 1e3
+    assert figures["carry_excursion_mv"] == pytest.approx(30.0 - step, abs=0.05)
+
+
+def test_settle_plain_carries_do_not_stray(tmp_path):
     figures = run(tmp_path, "settle", settle_case())
-    assert figures["carry_overshoot_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["carry_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["skew_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["carry_ns"] == pytest.approx(0.5 * math.log(law(1, VREF) / measure.BAND), abs=0.6)
 
 
@@ -299,7 +345,8 @@ def test_settle_same_in_both_orders(tmp_path):
     up = run(tmp_path, "settle", settle_case(SEQUENCE, kicks=KICKS))
     down = run(tmp_path, "settle", settle_case(SHUFFLED, kicks=KICKS))
     assert up == pytest.approx(down, abs=0.6)
-    swapped = {(16, 15): KICKS[(7, 8)], (7, 8): KICKS[(16, 15)]}
+    # the dip goes to another falling step, where it lies beyond the final value too
+    swapped = {(24, 23): KICKS[(16, 15)], (16, 15): KICKS[(7, 8)]}
     assert run(tmp_path, "settle", settle_case(SHUFFLED, kicks=swapped)) == pytest.approx(up, abs=0.6)
 
 
@@ -307,18 +354,14 @@ def test_settle_drops_a_glitch_between_codes(tmp_path):
     clean = run(tmp_path, "settle", settle_case(kicks=KICKS))
     vectors = settle_case(kicks=KICKS)
     # one sample of code 31 where 15 turns into 16, as when bit 4 crosses first
-    index = int(round(9 * 400e-9 / STEP))
-    vectors["v(code4)"][index] = VDD
-    vectors["v(code0)"][index] = VDD
+    vectors["v(code4)"][before_edge(vectors, 9)] = VDD
     assert run(tmp_path, "settle", vectors) == pytest.approx(clean, abs=0.6)
 
 
 def test_settle_fails_on_a_long_detour(tmp_path):
     vectors = settle_case(kicks=KICKS)
-    index = int(round(9 * 400e-9 / STEP))
-    vectors["v(code4)"][index:index + 4] = VDD
-    vectors["v(code0)"][index:index + 4] = VDD
-    with pytest.raises(MeasureError, match="no step from code 15 to 16"):
+    vectors["v(code4)"][before_edge(vectors, 9, width=2e-9)] = VDD
+    with pytest.raises(MeasureError, match="no step from code 15 to 16$"):
         run(tmp_path, "settle", vectors)
 
 
@@ -340,13 +383,94 @@ def test_settle_fails_without_both_steps(tmp_path):
 
 
 def test_settle_fails_without_a_carry(tmp_path):
-    with pytest.raises(MeasureError, match="no step from code 24 to 23"):
-        run(tmp_path, "settle", settle_case(SEQUENCE[:-1]))
+    with pytest.raises(MeasureError, match="no step from code 24 to 23$"):
+        run(tmp_path, "settle", settle_case(ALIGNED[:-1] + SKEWED))
 
 
 def test_settle_fails_on_a_truncated_file(tmp_path):
     with pytest.raises(RawError):
         run(tmp_path, "settle", settle_case(), truncate=1)
+
+
+# SETTLE ON A SKEWED BUS
+
+def test_skew_path_known_answer():
+    assert [code for code, _ in measure.skew_path(16, 15, 4)] == [0, 8, 12, 14]
+    assert [code for code, _ in measure.skew_path(16, 15, 0)] == [17, 19, 23, 31]
+    assert [code for code, _ in measure.skew_path(8, 7, 4)] == [0, 4, 6]
+    assert [code for code, _ in measure.skew_path(24, 23, 0)] == [25, 27, 31]
+    assert [length for _, length in measure.skew_path(8, 7, 0)] == pytest.approx([measure.SKEW] * 3)
+    # a bit that stays keeps its slot, so the window across it is two skews long
+    assert measure.skew_path(9, 0, 0) == [(8, pytest.approx(3 * measure.SKEW))]
+    assert measure.skew_path(9, 0, 4) == [(1, pytest.approx(3 * measure.SKEW))]
+    assert measure.skew_path(5, 0, 0) == [(4, pytest.approx(2 * measure.SKEW))]
+
+
+PULL_DOWN = {(16, 15, 4): (90e-3, 20e-3, 2e-9), (8, 7, 4): (50e-3, 5e-3, 1e-9)}
+
+
+def test_skew_known_answer(tmp_path):
+    figures = run(tmp_path, "settle", settle_case(kicks=PULL_DOWN))
+    assert figures["skew_excursion_mv"] == pytest.approx(90.0, abs=0.05)
+    assert figures["skew_ns"] == pytest.approx(2 + 2 * math.log(20e-3 / measure.BAND), abs=0.6)
+
+
+def test_skew_leaves_the_carries_alone(tmp_path):
+    plain = run(tmp_path, "settle", settle_case(kicks=KICKS))
+    skewed = run(tmp_path, "settle", settle_case(kicks=KICKS | PULL_DOWN))
+    for name in ("rise_ns", "fall_ns", "carry_ns", "carry_excursion_mv"):
+        assert skewed[name] == pytest.approx(plain[name], abs=1e-9)
+    assert plain["skew_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_skew_same_in_both_orders(tmp_path):
+    up = run(tmp_path, "settle", settle_case(SEQUENCE, kicks=PULL_DOWN))
+    down = run(tmp_path, "settle", settle_case(SHUFFLED, kicks=PULL_DOWN))
+    assert up == pytest.approx(down, abs=0.6)
+    swapped = {(24, 23, 0): PULL_DOWN[(16, 15, 4)], (16, 15, 4): PULL_DOWN[(8, 7, 4)]}
+    assert run(tmp_path, "settle", settle_case(SHUFFLED, kicks=swapped)) == pytest.approx(up, abs=0.6)
+
+
+def test_skew_counts_from_the_first_bit(tmp_path):
+    # 8 to 7 from bit 4 leaves bit 4 alone, so its first crossing is one skew into the dwell
+    kicks = {(8, 7, 4): (50e-3, 40e-3, 3e-9)}
+    figures = run(tmp_path, "settle", settle_case(kicks=kicks))
+    expected = 2 + 3 * math.log(40e-3 / measure.BAND) - measure.SKEW * 1e9
+    assert figures["skew_ns"] == pytest.approx(expected, abs=0.1)
+
+
+def test_skew_fails_when_the_bits_move_together(tmp_path):
+    with pytest.raises(MeasureError, match="step 23 to 24 found twice"):
+        run(tmp_path, "settle", settle_case(ALIGNED + (24, 23) + SKEWED[2:]))
+
+
+def test_skew_fails_without_a_skewed_step(tmp_path):
+    with pytest.raises(MeasureError, match="no step from code 7 to 8 skewed from bit 4"):
+        run(tmp_path, "settle", settle_case(SEQUENCE[:-1]))
+
+
+def test_skew_fails_on_a_wrong_spacing(tmp_path):
+    with pytest.raises(MeasureError, match="neither together nor 300 ps apart"):
+        run(tmp_path, "settle", settle_case(skew=2 * measure.SKEW))
+
+
+def test_skew_fails_on_a_bit_out_of_order(tmp_path):
+    vectors = settle_case()
+    # bit 1 of 16 to 15 from bit 0 crosses with bit 0, so the path skips code 17
+    time = vectors["time"]
+    vectors["v(code1)"][(time >= 19 * DWELL) & (time < 19 * DWELL + measure.SKEW)] = VDD
+    with pytest.raises(MeasureError, match="step 16 to 15 passes through"):
+        run(tmp_path, "settle", vectors)
+
+
+def test_skew_fails_on_a_skewed_step_the_bench_never_asks_for(tmp_path):
+    with pytest.raises(MeasureError, match="step 23 to 16 skewed from bit 0"):
+        run(tmp_path, "settle", settle_case(SEQUENCE[:18] + ((16, 0),) + SEQUENCE[19:]))
+
+
+def test_skew_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError, match="truncated"):
+        run(tmp_path, "settle", settle_case(kicks=PULL_DOWN), truncate=4000)
 
 
 # SUPPLY
