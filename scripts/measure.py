@@ -318,14 +318,14 @@ def supply_figures(plot, vref, vdd, window=1e-6):
 
 
 def strobe_figures(plot, vref, vdd, delay=20e-9):
-    """idle_mv: highest STROBE from DELAY after TEST falls to the end, once the strobe was seen high."""
+    """idle_mv: highest STROBE from DELAY after TEST falls to the end. STROBE must be high at that fall."""
     time = vector(plot, "time")
     strobe = vector(plot, "v(strobe)")
     falls = crossings(time, vector(plot, "v(test)"), vdd / 2, rising=False)
     if len(falls) != 1:
         raise MeasureError(f"expected one falling edge of TEST, found {len(falls)}")
-    if not np.any(strobe[time < falls[0]] > vdd / 2):
-        raise MeasureError("the strobe was never high before TEST fell")
+    if np.interp(falls[0], time, strobe) <= vdd / 2:
+        raise MeasureError(f"STROBE is not high when TEST falls at {falls[0] * 1e9:.1f} ns")
     after = time >= falls[0] + delay
     if np.count_nonzero(after) < 2:
         raise MeasureError("the run ends too soon after TEST falls")

@@ -513,10 +513,12 @@ def test_reader_fails_on_a_missing_file(tmp_path):
 
 # STROBE
 
-def strobe_case(decay=2e-6, test_off=2.3e-6, strobe_on=2.15e-6):
+def strobe_case(decay=2e-6, test_off=2.3e-6, strobe_on=2.15e-6, strobe_off=None):
     time = np.arange(0, 6.3e-6, 1e-9)
     test = np.where((time > 0.2e-6) & (time < test_off), VDD, 0.0)
     seq = np.where(time >= strobe_on, VDD * np.exp(-np.maximum(time - test_off, 0) / decay), 0.0)
+    if strobe_off is not None:
+        seq = np.where(time < strobe_off, seq, 0.0)
     return {"time": time, "v(test)": test, "v(strobe)": seq}
 
 
@@ -532,8 +534,13 @@ def test_strobe_catches_a_slow_decay(tmp_path):
 
 
 def test_strobe_fails_when_never_high(tmp_path):
-    with pytest.raises(MeasureError, match="never high"):
+    with pytest.raises(MeasureError, match="not high when TEST falls"):
         run(tmp_path, "strobe", strobe_case(strobe_on=3e-6))
+
+
+def test_strobe_fails_when_high_only_before_test_falls(tmp_path):
+    with pytest.raises(MeasureError, match="not high when TEST falls at 2299.5 ns"):
+        run(tmp_path, "strobe", strobe_case(strobe_on=2.15e-6, strobe_off=2.25e-6))
 
 
 def test_strobe_fails_without_test_falling(tmp_path):
