@@ -13,13 +13,15 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 10
 vdrain vd 0 {vdd/2}
 
-* NORMAL INPUTS AT CODE 0, ENABLED
-vcode code_source 0 0
-rcode0 code_source code0 500
-rcode1 code_source code1 500
-rcode2 code_source code2 500
-rcode3 code_source code3 500
-rcode4 code_source code4 500
+* NORMAL INPUTS AT CODE 21, ENABLED
+* CODE is held away from 0 while TEST is high, so a CODE gate left open would fight TCODE.
+vcodehigh code_high 0 {vdd}
+vcodelow code_low 0 0
+rcode0 code_high code0 500
+rcode1 code_low code1 500
+rcode2 code_high code2 500
+rcode3 code_low code3 500
+rcode4 code_high code4 500
 ven en_source 0 {vdd}
 ren en_source en 500
 vpd pd_source 0 0
