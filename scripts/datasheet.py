@@ -36,6 +36,7 @@ MAC_FILE = "mac.csv"
 MAC_COLUMNS = ["vector", "ideal_a", "column_a"]
 MAC_CIRCUIT_COLUMNS = ["circuit_ideal_a", "circuit_a"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+ROUTED_NETLIST = "build/flow/denlog_seq_routed.sp"
 
 # recorded figures, which no row reads
 RECORDED = [
@@ -43,7 +44,9 @@ RECORDED = [
     ("law.current_1_fa", "cell current at code 1", "fA"),
     ("law.current_31_fa", "cell current at code 31", "fA"),
     ("settle.carry_ns", "carry settling time", "ns"),
-    ("settle.carry_overshoot_mv", "carry overshoot above the final value", "mV"),
+    ("settle.carry_excursion_mv", "carry excursion beyond the step", "mV"),
+    ("settle.skew_ns", "settling time on the skewed bus", "ns"),
+    ("settle.skew_excursion_mv", "excursion on the skewed bus", "mV"),
 ]
 MODEL_RECORDED = [
     ("model.error_mv", "log-law error of the model", "mV"),
@@ -86,6 +89,7 @@ class Config:
     corners: dict
     rows: list
     layout_cells: list
+    routed: set = dataclasses.field(default_factory=set)
 
 
 def load_toml(path):
@@ -108,7 +112,24 @@ def load_config(path, root=ROOT):
         raise DatasheetError(f"{path}: no corner {', '.join(missing)}")
     rows = limits.get("spec", []) + own.get("spec", [])
     layout_cells = [cell["name"] for cell in own.get("cell", []) if "layout" in cell]
-    return Config(corners, rows, layout_cells)
+    return Config(corners, rows, layout_cells, routed_benches(own.get("bench", []), root))
+
+
+def routed_benches(benches, root):
+    """Names of the benches whose deck includes the routed sequencer's netlist."""
+    found = set()
+    for bench in benches:
+        if "deck" not in bench:
+            continue
+        path = os.path.join(root, bench["deck"])
+        try:
+            with open(path) as handle:
+                deck = handle.read()
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error.strerror}") from error
+        if ROUTED_NETLIST in deck:
+            found.add(bench["name"])
+    return found
 
 
 def supply(config, corner):
@@ -357,6 +378,17 @@ def summarize(row, values, config_corners):
                    present, samples, units.pop())
 
 
+def conditions(config, row, corner):
+    """Devices, temperature, supply and resistors of CORNER with the row's own settings in its at key."""
+    settings = config.corners[corner]
+    at = row.get("at", {})
+    if any(isinstance(value, list) for value in at.values()):
+        raise DatasheetError(f"{row['name']} sweeps {', '.join(at)}, which the table cannot name")
+    temp = at.get("temp", settings["temp"])
+    vdd = at.get("vdd", settings["vdd"])
+    return f"{settings['process']}, {temp:g} C, {vdd:g} V, {settings.get('res', 'typical')} resistors"
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -392,8 +424,12 @@ def results_table(config, runs):
             source = ", ".join(sorted({run.source for run in sources}))
             if bench == "model":
                 source = "model against the " + source if row["name"] == "model_agreement" else "model"
+            if bench in config.routed:
+                source += " with the routed sequencer on VDDT"
             if summary.samples:
                 where = f"{', '.join(summary.corners)}, {summary.samples} samples"
+            elif row.get("at"):
+                where = "; ".join(conditions(config, row, corner) for corner in summary.corners)
             else:
                 where = ", ".join(summary.corners)
         least, greatest = number(summary.least), number(summary.greatest)
@@ -567,10 +603,11 @@ def band(axis, half):
 
 
 def steps(plot, vdd, wanted):
-    """(before, after, start, end) of each change of the stable code from BEFORE to AFTER that is in WANTED."""
-    windows = measure.stable_windows(vector(plot, "time"), measure.code_trace(plot, vdd))
-    return [(before, after, start, end) for (before, _, _), (after, start, end) in zip(windows, windows[1:])
-            if (before, after) in wanted]
+    """(before, after, start, end) of each change of the stable code from BEFORE to AFTER that is in WANTED,
+    with its bits together."""
+    found = measure.bus_steps(vector(plot, "time"), measure.code_trace(plot, vdd))
+    return [(before, after, start, end) for before, after, first, _, start, end in found
+            if first is None and (before, after) in wanted]
 
 
 def settle_plot(runs, config, path):
@@ -598,13 +635,18 @@ def settle_plot(runs, config, path):
         found = checked(f"settle at {corner}", steps, plot, vdd, measure.CARRIES)
         if len(found) != len(measure.CARRIES):
             raise DatasheetError(f"settle at {corner}: {len(found)} carry steps, expected {len(measure.CARRIES)}")
+        # scaled to the worst excursion, so the steps from and to code 0 run off the plot
+        reach = 30e-3
         for before, after, start, end in found:
+            initial = checked(f"settle at {corner}", measure.final_value, time, wave, start - measure.GUARD)
             final = checked(f"settle at {corner}", measure.final_value, time, wave, end - measure.GUARD)
+            reach = max(reach, measure.excursion(time, wave, start - measure.GUARD, end - measure.GUARD, initial,
+                                                 final))
             inside = (time >= start - 2e-9) & (time <= start + 15e-9)
             axis.plot((time[inside] - start) * 1e9, (wave[inside] - final) * 1e3, linewidth=0.7,
                       label=f"{before} to {after}")
         band(axis, measure.BAND * 1e3)
-        axis.set_ylim(-30, 30)
+        axis.set_ylim(-1.1e3 * reach, 1.1e3 * reach)
         axis.set_ylabel(f"carries at {corner},\nWL minus final (mV)")
         axis.legend(fontsize=6, ncol=4)
     for axis in axes:
@@ -809,6 +851,9 @@ def document(config, runs, model, figures, folder="datasheet"):
     if any(run.source == "extracted core" for run in runs.runs):
         out += ["\"Extracted core\" means the ladder, footer and tree extracted from the layout, with the decode,",
                 "output stage and test block as schematics and the estimated wires of the routes outside the core.", ""]
+    if config.routed:
+        out += [f"The {words(sorted(config.routed))} benches also hold the routed sequencer, at transistor level",
+                "in the kit's cells, on VDDT behind the header.", ""]
     out += ["Each row is given at the corners that its limit names, and min and max carry the corner where they",
             "occur. The limits are the specification's.", ""]
     lines, absent, short = results_table(config, runs)
@@ -822,7 +867,10 @@ def document(config, runs, model, figures, folder="datasheet"):
     out += ["The benches also record figures that no row reads. The access current comes from an operating point",
             "at each code, per cell of the 16, and the exponent is the fitted slope of ln I against ln k over",
             "codes 1 to 31. The carry figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both",
-            "directions.", ""]
+            "directions. An excursion is how far WL strays beyond the old level or the final value. On the skewed",
+            f"bus the bits cross {measure.SKEW * 1e12:.0f} ps apart, from bit 0 and from bit 4, on the steps 7/8, "
+            "15/16 and 23/24 both",
+            "ways, and the settling time counts from the first bit.", ""]
     recorded = recorded_table(runs, RECORDED)
     sources = sorted({runs.holding(figure.partition(".")[0], corner).source
                       for figure, _, _ in RECORDED for corner in CORNERS})

@@ -83,6 +83,47 @@ def test_results_table_against_the_configuration():
     assert table["active_current"][2:5] == ["9.995", "9.995", "9.995"]
     assert table["law_error_mismatch"][6] == "tt, 3 samples"
     assert "wake" in absent and "model_agreement" in absent
+    assert table["law_error"][6:] == ["tt, ss_cold, ff_hot", "extracted core"]
+    assert table["header_rail"][6:] == ["tt, ss_cold, ff_hot", "extracted core with the routed sequencer on VDDT"]
+    assert table["header_rail"][2] == "1.562 (ss_cold)"
+    assert table["header_rail_ss_hot"][2:] == ["1.5", "", "1.5", "V", "ss, 85 C, 1.62 V, high resistors",
+                                               "extracted core with the routed sequencer on VDDT"]
+
+
+def test_routed_benches_from_the_decks():
+    assert datasheet.load_config(CONFIG).routed == {"supply", "strobe", "header"}
+
+
+def test_routed_bench_without_its_deck_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="absent.sp"):
+        datasheet.routed_benches([{"name": "header", "deck": "absent.sp"}], str(tmp_path))
+
+
+def test_conditions_of_a_row_with_its_own_settings():
+    config = datasheet.load_config(CONFIG)
+    assert datasheet.conditions(config, {"name": "hot", "at": {"temp": 85}}, "ss_cold") == \
+        "ss, 85 C, 1.62 V, high resistors"
+    assert datasheet.conditions(config, {"name": "low", "at": {"vdd": 1.7}}, "ff_hot") == \
+        "ff, 85 C, 1.7 V, low resistors"
+    assert datasheet.conditions(config, {"name": "plain"}, "tt") == "tt, 27 C, 1.8 V, typical resistors"
+    with pytest.raises(DatasheetError, match="sweeps temp"):
+        datasheet.conditions(config, {"name": "sweep", "at": {"temp": [-40, 85]}}, "tt")
+
+
+def test_settle_steps_leave_out_the_skewed_bus(tmp_path):
+    # 16 to 15 once with its bits together and once from bit 4, 300 ps apart
+    time = np.concatenate([np.arange(0, 400e-9, 0.5e-9), 400e-9 + np.arange(0, 400e-9, 5e-12),
+                           800e-9 + np.arange(0, 400e-9, 5e-12)])
+    codes = np.where(time < 400e-9, 16, np.where(time < 800e-9, 15, 16))
+    skewed = time >= 800e-9
+    for bit, slot in ((4, 0), (3, 1), (2, 2), (1, 3), (0, 4)):
+        late = skewed & (time < 800e-9 + slot * datasheet.measure.SKEW)
+        codes = np.where(late, codes ^ (1 << bit), codes)
+    vectors = {"time": time, "v(wl)": np.zeros_like(time)}
+    for bit in range(5):
+        vectors[f"v(code{bit})"] = 1.8 * ((codes >> bit) & 1)
+    plot = datasheet.read_raw(write_raw(tmp_path / "settle.raw", vectors))
+    assert [step[:2] for step in datasheet.steps(plot, 1.8, [(16, 15), (15, 16)])] == [(16, 15)]
 
 
 def test_limit_text():
