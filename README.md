@@ -189,11 +189,27 @@ figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both direction
 | cell current at code 1 | 25.8 pA | 0.345 fA | 6.27 nA |
 | cell current at code 31 | 764 pA | 16.8 fA | 133 nA |
 | carry settling time | 7.22 ns | 8.22 ns | 6.59 ns |
-| carry overshoot above the final value | 24.4 mV | 20.8 mV | 29.8 mV |
 
-The block benches also ran once at four crossings of devices, resistors, temperature and supply, outside CI, on
-the extracted core. Every row was met there, the worst law error being 0.500 mV with ss devices, low resistors,
--40 C and 1.62 V (doc/crossings.rst).
+CI run I also recorded the carry overshoot above the final value alone (24.4, 20.8 and 29.8 mV), which missed the
+dip of the step from 16 to 15 below it. The settle bench now records in its place settle.carry_excursion_mv, how
+far WL strays beyond the old level or the final value. It also steps 7/8, 15/16 and 23/24 both ways with the code
+bits crossing 300 ps apart, from bit 0 and from bit 4, and records the worst settling time from the first bit and
+the worst excursion of those steps (settle.skew_ns, settle.skew_excursion_mv). On that bus 7 to 8, 8 to 7, 15 to
+16 and 16 to 15 each pass through code 0 in one of the two orders, which fires the pull-down. A single
+`signoff sim` run of the settle bench at tt on the extracted core (commit a36810f) gave these figures.
+
+| figure | tt | step |
+|---|---|---|
+| carry excursion beyond the step | 92.3 mV | 16 to 15, below the final value |
+| settling time on the skewed bus | 8.35 ns | 7 to 8 from bit 0 |
+| excursion on the skewed bus | 196 mV | 8 to 7 from bit 4, below the final value |
+
+The block benches also ran once at four crossings of devices, resistors, temperature and supply, outside CI
+(doc/crossings.rst). That run was made on 2026-12-23 on the extracted core, with the law, wake, settle, hold, supply
+and strobe benches at every crossing and testmode at one, and every row was met in it, the worst law error being
+0.500 mV with ss devices, low resistors, -40 C and 1.62 V. It came before the ladder's guard ring was redrawn and
+before the routed sequencer was put on VDDT behind the W 48 header, so its supply and strobe benches carried the
+RTL's port cells and the header bench did not exist yet. The crossings are to be run again on the final design.
 
 ## Set-up and use
 
