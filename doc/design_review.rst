@@ -31,8 +31,8 @@ Findings on the plan
      - misses sleep_current
      - The sequencer sits on VDDT behind a pfet header that conducts only with TEST high. The code multiplexer is
        made of transmission gates in the decode. Decode devices are of minimum width and long L.
-     - sleep_current at ff_hot, and the off-current table of ``make tables``. The routed sequencer behind the
-       header in the supply bench comes with the flow and is pending.
+     - sleep_current at ff_hot, with the routed sequencer at transistor level on VDDT behind the header in the
+       supply bench (0.893 nA in CI run I), and the off-current table of ``make tables``.
    * - R3
      - The plan put the mismatch of code 1 on the bottom segment, but 70 % of its variance comes from the heads of
        the four upper coarse segments. Splitting segments into units would raise the sigma from 0.54 to 0.67 mV.
@@ -60,8 +60,8 @@ Findings on the plan
        5 pF and leave 0.8 to 1.4 mV on the step from code 0 to 1 at the strobe.
      - risk to main
      - Tree switches of W 0.84 um and a test-gate nfet of W 4 um, from the on-resistance table at that crossing.
-     - testmode at the crossing of ss, 85 C, 1.62 V with high resistors, 0.366 mV on the extracted core
-       (Crossings). It does not bind, so no row of our own keeps it.
+     - testmode at the crossing of ss, 85 C, 1.62 V with high resistors, 0.367 mV on the extracted core in the
+       crossings run of 2026-12-23 (Crossings). It does not bind, so no row of our own keeps it.
    * - R7
      - At ff_hot the ladder draws 13.3 uA, so the 10 Ohm reference source drops 0.14 mV, above its 0.1 mV line.
      - budget line
@@ -114,7 +114,7 @@ in the failing cases come from those runs. The figures after each fix are from t
      - verification hole
      - The hold bench holds code 31, raises PD and later lowers EN. Two rows of the project's own, hold_pd and
        hold_en, hold the highest word-line voltage to 1 mV from 20 ns after each assertion.
-     - hold_pd and hold_en at every corner (at most 0.027 mV, ff_hot). The planted fault
+     - hold_pd and hold_en at every corner (at most 0.028 mV, ff_hot, in CI run I). The planted fault
        ``tests/faults/pulldown_gate.patch`` makes hold_pd read 368 mV at tt.
    * - R12
      - The access-current exponent came from the transient, where the current of ss_cold (a fraction of a
@@ -128,9 +128,10 @@ in the failing cases come from those runs. The figures after each fix are from t
        stepped only between codes 0 and 31.
      - unrecorded behaviour
      - The settle bench also steps 0/1, 7/8, 15/16 and 23/24 in both directions and records the worst settling
-       time and the worst overshoot above the final value over those steps.
-     - The recorded settle.carry_ns and settle.carry_overshoot_mv, 4.62 ns (0 to 1) and 36.7 mV (16 to 15) at
-       tt. No row reads them.
+       time and the worst excursion over those steps, above or below the final value, beyond the step itself.
+     - The recorded settle.carry_ns and settle.carry_excursion_mv, 7.22 ns (7 to 8) and 92.3 mV below the final
+       value (16 to 15) in a single ``signoff sim`` run of the settle bench at tt on the extracted core. No row
+       reads them.
 
 Second reading
 --------------
@@ -150,11 +151,15 @@ A second reading of the plan added two cases.
      - The RTL in d_cosim drives its outputs to fixed bridge levels whatever VDDT does, so a header of the wrong
        polarity, or one too weak at ss and 1.62 V, leaves test mode dead while every row passes.
      - silicon risk
-     - Every sequencer pin in the benches, the clock and reset included, passes through buffers sized as the kit's
-       buf_2 and powered from VDDT, so the sequencer only steps when the header conducts. The routed
-       sequencer on VDDT comes with the flow.
-     - testmode at every corner, and the planted header-polarity fault that sleep_current catches. The run with
-       the routed netlist at ss, 85 C, 1.62 V is pending.
+     - In the benches that run the RTL in d_cosim, every sequencer pin, the clock and reset included, passes
+       through buffers sized as the kit's buf_2 and powered from VDDT, so the sequencer only steps when the
+       header conducts. The supply, strobe and header benches hold the routed sequencer at transistor level on
+       VDDT instead.
+     - header_sequence and header_rail at every corner, and header_sequence_ss_hot and header_rail_ss_hot at ss,
+       85 C, 1.62 V with high resistors, all on the routed sequencer (in CI run I no sequence error, and VDDT
+       at least 1.549 V at ss, 85 C). testmode at every corner. The planted header-polarity fault is caught by
+       header_sequence, not by sleep_current, because a powered routed sequencer costs only 8.1 nA in
+       power-down at ff_hot.
    * - R15
      - When TEST falls while the strobe is high, VDDT decays through leakage over microseconds to seconds, and a
        STROBE pin taken straight from the sequencer drifts through the receiving gate's threshold.
@@ -162,5 +167,6 @@ A second reading of the plan added two cases.
      - STROBE is a NAND of TEST and the sequencer's strobe followed by an inverter, both on VDD, so it is driven
        low whenever TEST is low.
      - strobe_idle, a row of the project's own configuration: the strobe bench lowers TEST in the middle of a
-       strobe and holds the pin under 50 mV from 20 ns later. At tt it read 7.1 mV, while VDDT was still at
-       1.3 V 4 us after TEST fell.
+       strobe, with the routed sequencer on VDDT, and holds the pin under 50 mV from 20 ns later. In CI run I it
+       read 0.074 mV at worst (ff_hot) and 0.014 mV at tt. A single ``signoff sim`` run of the strobe bench at
+       tt on the extracted core left VDDT at 0.51 V 4 us after TEST fell.
