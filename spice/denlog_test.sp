@@ -13,7 +13,7 @@ xgaten WL TEST TBUS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 
 
 * SEQUENCER HEADER
 * ioff ff_hot pfet L0.35 Vds1.98: 0.00285 nA/um
-* The routed sequencer's clock edges pull VDDT down by 91 mV at ss, 85 C, 1.62 V and 142 mV at ff_hot
+* The routed sequencer's clock edges pull VDDT down by 71 mV at ss, 85 C, 1.62 V and 117 mV at ff_hot
 * (header bench), where W16 gave 176 and 270 mV. The flow times the slow corner at 1.44 V to cover it.
 xheader VDDT TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=24 ad=13.92 as=13.92 pd=97.16 ps=97.16
 
