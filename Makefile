@@ -104,7 +104,7 @@ testmode: check-corner build/denlog_seq.vvp
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 .PHONY: crossings
-crossings: build/denlog_seq.vvp
+crossings: build/denlog_seq.vvp $(ROUTED_SPICE)
 	$(PYTHON) scripts/crossings.py
 
 # DATASHEET
