@@ -195,14 +195,18 @@ dip of the step from 16 to 15 below it. The settle bench now records in its plac
 far WL strays beyond the old level or the final value. It also steps 7/8, 15/16 and 23/24 both ways with the code
 bits crossing 300 ps apart, from bit 0 and from bit 4, and records the worst settling time from the first bit and
 the worst excursion of those steps (settle.skew_ns, settle.skew_excursion_mv). On that bus 7 to 8, 8 to 7, 15 to
-16 and 16 to 15 each pass through code 0 in one of the two orders, which fires the pull-down. A single
-`signoff sim` run of the settle bench at tt on the extracted core (commit a36810f) gave these figures.
+16 and 16 to 15 each pass through code 0 in one of the two orders, which fires the pull-down. Single
+`signoff sim` runs of the settle bench of commit a36810f at each corner, on the extracted core, gave these figures.
 
-| figure | tt | step |
-|---|---|---|
-| carry excursion beyond the step | 92.3 mV | 16 to 15, below the final value |
-| settling time on the skewed bus | 8.35 ns | 7 to 8 from bit 0 |
-| excursion on the skewed bus | 196 mV | 8 to 7 from bit 4, below the final value |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| carry excursion beyond the step | 92.3 mV | 60.5 mV | 107 mV |
+| settling time on the skewed bus | 8.35 ns | 9.07 ns | 7.57 ns |
+| excursion on the skewed bus | 196 mV | 111 mV | 304 mV |
+
+The worst carry excursion is the dip of 16 to 15 below its final value at every corner. On the skewed bus the
+worst excursion at tt and ff_hot is a step through code 0 (8 to 7 from bit 4 at tt, 7 to 8 from bit 0 at ff_hot).
+Every settling time stays far inside the 60 ns of the settle rows.
 
 The block benches also ran once at four crossings of devices, resistors, temperature and supply, outside CI
 (doc/crossings.rst). That run was made on 2026-12-23 on the extracted core, with the law, wake, settle, hold, supply
