@@ -110,7 +110,7 @@ testmode: check-corner build/denlog_seq.vvp layout
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 .PHONY: crossings
-crossings: build/denlog_seq.vvp layout flow
+crossings: build/denlog_seq.vvp layout $(ROUTED_SPICE)
 	$(PYTHON) scripts/crossings.py
 
 # DATASHEET
