@@ -5,7 +5,7 @@ denlog settle: steps 0 to 31 and 31 to 0, then the carries both ways, word-line 
 .include $ROOT/benches/wl_load.sp
 .include $ROOT/benches/seq_port.sp
 
-.param dwell=400n
+.param dwell=400n track=0
 
 * SEQUENCER RTL, UNPOWERED WHILE TEST IS LOW
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/denlog_seq.vvp"]
@@ -47,7 +47,7 @@ ven en_source 0 {vdd}
 ren en_source en 500
 vpd pd_source 0 0
 rpd pd_source pd 500
-vtrack track_source 0 0
+vtrack track_source 0 {track*vdd}
 rtrack track_source track 500
 vtest test_source 0 0
 rtest test_source test 500
@@ -65,8 +65,8 @@ xload wl vd 0 wl_load
 .control
 set num_threads=1
 set filetype=binary
-save time v(wl) v(code0) v(code1) v(code2) v(code3) v(code4)
+save time v(wl) v(code0) v(code1) v(code2) v(code3) v(code4) v(track) v(xdut.t1) v(xdut.top) v(xdut.ready)
 run
-write settle.raw v(wl) v(code0) v(code1) v(code2) v(code3) v(code4)
+write settle.raw v(wl) v(code0) v(code1) v(code2) v(code3) v(code4) v(track) v(xdut.t1) v(xdut.top) v(xdut.ready)
 .endc
 .end

@@ -6,7 +6,8 @@ class RawError(Exception):
 
 
 def read_raw(path):
-    """Return the first plot of PATH as a dict of numpy arrays keyed by lower-case vector name."""
+    """Return the first plot of PATH as a dict of numpy arrays keyed by lower-case vector name. A complex
+    plot gives complex vectors and a real scale."""
     try:
         with open(path, "rb") as handle:
             data = handle.read()
@@ -43,23 +44,25 @@ def read_raw(path):
         header[key.strip().lower()] = value.strip()
 
     flags = header.get("flags", "real").lower()
-    if "complex" in flags:
-        raise RawError(f"{path}: complex plots are not read here")
+    is_complex = "complex" in flags
     points = int(header.get("no. points", "-1"))
     if points <= 0:
         raise RawError(f"{path}: no points")
     width = len(names)
 
     if kind == "binary":
-        # ngspice writes the scale and every vector as doubles
-        need = points * width * 8
+        # ngspice writes the scale and every vector as doubles, or as pairs of doubles in a complex plot
+        parts = 2 if is_complex else 1
+        need = points * width * parts * 8
         body = data[position:position + need]
         if len(body) < need:
             raise RawError(f"{path}: truncated, {len(body)} of {need} bytes")
-        table = np.frombuffer(body, dtype="<f8").reshape(points, width)
+        table = np.frombuffer(body, dtype="<f8").reshape(points, width * parts)
+        if is_complex:
+            table = table[:, 0::2] + 1j * table[:, 1::2]
     else:
         values = data[position:].decode("latin-1").split()
-        table = np.empty((points, width))
+        table = np.empty((points, width), dtype=complex if is_complex else float)
         index = 0
         try:
             for point in range(points):
@@ -67,14 +70,21 @@ def read_raw(path):
                     raise RawError(f"{path}: point {point} out of order")
                 index += 1
                 for column in range(width):
-                    table[point, column] = float(values[index].split(",")[0])
+                    if is_complex:
+                        real, imaginary = values[index].split(",")
+                        table[point, column] = complex(float(real), float(imaginary))
+                    else:
+                        table[point, column] = float(values[index].split(",")[0])
                     index += 1
         except (IndexError, ValueError) as error:
             raise RawError(f"{path}: truncated or garbled at point {point}") from error
 
     if not np.all(np.isfinite(table)):
         raise RawError(f"{path}: values that are not finite")
-    return {name: table[:, column].copy() for column, name in enumerate(names)}
+    plot = {name: table[:, column].copy() for column, name in enumerate(names)}
+    if is_complex:
+        plot[names[0]] = plot[names[0]].real
+    return plot
 
 
 def vector(plot, name):
