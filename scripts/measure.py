@@ -55,18 +55,18 @@ def check_ends(t1, top, when):
                            f"{TRACK_SPAN[1] * 1e3:.0f} mV, or T1 below {TRACK_FLOOR * 1e3:.0f} mV")
 
 
-def ladder_ends(plot, end, t1_net="v(xdut.t1)", top_net="v(xdut.top)"):
-    """Steady T1 and TOP at END."""
+def ladder_ends(plot, end, tail=TAIL):
+    """T1 and TOP at END, steady over the TAIL before it."""
     time = vector(plot, "time")
-    t1 = final_value(time, vector(plot, t1_net), end)
-    top = final_value(time, vector(plot, top_net), end)
+    t1 = final_value(time, vector(plot, "v(xdut.t1)"), end, tail)
+    top = final_value(time, vector(plot, "v(xdut.top)"), end, tail)
     check_ends(t1, top, end)
     return t1, top
 
 
-def track_target(plot):
+def track_target(plot, tail=TAIL):
     """Target of a code at the end of its window, from the ladder ends that the bench saved."""
-    return lambda code, end: track_law(code, *ladder_ends(plot, end))
+    return lambda code, end: track_law(code, *ladder_ends(plot, end, tail))
 
 
 def mode_target(plot, vref, vdd):
@@ -109,21 +109,21 @@ def code_windows(time, code):
     return [(int(code[s]), time[s], time[e]) for s, e in zip(starts, ends)]
 
 
-def final_value(time, wave, end):
+def final_value(time, wave, end, tail=TAIL):
     """Value at END, which must be steady over the TAIL before it."""
-    tail = (time >= end - TAIL) & (time <= end)
-    if np.count_nonzero(tail) < 2:
-        raise MeasureError(f"no samples in the last {TAIL * 1e9:.0f} ns before {end * 1e9:.1f} ns")
+    last = (time >= end - tail) & (time <= end)
+    if np.count_nonzero(last) < 2:
+        raise MeasureError(f"no samples in the last {tail * 1e9:.0f} ns before {end * 1e9:.1f} ns")
     value = float(np.interp(end, time, wave))
-    if np.ptp(wave[tail]) > STEADY:
-        raise MeasureError(f"still moving by {np.ptp(wave[tail]) * 1e3:.3f} mV over the last "
-                           f"{TAIL * 1e9:.0f} ns before {end * 1e9:.1f} ns")
+    if np.ptp(wave[last]) > STEADY:
+        raise MeasureError(f"still moving by {np.ptp(wave[last]) * 1e3:.3f} mV over the last "
+                           f"{tail * 1e9:.0f} ns before {end * 1e9:.1f} ns")
     return value
 
 
-def settling_time(time, wave, start, end, target):
+def settling_time(time, wave, start, end, target, tail=TAIL):
     """Last exit from the BAND round the final value after START, which must lie near TARGET."""
-    final = final_value(time, wave, end)
+    final = final_value(time, wave, end, tail)
     if abs(final - target) > FINAL_TOLERANCE:
         raise MeasureError(f"final value {final * 1e3:.3f} mV is {abs(final - target) * 1e3:.3f} mV from "
                            f"the law's {target * 1e3:.3f} mV at {end * 1e9:.1f} ns")
@@ -446,6 +446,8 @@ def core_figures(plot, vref, vdd):
 
 TRACK_WAKE_CODES = range(CODES)
 READY_START = 0.1       # share of VDD at which READY starts to rise
+# The loops settle over hundreds of ns, so a final value must be steady over a longer tail than in normal mode.
+TRACK_TAIL = 500e-9     # s
 
 
 def edges(time, wave, vdd):
@@ -477,7 +479,7 @@ def track_wake_figures(plot, vref, vdd):
     controls = np.sort(np.concatenate((edges(time, pd, vdd), edges(time, track, vdd))))
     wakes = [(edge, "pd") for edge in crossings(time, pd, vdd / 2, rising=False)]
     wakes += [(edge, "track") for edge in crossings(time, track, vdd / 2, rising=True)]
-    target = track_target(plot)
+    target = track_target(plot, TRACK_TAIL)
     times = {"pd": {}, "track": {}}
     early = 0.0
     latest = 0.0
@@ -504,7 +506,7 @@ def track_wake_figures(plot, vref, vdd):
         before = (time >= start) & (time <= rise)
         if np.any(before):
             early = max(early, float(np.max(np.abs(wave[before]))))
-        times[kind][k] = settling_time(time, wave, edge, end, target(k, end))
+        times[kind][k] = settling_time(time, wave, edge, end, target(k, end), TRACK_TAIL)
     for kind, found in times.items():
         missing = sorted(set(TRACK_WAKE_CODES) - set(found))
         if missing:
@@ -536,7 +538,7 @@ def startup_figures(plot, vref, vdd):
     figures = {"failed": 1, "ready_us": float(rises[-1]) * 1e6 if len(rises) else -1.0}
     if len(rises) == 0 or ready[-1] < vdd / 2:
         return figures
-    tail = time >= time[-1] - TAIL
+    tail = time >= time[-1] - TRACK_TAIL
     ends = [vector(plot, net)[tail] for net in ("v(wl)", "v(xdut.t1)", "v(xdut.top)")]
     if any(np.ptp(wave_tail) > STEADY for wave_tail in ends):
         return figures
@@ -558,6 +560,7 @@ LOOP_TESTS = (0, 1)
 LOOP_CASES = [f"{end}_code{code}_test{test}" for end in LOOP_ENDS for code in LOOP_CODES for test in LOOP_TESTS]
 STEP_BAND = 0.1         # settling band of the reference step, as a share of the step
 STEP_LEAST = 0.2e-3     # smallest response of a ladder end to the reference step, V
+STEP_TAIL = 5e-6        # tail over which the response must be steady, s
 
 
 def loop_gain(voltage_run, current_run, end):
@@ -640,7 +643,7 @@ def step_figures(plot):
         if np.count_nonzero(before) < 2:
             raise MeasureError("no samples before the step of VREF")
         initial = float(wave[before][-1])
-        final = final_value(time, wave, time[-1])
+        final = final_value(time, wave, time[-1], STEP_TAIL)
         size = final - initial
         if abs(size) < STEP_LEAST:
             raise MeasureError(f"{name.upper()} moves by {size * 1e3:.3f} mV on the step of VREF")

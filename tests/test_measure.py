@@ -698,7 +698,7 @@ def test_track_settle_fails_on_a_truncated_file(tmp_path):
 
 # TRACK WAKE
 
-WAKE_DWELL = 700e-9
+WAKE_DWELL = 1.5e-6
 WAKE_LOW = 100e-9  # PD high or TRACK low at the start of each window
 
 
@@ -812,6 +812,17 @@ def test_track_wake_fails_on_a_slow_tail(tmp_path):
     taus["pd"][17] = 300e-9
     with pytest.raises(MeasureError, match="moving|from the law"):
         run(tmp_path, "track_wake", track_wake_case(taus=taus))
+
+
+def test_track_wake_fails_on_a_creeping_tail(tmp_path):
+    # 1 mV more over 2 us moves by under 0.01 mV in 20 ns, but far more over the loops' longer tail
+    vectors = track_wake_case()
+    time = vectors["time"]
+    begin = 40 * WAKE_DWELL + WAKE_LOW + 200e-9
+    creeping = (time >= begin) & (time < 41 * WAKE_DWELL)
+    vectors["v(wl)"][creeping] += 1e-3 * (1 - np.exp(-(time[creeping] - begin) / 2e-6))
+    with pytest.raises(MeasureError, match="moving"):
+        run(tmp_path, "track_wake", vectors)
 
 
 def test_track_wake_fails_on_a_missing_code(tmp_path):
@@ -1074,6 +1085,11 @@ def test_loop_fails_without_a_step_response(tmp_path):
     vectors["v(top)"] = np.full_like(vectors["time"], TOP)
     with pytest.raises(MeasureError, match="TOP moves by"):
         measure.step_figures(read_raw(write_raw(tmp_path / "loop_step.raw", vectors)))
+
+
+def test_loop_fails_on_a_slow_step_response(tmp_path):
+    with pytest.raises(MeasureError, match="moving"):
+        measure.step_figures(read_raw(write_raw(tmp_path / "loop_step.raw", step_case(0.163, 8e-6))))
 
 
 def test_reader_reads_a_complex_plot(tmp_path):
