@@ -6,6 +6,8 @@ denlog supply: enabled at a static code, then power-down with TEST low
 .include $ROOT/build/flow/denlog_seq_routed.sp
 
 .param awake=3u asleep=4u
+* track mode, 0 or 1, set by the track rows
+.param track=0
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -28,7 +30,7 @@ ven en_source 0 {vdd}
 ren en_source en 500
 vpd pd_source 0 pwl(0 0 {awake} 0 {awake+200p} {vdd})
 rpd pd_source pd 500
-vtrack track_source 0 0
+vtrack track_source 0 {track*vdd}
 rtrack track_source track 500
 vtest test_source 0 0
 rtest test_source test 500

@@ -369,13 +369,49 @@ def core_figures(plot, vref, vdd):
     return {"error_mv": max(errors) * 1e3, "footer_pct": max(bottom.values()) / vref * 100}
 
 
+# TRACK MODE
+
+TRACK_CODES = range(1, CODES)
+TAP_TOLERANCE = 2e-3  # word line against the tap interpolated between T1 and TOP, V
+# I(1) at tt from a single `signoff sim signoff/denlog.toml track --corner tt --samples 0` run on the schematic
+# track block with the extracted core
+UNIT_CURRENT_TT = 9.8342e-11
+
+
+def track_figures(plot, vref, vdd):
+    """prop_pct, the worst |I(k)/(k*I(1)) - 1| over codes 1 to 31 in percent, and unit_ratio, I(1) against
+    its value at tt, from one operating point per code. Every point must have READY high and the word line
+    on the tap that the ladder makes between T1 and TOP."""
+    codes = np.rint(vector(plot, "code")).astype(int)
+    if sorted(codes.tolist()) != list(TRACK_CODES):
+        raise MeasureError(f"operating points at codes {codes.tolist()}, expected 1 to {CODES - 1} once each")
+    current = {}
+    for index, k in enumerate(codes):
+        level, bottom, top = (float(vector(plot, name)[index]) for name in ("level", "bottom", "top"))
+        # a failed operating point falls back to a transient one, which lands anywhere
+        if vector(plot, "ready")[index] < vdd / 2:
+            raise MeasureError(f"READY is low at code {k}")
+        if top <= bottom:
+            raise MeasureError(f"TOP at {top * 1e3:.3f} mV is not above T1 at {bottom * 1e3:.3f} mV at code {k}")
+        tap = bottom + (top - bottom) * math.log(k) / math.log(CODES)
+        if abs(level - tap) > TAP_TOLERANCE:
+            raise MeasureError(f"WL at {level * 1e3:.3f} mV is {abs(level - tap) * 1e3:.3f} mV from the tap "
+                               f"at code {k}")
+        current[int(k)] = float(vector(plot, "current")[index])
+    if any(current[k] <= 0 for k in TRACK_CODES):
+        raise MeasureError(f"no cell current at codes {[k for k in TRACK_CODES if current[k] <= 0]}")
+    errors = [abs(current[k] / (k * current[1]) - 1) for k in TRACK_CODES]
+    return {"prop_pct": max(errors) * 100, "unit_ratio": current[1] / UNIT_CURRENT_TT}
+
+
 BENCHES = {"law": law_figures, "wake": wake_figures, "settle": settle_figures, "supply": supply_figures,
            "strobe": strobe_figures, "hold": hold_figures, "core": core_figures,
-           "header": header_figures}
+           "header": header_figures,
+           "track": track_figures}
 
 
-# the law bench writes its operating points to a second raw file
-RAW_FILES = {"law": ["law", "law_op"]}
+# the law bench writes its operating points to a second raw file, and the track bench has only those
+RAW_FILES = {"law": ["law", "law_op"], "track": ["track_op"]}
 
 
 def measure(bench, paths, vref, vdd):

@@ -590,3 +590,116 @@ def test_header_fails_when_the_run_ends_before_the_change(tmp_path):
 def test_header_fails_on_a_truncated_file(tmp_path):
     with pytest.raises(RawError):
         run(tmp_path, "header", header_case(), truncate=5)
+
+
+# TRACK MODE
+
+T1_TT = 0.324
+TOP_TT = 0.452
+
+
+def track_case(order=range(1, 32), unit=None, error=None):
+    """Operating points with an ideal cell, I(k) = k*UNIT, the word line on its tap and READY high. ERROR
+    (code, fraction) scales one code's current."""
+    unit = measure.UNIT_CURRENT_TT if unit is None else unit
+    codes = np.array(list(order), dtype=float)
+    current = codes * unit
+    if error:
+        code, fraction = error
+        current = np.where(codes == code, current * (1 + fraction), current)
+    level = T1_TT + (TOP_TT - T1_TT) * np.log(codes) / np.log(32)
+    return {"code": codes, "level": level, "current": current, "bottom": np.full(len(codes), T1_TT),
+            "top": np.full(len(codes), TOP_TT), "ready": np.full(len(codes), VDD)}
+
+
+def track(tmp_path, vectors, truncate=0):
+    path = write_raw(tmp_path / "track_op.raw", vectors, truncate=truncate)
+    return measure.track_figures(read_raw(path), VREF, VDD)
+
+
+def test_track_ideal_cell(tmp_path):
+    figures = track(tmp_path, track_case(unit=0.5 * measure.UNIT_CURRENT_TT))
+    assert figures["prop_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["unit_ratio"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_track_known_error(tmp_path):
+    assert track(tmp_path, track_case(error=(31, 0.03)))["prop_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert track(tmp_path, track_case(error=(17, -0.02)))["prop_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_track_error_at_code_one_scales_every_ratio(tmp_path):
+    figures = track(tmp_path, track_case(error=(1, 0.04)))
+    assert figures["prop_pct"] == pytest.approx((1 - 1 / 1.04) * 100, rel=1e-6)
+    assert figures["unit_ratio"] == pytest.approx(1.04, rel=1e-9)
+
+
+def test_track_same_in_both_orders(tmp_path):
+    up = track(tmp_path, track_case(range(1, 32), error=(9, 0.025)))
+    down = track(tmp_path, track_case(range(31, 0, -1), error=(9, 0.025)))
+    assert up == pytest.approx(down, rel=1e-12)
+    assert up["prop_pct"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_track_fails_on_a_missing_code(tmp_path):
+    with pytest.raises(MeasureError, match="expected 1 to 31"):
+        track(tmp_path, track_case([k for k in range(1, 32) if k != 20]))
+
+
+def test_track_fails_when_ready_is_low(tmp_path):
+    vectors = track_case()
+    vectors["ready"][7] = 0.0
+    with pytest.raises(MeasureError, match="READY is low at code 8"):
+        track(tmp_path, vectors)
+
+
+def test_track_fails_off_the_tap(tmp_path):
+    vectors = track_case()
+    vectors["level"][4] += 3e-3
+    with pytest.raises(MeasureError, match="code 5"):
+        track(tmp_path, vectors)
+
+
+def test_track_fails_with_the_ends_swapped(tmp_path):
+    vectors = track_case()
+    vectors["bottom"], vectors["top"] = vectors["top"], vectors["bottom"]
+    with pytest.raises(MeasureError, match="not above T1"):
+        track(tmp_path, vectors)
+
+
+def test_track_fails_without_current(tmp_path):
+    vectors = track_case()
+    vectors["current"][0] = 0.0
+    with pytest.raises(MeasureError, match="no cell current"):
+        track(tmp_path, vectors)
+
+
+def test_track_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError, match="truncated"):
+        track(tmp_path, track_case(), truncate=12)
+
+
+def test_track_fails_on_a_garbled_file(tmp_path):
+    path = write_raw(tmp_path / "track_op.raw", track_case())
+    text = path.read_bytes().replace(b"No. Points: 31", b"No. Points: 3l")
+    path.write_bytes(text)
+    with pytest.raises(ValueError):
+        measure.track_figures(read_raw(path), VREF, VDD)
+
+
+def test_track_fails_without_a_vector(tmp_path):
+    vectors = track_case()
+    del vectors["ready"]
+    with pytest.raises(RawError, match="ready"):
+        track(tmp_path, vectors)
+
+
+def test_track_command_prints_both_figures(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "track_op.raw", track_case(error=(31, 0.01)))
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "track"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"prop_pct", "unit_ratio"}
+    assert float(printed["prop_pct"]) == pytest.approx(1.0, rel=1e-4)
