@@ -5,7 +5,7 @@ denlog track wake: PD released with TRACK high, then TRACK raised with PD low, a
 .include $ROOT/benches/wl_load.sp
 .include $ROOT/benches/seq_port.sp
 
-.param asleep=500n awake=2u settle=50n
+.param asleep=300n awake=1.5u settle=50n
 .param dwell={asleep+awake} half={32*dwell}
 
 * SEQUENCER RTL, UNPOWERED WHILE TEST IS LOW
@@ -51,7 +51,7 @@ xdut vdd 0 vref code0 code1 code2 code3 code4 en pd track test strobe wl tbus
 xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
 xload wl vd 0 wl_load
 
-.tran 0.1n {2*half} 0 2n
+.tran 0.1n {2*half} 0 5n
 
 .control
 set num_threads=1
