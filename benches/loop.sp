@@ -57,10 +57,10 @@ xwires vref wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold 0 denlog_wires
 xload wl vd 0 wl_load
 
 * INJECTION
-* Tian's method, with a voltage run and a current run at each break. The loop's output device on one side
-* and the ladder end with its replica gate, upper ladder, word line and test bus on the other have impedances
-* of the same order near the crossover (their ratio ran 0.4 to 1.6 from 100 kHz to 10 MHz at tt), so a
-* voltage injection alone would misread the gain. A closed break is a 0 V source.
+* Tian's method, with a voltage run and a current run at each break. The buffer output on one side and the
+* ladder end with its replica gate, upper ladder, word line and test bus on the other are a decade or more
+* apart at the slow loop's crossover, but meet towards 10 MHz (ratio 0.01 to 2 from 10 kHz to 10 MHz at tt),
+* where a voltage injection alone crosses unity again and reads a false margin. A closed break is a 0 V source.
 vbreakt1 t1 t1_force dc 0 ac {inject_t1*(1-current)}
 ibreakt1 0 t1 dc 0 ac {inject_t1*current}
 vbreaktop top top_force dc 0 ac {inject_top*(1-current)}
