@@ -375,7 +375,7 @@ TRACK_CODES = range(1, CODES)
 TAP_TOLERANCE = 2e-3  # word line against the tap interpolated between T1 and TOP, V
 # I(1) at tt from a single `signoff sim signoff/denlog.toml track --corner tt --samples 0` run on the schematic
 # track block with the extracted core
-UNIT_CURRENT_TT = 9.9368e-11
+UNIT_CURRENT_TT = 9.8912e-11
 
 
 def track_figures(plot, vref, vdd):

@@ -25,6 +25,7 @@ xtop14 VREF TRACKB TOP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.25 as=1.25 pd
 xtop15 VREF TRACKB TOP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.25 as=1.25 pd=5.5 ps=5.5
 
 * ENABLE
+* RUN = TRACK and not PD. Logic is L 0.35 throughout, ioff ff_hot pfet L0.35 Vds1.98: 0.00285 nA/um.
 xrunpn RUN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xruntn RUN TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrunpp RUNX PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,8 +33,58 @@ xruntp RUN TRACKB RUNX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.
 xrunbn RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrunbp RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* PRESET
+* Both delays charge from the PB bias, so neither runs out before the bias is up. During the short one
+* (PGSET) the master is a diode into RU, which brings PG down from VDD. During the long one (PRESET)
+* the replica drains, VMID and both loops' integrators are set near their final levels.
+xdlyap DLYA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlyar DLYA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdlya DLYA VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdlya2n DLYAB DLYA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlya2p DLYAB DLYA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdlya3n RUNDA DLYAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlya3p RUNDA DLYAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PGSET = NOR(RUNB, RUNDA)
+xpgsn1 PGSET RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgsn2 PGSET RUNDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgsp1 PGSX RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpgsp2 PGSET RUNDA PGSX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdlyp DLY1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlyr DLY1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdly DLY1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdly2n DLYB DLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly2p DLYB DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdly3n RUND DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly3p RUND DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PRESET = NOR(RUNB, RUND), LOOP = RUN and not PRESET
+xpsn1 PRESET RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsn2 PRESET RUND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsp1 PSX RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpsp2 PRESET RUND PSX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpsbn PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsbp PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlpn1 LOOPB RUN LPX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpn2 LPX PRESETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpp1 LOOPB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpp2 LOOPB PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpn LOOP LOOPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpp LOOP LOOPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* half-VDD divider for the drain presets, 18 uA during PRESET only
+xvpp VPT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrvp1 VPT VP VSS sky130_fd_pr__res_high_po_0p35 l=50
+xrvp2 VP VPB VSS sky130_fd_pr__res_high_po_0p35 l=50
+xvpn VPB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtvmn VP PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvmp VP PRESETB VMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdan VP PRESET DA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdap VP PRESETB DA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * UNIT CURRENT
-xmaster VIX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VREF/RU through the master, 637 nA at tt: 100 pA for each of replica A's 6400 units. RU is 8 x 78 kOhm,
+* so I(1) follows VREF/RU: 0.73 of tt at ss_cold, 1.33 at ff_hot (track bench).
+* Mirror units lvt W1 L20. A strongly inverted mirror's mismatch falls with L: the 6:1 ratio of W1 L12
+* units spread 0.96 % sigma in 20 tt_mm seeds. lvt keeps PG at 0.44 V at ss_cold.
+xmaster VIX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xru0 VIX RU1 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru1 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru2 RU2 RU3 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
@@ -43,8 +94,12 @@ xru5 RU5 RU6 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru6 RU6 RU7 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru7 RU7 VSS VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xpgoff PG RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgset PG PGSET VIX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * VREF AMPLIFIER
+* Symmetric OTA, pfet pair for a common mode of 0.31 to 0.48 V. The drain-reference copy in the tail
+* keeps it alive with the mirror off, so PG cannot rest at VDD and no start-up switch is needed.
+* Output mirrors x2 for slew on PG, which carries about 1 pF of mirror gates.
 xvit VIT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvitm VIT VMID VMT VMT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvi1 VN1 VREF VIT VIT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,42 +107,63 @@ xvi2 VN2 VIX VIT VIT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xvn1 VN1 VN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvn2 VN2 VN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvn3 VP3 VN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvn4 PG VN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvn4 PG VN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvp3 VP3 VP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvp4 PG VP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvp4 PG VP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* NFET BIAS
+* BIAS LINES
+* NB 257 nA, PB 263 nA at tt
 xnbp NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnboff NB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbs PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbd PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpboff PB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DRAIN REFERENCE
+* VMID = VDD/2 from two equal lvt diodes, each in its own well: 93 nA at tt, 13 nA at ss_cold, 228 nA at ff_hot.
+* The loops hold both replica drains at VMID, the access cells' drain level in the benches.
 xmidsw VMT RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmid1 VMID VMID VMT VMT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmid2 VSS VSS VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REPLICA A
-xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 6400 units at the unit current, B 1200 units at 32 times it, so B's current is 6 units of the mirror.
+* Each is one instance with m = mult = N, one draw with the spread of N units. Per-unit ad/as for
+* shared-diffusion rows.
+xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xra DA GA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6400 mult=6400 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+* The gate switch keeps replica A's 2.3 pF off the code-1 node while TRACK is low.
 xga T1S RUN GA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgaoff GA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdaup DA RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdaoff DA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LOOP A
-xsat SAT NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsa1 SAP1 VMID SAT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsa2 SAP2 DA SAT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsap1 SAP1 SAP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsap2 SAP2 SAP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsap3 SAN3 SAP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsap4 VA SAP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsan3 SAN3 SAN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsan4 VA SAN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrza VA VAZ VSS sky130_fd_pr__res_high_po_0p35 l=500
-xcia VAZ VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* 5T OTA, D against VMID, lvt pair W1 L4 so the tail keeps 0.14 V at ss_cold. Output rises with DA.
+xsat SAT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa1 SAN1 DA SAT SAT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa2 VA VMID SAT SAT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsan1 SAN1 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsan2 VA SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvaoff VA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PI network to VDD: 465 kOhm and a 2.5 pF lvt MOS capacitor, zero near 0.14 MHz.
+* Loop A, broken at T1 with loop B closed (scratch AC deck, Middlebrook double injection), codes 1 and 31,
+* TEST low and high: crossover 0.50 to 0.79 MHz, phase margin 52 degrees at ss_cold, 58 at tt, 59 at ff_hot.
+xrza VA VAZ VSS sky130_fd_pr__res_high_po_0p35 l=500
+xcia VDD VAZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* T1 preset: QA sits one span below TOP, four NB units through RSP
+xrsp TOP QA VSS sky130_fd_pr__res_high_po_0p35 l=196
+xqs QA NB QSX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqsw QSX PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvan QA PRESET VA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvap QA PRESETB VA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzan T1 PRESET VAZ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzap T1 PRESETB VAZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BUFFER A
+* Unity gain, symmetric first stage with an lvt pair whose body is VDD. Body effect lifts the pair's
+* sources at low input, which keeps 0.3 V on the pair at ff_hot with T1 at 0.15 V. Closed-loop
+* bandwidth 8 to 10 MHz into 2.3 pF (scratch AC). The ladder's current is its pull-up.
 xbat BAT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xba1 BAN1 VA BAT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xba2 BAN2 T1 BAT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,30 +174,37 @@ xban4 XA BAN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xbap3 BAP3 BAP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbap4 XA BAP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xaoff XA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sinks 6.6 to 14.4 uA, vdsat 87 mV against 148 mV at ff_hot; L0.35 for the off state
 xoa T1 XA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcca XA T1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * REPLICA B
-xpb DB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb DB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1200 mult=1200 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xgb TOPS RUN GB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgb TOPS LOOP GB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgboff GB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdbup DB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdboff DB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.15 pF MIM slows DB's integration from about 57 MHz to 11 MHz, so loop B's PI network stays small.
 xcdb DB VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * LOOP B
-xsbt SBT NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb1 SBP1 VMID SBT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb2 SBP2 DB SBT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbp1 SBP1 SBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbp2 SBP2 SBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbp3 SBN3 SBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbp4 VB SBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbn3 SBN3 SBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbn4 VB SBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrzb VB VBZ VSS sky130_fd_pr__res_high_po_0p35 l=300
-xcib VBZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsbt SBT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb1 SBN1 DB SBT SBT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb2 VB VMID SBT SBT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbn1 SBN1 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbn2 VB SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvboff VB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 140 kOhm and a 4.2 pF lvt MOS capacitor. Loop B, broken at TOP with loop A closed: crossover 0.74 to
+* 1.3 MHz, phase margin 64 degrees at ss_cold, 74 at tt, 80 at ff_hot.
+xrzb VB VBZ VSS sky130_fd_pr__res_high_po_0p35 l=150
+xcib VDD VBZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* TOP preset from replica B as a diode carrying its own current
+xtdbn DB PRESET GB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdbp DB PRESETB GB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvbn GB PRESET VB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvbp GB PRESETB VB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzbn TOP PRESET VBZ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzbp TOP PRESETB VBZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BUFFER B
 xbbt BBT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -134,32 +217,41 @@ xbbn4 XB BBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xbbp3 BBP3 BBP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbbp4 XB BBP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboff XB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sources 6.6 to 14.4 uA from VDD; L0.35 for the off state
 xob TOP XB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xccb XB TOP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * READY
-xwa1 WA1 SAP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwa1n WA1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each loop's window holds while the OTA's diode branch carries a quarter to three quarters of the tail,
+* so while its drain sits within about 40 mV of VMID. READY = RUN, not PRESET and both windows.
+xwa1n WA1 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa1p WA1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwa2n WA2 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa2p WA2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa1off WA1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwa2 WA2 SAP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwa2n WA2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa2off WA2 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb1 WB1 SBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb1n WB1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwa1in WA1B WA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwa1ip WA1B WA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwb1n WB1 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwb1p WB1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwb2n WB2 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwb2p WB2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb1off WB1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb2 WB2 SBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb2n WB2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb2off WB2 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd0n READYB WA1 RD1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd0p READYB WA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwb1in WB1B WB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwb1ip WB1B WB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrd0n READYB WA1B RD1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrd0p READYB WA1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd1n RD1 WA2 RD2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd1p READYB WA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd2n RD2 WB1 RD3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd2p READYB WB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrd2n RD2 WB1B RD3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrd2p READYB WB1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd3n RD3 WB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd3p READYB WB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdon READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdor READY RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdop RDX READYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrp READY RUNB RDX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdos READY PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdrp RDY RUNB RDX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdsp READY PRESET RDY VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
