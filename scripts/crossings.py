@@ -19,7 +19,7 @@ CROSSINGS = {
     "ff_hot_high_res": "c: ff, 85 C, 1.98 V, high R and C",
     "ss_cold_low_res": "d: ss, -40 C, 1.62 V, low R and C",
 }
-EVERYWHERE = ["law", "wake", "settle", "hold", "supply", "strobe", "header"]
+EVERYWHERE = ["law", "wake", "settle", "hold", "supply", "strobe", "header", "track", "track_wake", "startup", "loop"]
 RUNS = [(bench, crossing) for crossing in CROSSINGS for bench in EVERYWHERE] + [("testmode", "ss_hot_high_res")]
 
 FIGURES = re.compile(r"^(\w+) (\w+)((?: [\w.]+=[-+.\w]+)*): (.+)$")

@@ -141,5 +141,6 @@ def test_row_at_another_crossing_fails(known):
         crossings.parse("law", CROSSING, text, known)
 
 
-def test_header_bench_is_run_everywhere():
-    assert all(("header", crossing) in crossings.RUNS for crossing in crossings.CROSSINGS)
+@pytest.mark.parametrize("bench", ["header", "track", "track_wake", "startup", "loop"])
+def test_header_and_track_benches_are_run_everywhere(bench):
+    assert all((bench, crossing) in crossings.RUNS for crossing in crossings.CROSSINGS)
