@@ -181,3 +181,35 @@ sim`` runs of the supply bench), so the slip passes the 100 nA row. The hand est
 was pessimistic, and the 43 routed cells leak about 7.3 nA in all. The header still stays off outside test mode,
 because it costs nothing. The same slip cuts the rail in test mode, where the header bench counts 2 sequence errors
 and VDDT sits at 0.56 V at tt, so the fault now names header_sequence.
+
+Temperature given to make reached iverilog
+------------------------------------------
+
+``make sim CORNER=ss TEMP=-40`` stopped in iverilog with "Error opening temporary file -40/...". GNU make exports
+a variable given on the command line to every recipe, and iverilog, like Python's tempfile, takes TEMP from the
+environment as its scratch folder. The Makefile now unexports TEMP, so the temperature only reaches signoff as
+``--at temp``. On the same fresh clone ``make sim``, ``make wake`` and ``make testmode`` stopped because they
+simulate the drawn core without building it, so each now depends on ``layout``. ``tests/test_make.py`` dry-runs
+every command of the specification from an empty build folder and checks that TEMP never reaches a recipe.
+
+Top switch in series with the ladder
+------------------------------------
+
+Track mode must isolate the ladder's top from the VREF pin, so an nfet switch of W 80 um now sits in series with
+the whole ladder in normal mode. At 10 uA its 13.6 Ohm (tt) would pull every upper tap down by up to 0.14 mV, and
+tap 31 by more than tap 24. The solver now treats the switch as it treats the footer: the top coarse segment and
+the last fine segment are shortened so that the taps land on the law with the switch's drop taken out, and
+``tests/test_ladder.py`` holds the solver's switch resistance to an ngspice point. The drift of the switch over
+the corners (13.6 to 15.4 Ohm) moves a tap by under 0.02 mV. The law bench read 0.099 mV at tt with the switch
+in place, against 0.099 mV before it (single ``signoff sim`` runs on the extracted core).
+
+Replica mismatch larger than planned
+------------------------------------
+
+The track-mode plan took one W 0.42 L 0.15 unit to spread 0.87 in ln I. With the kit's tt_mm models at 0.324 V
+of gate voltage and 0.9 V of drain, 24 seeds gave 1.52 for one unit and 0.110 for an instance with
+``m=100 mult=100`` (about 1.1 per unit), in a scratch deck outside the project. Replica B's 1200 units then spread
+the span by about 1.2 mV alone, and 30 samples of the track bench at tt gave a span sigma of about 1.9 mV, with a
+worst proportionality error of 16.6 % (single ``signoff sim signoff/denlog.toml track --corner tt --samples 30``
+run on the block's first attempt). The samples also show the single access cell's own spread: in the worst ones
+its code-1 current is 4 to 13 times nominal, so at code 31 it leaves weak inversion.
