@@ -206,8 +206,8 @@ in place, against 0.099 mV before it (single ``signoff sim`` runs on the extract
 Replica mismatch larger than planned
 ------------------------------------
 
-The track-mode plan took one W 0.42 L 0.15 unit to spread 0.87 in ln I. With the kit's tt_mm models at 0.324 V
-of gate voltage and 0.9 V of drain, 24 seeds gave 1.52 for one unit and 0.110 for an instance with
+The track-mode plan took one W 0.42 L 0.15 unit to spread 0.87 in ln I. At tt with the kit's mismatch switch on, as signoff's samples run
+it, at 0.324 V of gate voltage and 0.9 V of drain, 24 seeds gave 1.52 for one unit and 0.110 for an instance with
 ``m=100 mult=100`` (about 1.1 per unit), in a scratch deck outside the project. Replica B's 1200 units then spread
 the span by about 1.2 mV alone, and 30 samples of the track bench at tt gave a span sigma of about 1.9 mV, with a
 worst proportionality error of 16.6 % (single ``signoff sim signoff/denlog.toml track --corner tt --samples 30``
