@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import (BAND, CODES, FINAL_TOLERANCE, GUARD, HOLD_DELAY, STEADY, TAIL, TRACK_FLOOR,  # noqa: E402
+                     TRACK_SPAN, MeasureError, check_ends, code_trace, crossings, final_value, settling_time,
+                     track_law, track_target)
+from ngraw import read_raw, vector  # noqa: E402
+
+
+# TRACK MODE
+
+TRACK_CODES = range(1, CODES)
+TAP_TOLERANCE = 2e-3  # word line against the tap interpolated between T1 and TOP, V
+# I(1) at tt from a single `signoff sim signoff/denlog.toml track --corner tt --samples 0` run on the schematic
+# track block with the extracted core
+UNIT_CURRENT_TT = 9.8912e-11
+
+
+def track_figures(plot, vref, vdd):
+    """prop_pct, the worst |I(k)/(k*I(1)) - 1| over codes 1 to 31 in percent, and unit_ratio, I(1) against
+    its value at tt, from one operating point per code. Every point must have READY high and the word line
+    on the tap that the ladder makes between T1 and TOP."""
+    codes = np.rint(vector(plot, "code")).astype(int)
+    if sorted(codes.tolist()) != list(TRACK_CODES):
+        raise MeasureError(f"operating points at codes {codes.tolist()}, expected 1 to {CODES - 1} once each")
+    current = {}
+    for index, k in enumerate(codes):
+        level, bottom, top = (float(vector(plot, name)[index]) for name in ("level", "bottom", "top"))
+        # a failed operating point falls back to a transient one, which lands anywhere
+        if vector(plot, "ready")[index] < vdd / 2:
+            raise MeasureError(f"READY is low at code {k}")
+        if top <= bottom:
+            raise MeasureError(f"TOP at {top * 1e3:.3f} mV is not above T1 at {bottom * 1e3:.3f} mV at code {k}")
+        tap = bottom + (top - bottom) * math.log(k) / math.log(CODES)
+        if abs(level - tap) > TAP_TOLERANCE:
+            raise MeasureError(f"WL at {level * 1e3:.3f} mV is {abs(level - tap) * 1e3:.3f} mV from the tap "
+                               f"at code {k}")
+        current[int(k)] = float(vector(plot, "current")[index])
+    if any(current[k] <= 0 for k in TRACK_CODES):
+        raise MeasureError(f"no cell current at codes {[k for k in TRACK_CODES if current[k] <= 0]}")
+    errors = [abs(current[k] / (k * current[1]) - 1) for k in TRACK_CODES]
+    return {"prop_pct": max(errors) * 100, "unit_ratio": current[1] / UNIT_CURRENT_TT}
+
+# TRACK WAKE AND START-UP
+
+TRACK_WAKE_CODES = range(CODES)
+READY_START = 0.1       # share of VDD at which READY starts to rise
+# The loops settle over hundreds of ns, so a final value must be steady over a longer tail than in normal mode.
+TRACK_TAIL = 500e-9     # s
+
+
+def edges(time, wave, vdd):
+    """Rising and falling crossings of VDD/2, merged in time order."""
+    return np.sort(np.concatenate((crossings(time, wave, vdd / 2, rising=True),
+                                   crossings(time, wave, vdd / 2, rising=False))))
+
+
+def first_rise(time, wave, level, start, end, name):
+    """First rising crossing of LEVEL by WAVE between START and END; WAVE must be below LEVEL at START."""
+    if np.interp(start, time, wave) > level:
+        raise MeasureError(f"{name} is already high at {start * 1e9:.1f} ns")
+    rises = crossings(time, wave, level, rising=True)
+    rises = rises[(rises > start) & (rises <= end)]
+    if len(rises) == 0:
+        raise MeasureError(f"{name} never rises between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return float(rises[0])
+
+
+def track_wake_figures(plot, vref, vdd):
+    """time_ns: worst wake over the codes, from PD falling with TRACK high (pd_time_ns) and from TRACK rising
+    with PD low (track_time_ns); early_mv: highest |WL| before READY rises; ready_ns: latest READY."""
+    time = vector(plot, "time")
+    wave = vector(plot, "v(wl)")
+    pd = vector(plot, "v(pd)")
+    track = vector(plot, "v(track)")
+    ready = vector(plot, "v(xdut.ready)")
+    code = code_trace(plot, vdd)
+    controls = np.sort(np.concatenate((edges(time, pd, vdd), edges(time, track, vdd))))
+    wakes = [(edge, "pd") for edge in crossings(time, pd, vdd / 2, rising=False)]
+    wakes += [(edge, "track") for edge in crossings(time, track, vdd / 2, rising=True)]
+    target = track_target(plot, TRACK_TAIL)
+    times = {"pd": {}, "track": {}}
+    early = 0.0
+    latest = 0.0
+    for edge, kind in sorted(wakes):
+        later = controls[controls > edge]
+        end = later[0] - GUARD if len(later) else time[-1]
+        inside = (time >= edge) & (time <= end)
+        held = code[inside]
+        if len(held) == 0 or np.any(held != held[0]):
+            raise MeasureError(f"code changes in the wake from {kind.upper()} at {edge * 1e9:.1f} ns")
+        if kind == "pd" and np.any(track[inside] < vdd / 2):
+            raise MeasureError(f"TRACK is low in the wake from PD at {edge * 1e9:.1f} ns")
+        if kind == "track" and np.any(pd[inside] > vdd / 2):
+            raise MeasureError(f"PD is high in the wake from TRACK at {edge * 1e9:.1f} ns")
+        k = int(held[0])
+        if k in times[kind]:
+            raise MeasureError(f"code {k} woken twice from {kind.upper()}")
+        latest = max(latest, first_rise(time, ready, vdd / 2, edge, end, "READY") - edge)
+        # the decode may release WL before a slow READY edge reaches VDD/2, so the hold ends where READY starts
+        rise = first_rise(time, ready, READY_START * vdd, edge, end, "READY")
+        # The pull-down needs a few ns to take WL down from its normal-mode level once TRACK rises. A READY
+        # within that time leaves no hold to judge, and the wake time covers what WL does next.
+        start = edge + (HOLD_DELAY if kind == "track" else 0.0)
+        before = (time >= start) & (time <= rise)
+        if np.any(before):
+            early = max(early, float(np.max(np.abs(wave[before]))))
+        times[kind][k] = settling_time(time, wave, edge, end, target(k, end), TRACK_TAIL)
+    for kind, found in times.items():
+        missing = sorted(set(TRACK_WAKE_CODES) - set(found))
+        if missing:
+            raise MeasureError(f"codes never woken from {kind.upper()}: {missing}")
+    figures = {}
+    for kind, found in times.items():
+        worst = max(found, key=found.get)
+        figures[f"{kind}_time_ns"] = found[worst] * 1e9
+        figures[f"{kind}_worst_code"] = worst
+    figures["time_ns"] = max(figures["pd_time_ns"], figures["track_time_ns"])
+    figures["early_mv"] = early * 1e3
+    figures["ready_ns"] = latest * 1e9
+    return figures
+
+
+def startup_figures(plot, vref, vdd):
+    """failed: 0 if READY rises and stays high and WL settles on its tap by the end of a run that ramps VDD
+    from 0, else 1; ready_us: READY's last rise, from the start of the ramp."""
+    time = vector(plot, "time")
+    wave = vector(plot, "v(wl)")
+    ready = vector(plot, "v(xdut.ready)")
+    supply = vector(plot, "v(vdd)")
+    if supply[0] > 0.05 * vdd or np.max(supply) < 0.99 * vdd:
+        raise MeasureError(f"VDD runs from {supply[0]:.3f} V to {np.max(supply):.3f} V, not from 0 to {vdd} V")
+    held = code_trace(plot, vdd)[time > time[-1] - TAIL]
+    if len(held) < 2 or np.any(held != held[0]):
+        raise MeasureError("the code is not held over the end of the run")
+    rises = crossings(time, ready, vdd / 2, rising=True)
+    figures = {"failed": 1, "ready_us": float(rises[-1]) * 1e6 if len(rises) else -1.0}
+    if len(rises) == 0 or ready[-1] < vdd / 2:
+        return figures
+    tail = time >= time[-1] - TRACK_TAIL
+    ends = [vector(plot, net)[tail] for net in ("v(wl)", "v(xdut.t1)", "v(xdut.top)")]
+    if any(np.ptp(wave_tail) > STEADY for wave_tail in ends):
+        return figures
+    t1, top = (float(end[-1]) for end in ends[1:])
+    span = top - t1
+    if t1 < TRACK_FLOOR or not TRACK_SPAN[0] <= span <= TRACK_SPAN[1]:
+        return figures
+    if abs(wave[-1] - track_law(int(held[0]), t1, top)) > FINAL_TOLERANCE:
+        return figures
+    figures["failed"] = 0
+    return figures
+
+
+# LOOP GAIN
+
+LOOP_ENDS = ("t1", "top")
+LOOP_CODES = (1, 31)
+LOOP_TESTS = (0, 1)
+LOOP_CASES = [f"{end}_code{code}_test{test}" for end in LOOP_ENDS for code in LOOP_CODES for test in LOOP_TESTS]
+STEP_BAND = 0.1         # settling band of the reference step, as a share of the step
+STEP_LEAST = 0.2e-3     # smallest response of a ladder end to the reference step, V
+STEP_TAIL = 5e-6        # tail over which the response must be steady, s
+
+
+def loop_gain(voltage_run, current_run, end):
+    """Frequency and loop gain of the loop broken at the force port of ladder END, by Tian's method: a
+    voltage run with 1 V across vbreakEND (plus on the ladder node END, minus on END_force) and a current
+    run with 1 A into END. The loop gain is positive at low frequency for negative feedback."""
+    frequency = vector(voltage_run, "frequency")
+    if not np.array_equal(frequency, vector(current_run, "frequency")):
+        raise MeasureError(f"the two runs of loop {end} differ in frequency")
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError(f"frequencies of loop {end} do not rise from above 0")
+    forward = vector(voltage_run, f"v({end})")
+    back = vector(voltage_run, f"v({end}_force)")
+    into_force = vector(current_run, f"i(vbreak{end})")
+    if np.any(forward == 0) or np.any(into_force == 1):
+        raise MeasureError(f"loop {end} has a degenerate injection")
+    voltage_gain = -back / forward
+    current_gain = into_force / (1 - into_force)
+    return frequency, (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin over every unity crossing of |GAIN| (degrees) and the lowest unity-gain frequency.
+    The phase is unwrapped from the lowest frequency, where the loop must have gain and negative feedback."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below unity")
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, not negative feedback")
+    above = magnitude > 1
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if len(index) == 0:
+        raise MeasureError(f"loop gain stays above unity up to {frequency[-1]:.3g} Hz")
+    # interpolate log|T| and phase in log f
+    low, high = np.log(frequency[index]), np.log(frequency[index + 1])
+    share = -np.log(magnitude[index]) / (np.log(magnitude[index + 1]) - np.log(magnitude[index]))
+    unity = np.exp(low + share * (high - low))
+    margins = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+    return float(np.min(margins)), float(unity[0])
+
+
+def check_loop_point(point, code, vdd, name):
+    """The operating point of a loop case must be the working track mode at CODE."""
+    ready, wave = float(vector(point, "v(ready)")[0]), float(vector(point, "v(wl)")[0])
+    t1, top = float(vector(point, "v(t1)")[0]), float(vector(point, "v(top)")[0])
+    if ready < vdd / 2:
+        raise MeasureError(f"{name}: READY at {ready:.3f} V in the operating point")
+    check_ends(t1, top, 0.0)
+    if abs(wave - track_law(code, t1, top)) > FINAL_TOLERANCE:
+        raise MeasureError(f"{name}: WL at {wave * 1e3:.3f} mV in the operating point, "
+                           f"{abs(wave - track_law(code, t1, top)) * 1e3:.3f} mV from its tap")
+
+
+def last_exit(time, wave, final, band):
+    """Time of the last sample outside FINAL +- BAND, or TIME[0] if none."""
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    if outside[-1] + 1 >= len(time):
+        raise MeasureError("outside the band at the end of the run")
+    return float(time[outside[-1] + 1])
+
+
+def step_figures(plot):
+    """Response of T1 and TOP to the step of VREF: size (mV), overshoot beyond the final value as a share
+    of the step (%), and settling to STEP_BAND of the step (us)."""
+    time = vector(plot, "time")
+    reference = vector(plot, "v(vref)")
+    middle = (reference[0] + reference[-1]) / 2
+    steps = np.concatenate((crossings(time, reference, middle, rising=True),
+                            crossings(time, reference, middle, rising=False)))
+    if len(steps) != 1:
+        raise MeasureError(f"expected one step of VREF, found {len(steps)}")
+    step = float(steps[0])
+    figures = {}
+    for name in LOOP_ENDS:
+        wave = vector(plot, f"v({name})")
+        before = time <= step - GUARD
+        if np.count_nonzero(before) < 2:
+            raise MeasureError("no samples before the step of VREF")
+        initial = float(wave[before][-1])
+        final = final_value(time, wave, time[-1], STEP_TAIL)
+        size = final - initial
+        if abs(size) < STEP_LEAST:
+            raise MeasureError(f"{name.upper()} moves by {size * 1e3:.3f} mV on the step of VREF")
+        after = time >= step
+        beyond = np.max((wave[after] - final) * np.sign(size))
+        settled = last_exit(time[after], wave[after], final, STEP_BAND * abs(size))
+        figures[f"step_{name}_mv"] = size * 1e3
+        figures[f"step_{name}_overshoot_pct"] = max(0.0, float(beyond)) / abs(size) * 100
+        figures[f"step_{name}_settle_us"] = (settled - step) * 1e6
+    return figures
+
+
+def loop_figures(plots, vref, vdd):
+    """margin_deg and unity_mhz: worst phase margin and lowest unity-gain frequency over LOOP_CASES, each
+    case's own, and the response to the step of VREF."""
+    figures = {}
+    for case in LOOP_CASES:
+        end = case.split("_")[0]
+        code = int(case.split("_")[1][len("code"):])
+        check_loop_point(plots[f"loop_{case}_op"], code, vdd, case)
+        frequency, gain = loop_gain(plots[f"loop_{case}_v"], plots[f"loop_{case}_i"], end)
+        margin, unity = phase_margin(frequency, gain)
+        figures[f"{case}_margin_deg"] = margin
+        figures[f"{case}_unity_mhz"] = unity * 1e-6
+    worst = {"margin_deg": min(figures[f"{case}_margin_deg"] for case in LOOP_CASES),
+             "unity_mhz": min(figures[f"{case}_unity_mhz"] for case in LOOP_CASES)}
+    worst.update(figures)
+    worst.update(step_figures(plots["loop_step"]))
+    return worst
+
+
+BENCHES = {"track": track_figures, "track_wake": track_wake_figures, "startup": startup_figures,
+           "loop": loop_figures}
+
+
+# the track bench writes operating points only, and the loop bench three files a case and its step
+RAW_FILES = {"track": ["track_op"],
+             "loop": [f"loop_{case}_{run}" for case in LOOP_CASES for run in ("op", "v", "i")] + ["loop_step"]}
+
+
+def measure_bench(bench, paths, vref, vdd):
+    if bench == "loop":
+        plots = {name: read_raw(path) for name, path in zip(RAW_FILES["loop"], paths)}
+        return loop_figures(plots, vref, vdd)
+    return BENCHES[bench](read_raw(paths[0]), vref, vdd)
+
+
+def main(argv):
+    return measure.main(argv, BENCHES, RAW_FILES, measure_bench)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
