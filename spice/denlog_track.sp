@@ -80,11 +80,12 @@ xtdan VP PRESET DA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436
 xtdap VP PRESETB DA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * UNIT CURRENT
-* VREF/RU through the master, 637 nA at tt: 100 pA for each of replica A's 6400 units. RU is 8 x 78 kOhm,
-* so I(1) follows VREF/RU: 0.73 of tt at ss_cold, 1.33 at ff_hot (track bench).
+* VREF/RU through the master's two units, 637 nA at tt: 50 pA for each of replica A's 6400 units.
+* RU is 8 x 78 kOhm, so I(1) follows VREF/RU. Every other mirror off PG is two units, as before the
+* master was split.
 * Mirror units lvt W1 L20. A strongly inverted mirror's mismatch falls with L: the 6:1 ratio of W1 L12
 * units spread 0.96 % sigma in 20 tt_mm seeds. lvt keeps PG at 0.44 V at ss_cold.
-xmaster VIX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster VIX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xru0 VIX RU1 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru1 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru2 RU2 RU3 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
@@ -100,7 +101,7 @@ xpgset PG PGSET VIX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.243
 * Symmetric OTA, pfet pair for a common mode of 0.31 to 0.48 V. The drain-reference copy in the tail
 * keeps it alive with the mirror off, so PG cannot rest at VDD and no start-up switch is needed.
 * Output mirrors x2 for slew on PG, which carries about 1 pF of mirror gates.
-xvit VIT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvit VIT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvitm VIT VMID VMT VMT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvi1 VN1 VREF VIT VIT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvi2 VN2 VIX VIT VIT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,7 +114,7 @@ xvp4 PG VP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=2 mult=2 ad=0.1218 as=0
 
 * BIAS LINES
 * NB 257 nA, PB 263 nA at tt
-xnbp NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnbp NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnboff NB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbs PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -128,7 +129,8 @@ xmid1 VMID VMID VMT VMT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1
 xmid2 VSS VSS VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REPLICA A
-* 6400 units at the unit current, B 1200 units at 32 times it, so B's current is 6 units of the mirror.
+* 6400 units at the unit current, B 3600 units at 32 times it, so B's current is 18 units of the mirror.
+* B sets the span's spread: one unit spreads 1.52 in ln I at 0.324 V of gate, 0.9 mV of span at 3600.
 * Each is one instance with m = mult = N, one draw with the spread of N units. Per-unit ad/as for
 * shared-diffusion rows.
 xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -165,7 +167,7 @@ xtzap T1 PRESETB VAZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.24
 * Unity gain, symmetric first stage with an lvt pair whose body is VDD. Body effect lifts the pair's
 * sources at low input, which keeps 0.3 V on the pair at ff_hot with T1 at 0.15 V. Closed-loop
 * bandwidth 8 to 10 MHz into 2.3 pF (scratch AC). The ladder's current is its pull-up.
-xbat BAT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbat BAT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xba1 BAN1 VA BAT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xba2 BAN2 T1 BAT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xban1 BAN1 BAN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -180,8 +182,8 @@ xoa T1 XA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=
 xcca XA T1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * REPLICA B
-xpb DB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1200 mult=1200 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xpb DB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=18 mult=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3600 mult=3600 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xgb TOPS LOOP GB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgboff GB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdboff DB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -209,7 +211,7 @@ xtzbn TOP PRESET VBZ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.24
 xtzbp TOP PRESETB VBZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BUFFER B
-xbbt BBT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbbt BBT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbb1 BBN1 VB BBT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbb2 BBN2 TOP BBT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbbn1 BBN1 BBN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
