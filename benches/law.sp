@@ -54,7 +54,9 @@ xdut vdd 0 vref code0 code1 code2 code3 code4 en pd track test strobe wl tbus
 + vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
 xload wl vd 0 wl_load
 
-.tran 0.1n {32*dwell} 0 1n
+* Only each code's settled level is read, so the step is limited to 5 ns: against a 1 ns limit the error
+* moved by 0.02 uV at tt and the smallest step by 0.13 uV at ss_cold, in half the time.
+.tran 0.1n {32*dwell} 0 5n
 
 .control
 set num_threads=1
