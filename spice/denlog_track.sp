@@ -149,11 +149,13 @@ xsan1 SAN1 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 p
 xsan2 VA SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvaoff VA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvazoff VAZ RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PI network to VDD: 465 kOhm and a 2.5 pF lvt MOS capacitor, zero near 0.14 MHz.
+* PI network to VSS: 465 kOhm and 2.3 pF of MIM, zero near 0.15 MHz. A MOS capacitor on VDD made the
+* word line follow the supply (R39).
 * Loop A, broken at T1 with loop B closed (scratch AC deck, Middlebrook double injection), codes 1 and 31,
 * TEST low and high: crossover 0.50 to 0.79 MHz, phase margin 52 degrees at ss_cold, 58 at tt, 59 at ff_hot.
 xrza VA VAZ VSS sky130_fd_pr__res_high_po_0p35 l=500
-xcia VDD VAZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcia0 VSS VAZ sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcia1 VSS VAZ sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * T1 preset: QA sits one span below TOP, four NB units through RSP
 xrsp TOP QA VSS sky130_fd_pr__res_high_po_0p35 l=196
 xqs QA NB QSX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -198,10 +200,12 @@ xsbn1 SBN1 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 p
 xsbn2 VB SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvboff VB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvbzoff VBZ RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 140 kOhm and a 4.2 pF lvt MOS capacitor. Loop B, broken at TOP with loop A closed: crossover 0.74 to
+* 140 kOhm and 3.8 pF of MIM to VSS. Loop B, broken at TOP with loop A closed: crossover 0.74 to
 * 1.3 MHz, phase margin 64 degrees at ss_cold, 74 at tt, 80 at ff_hot.
 xrzb VB VBZ VSS sky130_fd_pr__res_high_po_0p35 l=150
-xcib VDD VBZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcib0 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcib1 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcib2 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * TOP preset from replica B as a diode carrying its own current
 xtdbn DB PRESET GB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtdbp DB PRESETB GB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
