@@ -34,23 +34,33 @@ xrunbn RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.121
 xrunbp RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PRESET
-* PRESET runs for an RC time after RUN rises, so it needs no bias current: about 250 ns at tt, 300 ns at
-* ss_cold, 200 ns at ff_hot. While it is high the start-up amplifier takes PG down, the replica drains and
-* VMID are held at VDD/2, and the integrators stay switched off.
-xstsw STX RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrst STX STD VSS sky130_fd_pr__res_high_po_0p35 l=700
-xcst STD VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xstoff STD RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two inverters square up the slow edge of STD
-xstin1 STDB STD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstip1 STDB STD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstin2 STDD STDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstip2 STDD STDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* PRESET = NOR(RUNB, STDD), LOOP = RUN and not PRESET
+* Both delays charge from the PB bias, so neither runs out before the bias is up. During the short one
+* (PGSET) the master is a diode into RU, which brings PG down from VDD. During the long one (PRESET)
+* the replica drains, VMID and both loops' integrators are set near their final levels.
+xdlyap DLYA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlyar DLYA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdlya DLYA VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdlya2n DLYAB DLYA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlya2p DLYAB DLYA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdlya3n RUNDA DLYAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlya3p RUNDA DLYAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PGSET = NOR(RUNB, RUNDA)
+xpgsn1 PGSET RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgsn2 PGSET RUNDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgsp1 PGSX RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpgsp2 PGSET RUNDA PGSX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdlyp DLY1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlyr DLY1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdly DLY1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdly2n DLYB DLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly2p DLYB DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdly3n RUND DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly3p RUND DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PRESET = NOR(RUNB, RUND), LOOP = RUN and not PRESET
 xpsn1 PRESET RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsn2 PRESET STDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsn2 PRESET RUND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsp1 PSX RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpsp2 PRESET STDD PSX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpsp2 PRESET RUND PSX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpsbn PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsbp PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlpn1 LOOPB RUN LPX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,30 +69,16 @@ xlpp1 LOOPB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.121
 xlpp2 LOOPB PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlpn LOOP LOOPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlpp LOOP LOOPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Half-VDD divider, 90 uA during PRESET only. Its switches are wide, so that their on-resistance moves VP
-* by about a millivolt against 10 kOhm. They open two gates after the preset gates, because VP jumps
-* towards VDD once the nfet is off.
-xprn1 PRD PRESETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprp1 PRD PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xprn2 PRDB PRD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprp2 PRDB PRD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvpp VPT PRDB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrvp1 VPT VP VSS sky130_fd_pr__res_high_po_0p35 l=10.5
-xrvp2 VP VPB VSS sky130_fd_pr__res_high_po_0p35 l=10.5
-xvpn VPB PRD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VMID has a divider of its own, 18 uA during PRESET, so that a replica drain pulled hard during the
-* preset cannot drag the reference with it.
-xvmpp VMPT PRDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrvm1 VMPT VM VSS sky130_fd_pr__res_high_po_0p35 l=50
-xrvm2 VM VMPB VSS sky130_fd_pr__res_high_po_0p35 l=50
-xvmpn VMPB PRD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* half-VDD divider for the drain presets, 18 uA during PRESET only
+xvpp VPT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrvp1 VPT VP VSS sky130_fd_pr__res_high_po_0p35 l=50
+xrvp2 VP VPB VSS sky130_fd_pr__res_high_po_0p35 l=50
+xvpn VPB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt gates, which still conduct at VDD/2 at ss_cold
-xtvmn VM PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtvmp VM PRESETB VMID VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtdan VP PRESET DA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtdap VP PRESETB DA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtdbn VP PRESET DB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtdbp VP PRESETB DB VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtvmn VP PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvmp VP PRESETB VMID VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdan VP PRESET DA VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdap VP PRESETB DA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * UNIT CURRENT
 * VREF/RU through the master's two units, 637 nA at tt: 50 pA for each of replica A's 6400 units.
@@ -100,23 +96,7 @@ xru5 RU5 RU6 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru6 RU6 RU7 VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xru7 RU7 VSS VSS sky130_fd_pr__res_high_po_0p35 l=77.5
 xpgoff PG RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Start-up amplifier, on during PRESET only: a symmetric OTA with about 10 uA from a resistor tail, which
-* slews PG's 4 pF of mirror gates down from VDD and holds VIX at VREF while the VREF amplifier catches up.
-xsusw SUX PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsu SUX SUT VSS sky130_fd_pr__res_high_po_0p35 l=100
-xsu1 SN1 VREF SUT SUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsu2 SN2 VIX SUT SUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsun1 SN1 SN1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsun2 SN2 SN2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsun3 SP3 SN1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsun4 SUO SN2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsup3 SP3 SP3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsup4 SUO SP3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn1off SN1 PRESETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn2off SN2 PRESETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp3off SP3 PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsuon SUO PRESET PG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsuop SUO PRESETB PG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgset PG PGSET VIX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * VREF AMPLIFIER
 * Symmetric OTA, pfet pair for a common mode of 0.31 to 0.48 V. The drain-reference copy in the tail
@@ -133,14 +113,21 @@ xvn4 PG VN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=2 mult=2 ad=0.1218 as=0
 xvp3 VP3 VP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvp4 PG VP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* BIAS LINES
+* NB 257 nA, PB 263 nA at tt
+xnbp NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnboff NB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbs PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbd PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpboff PB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * DRAIN REFERENCE
 * VMID = VDD/2 from two equal lvt diodes, each in its own well: 93 nA at tt, 13 nA at ss_cold, 228 nA at ff_hot.
 * The loops hold both replica drains at VMID, the access cells' drain level in the benches.
 xmidsw VMT RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmid1 VMID VMID VMT VMT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmid2 VSS VSS VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slows VMID's drift from the preset level to its own, which the replica drains must follow
-xcmid VMID VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * REPLICA A
 * 6400 units at the unit current, B 3600 units at 32 times it, so B's current is 18 units of the mirror.
@@ -156,21 +143,29 @@ xdaoff DA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218
 
 * LOOP A
 * 5T OTA, D against VMID, lvt pair W1 L4 so the tail keeps 0.14 V at ss_cold. Output rises with DA.
-xsat SAT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsat SAT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsa1 SAN1 DA SAT SAT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa2 VAO VMID SAT SAT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa2 VA VMID SAT SAT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsan1 SAN1 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsan2 VAO SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvaoff VAO RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The integrator keeps its charge while LOOP is low, so a wake starts from the last lock. L1 for 0.1 pA off.
-xvas VAO LOOP VA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsan2 VA SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvaoff VA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvazoff VAZ RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PI network to VSS: 465 kOhm and 2.3 pF of MIM, zero near 0.15 MHz. A MOS capacitor on VDD made the
 * word line follow the supply (R39).
-* Loop A, broken at T1 with loop B closed (scratch AC deck, Middlebrook double injection), codes 1 and 31,
-* TEST low and high: crossover 0.50 to 0.79 MHz, phase margin 52 degrees at ss_cold, 58 at tt, 59 at ff_hot.
+* Loop A, broken at T1 with loop B closed (loop bench), codes 1 and 31, TEST low and high: crossover 0.27
+* to 0.42 MHz, phase margin 53.6 degrees at ss_cold, 55.2 at tt, 54.5 at ff_hot.
 xrza VA VAZ VSS sky130_fd_pr__res_high_po_0p35 l=500
 xcia0 VSS VAZ sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcia1 VSS VAZ sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* T1 preset: QA sits one span below TOP, four NB units through RSP
+xrsp TOP QA VSS sky130_fd_pr__res_high_po_0p35 l=196
+xqs QA NB QSX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqsw QSX PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvan QA PRESET VA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvap QA PRESETB VA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzan T1 PRESET VAZ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzap T1 PRESETB VAZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * BUFFER A
 * Unity gain, symmetric first stage with an lvt pair whose body is VDD. Body effect lifts the pair's
 * sources at low input, which keeps 0.3 V on the pair at ff_hot with T1 at 0.15 V. Closed-loop
@@ -199,21 +194,27 @@ xdboff DB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218
 xcdb DB VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * LOOP B
-xsbt SBT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbt SBT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb1 SBN1 DB SBT SBT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb2 VBO VMID SBT SBT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb2 VB VMID SBT SBT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbn1 SBN1 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsbn2 VBO SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvboff VBO RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvbs VBO LOOP VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 140 kOhm and 3.8 pF of MIM to VSS. Loop B, broken at TOP with loop A closed: crossover 0.74 to
-* 1.3 MHz, phase margin 64 degrees at ss_cold, 74 at tt, 80 at ff_hot.
+xsbn2 VB SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvboff VB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvbzoff VBZ RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 140 kOhm and 3.8 pF of MIM to VSS. Loop B, broken at TOP with loop A closed: crossover 0.78 to
+* 1.4 MHz, phase margin 66.9 degrees at ss_cold, 72.6 at tt, 77.1 at ff_hot.
 xrzb VB VBZ VSS sky130_fd_pr__res_high_po_0p35 l=150
 xcib0 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcib1 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcib2 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Replica B's gate on TOP during PRESET as well, beside xgb
-xtgb TOPS PRESET GB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* TOP preset from replica B as a diode carrying its own current
+xtdbn DB PRESET GB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdbp DB PRESETB GB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvbn GB PRESET VB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvbp GB PRESETB VB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzbn TOP PRESET VBZ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtzbp TOP PRESETB VBZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * BUFFER B
 xbbt BBT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbb1 BBN1 VB BBT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -233,17 +234,17 @@ xccb XB TOP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * Each loop's window holds while the OTA's diode branch carries a quarter to three quarters of the tail,
 * so while its drain sits within about 40 mV of VMID.
 xwa1n WA1 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa1p WA1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwa1p WA1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa2n WA2 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa2p WA2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwa2p WA2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa1off WA1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa2off WA2 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa1in WA1B WA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa1ip WA1B WA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwb1n WB1 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwb1p WB1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwb1p WB1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb2n WB2 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwb2p WB2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwb2p WB2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb1off WB1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb2off WB2 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb1in WB1B WB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -259,23 +260,25 @@ xwi1p WINB WA1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.121
 xwi2p WINB WA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwi3p WINB WB1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwi4p WINB WB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Lock is the window held for an RC time, about 300 ns at tt, longer than the loops take to settle from
-* a preset. A window that drops sooner restarts the count.
+* Lock is both windows held for an RC time, about 300 ns at tt. A window that drops sooner restarts the
+* count, so a loop that only passes through its window does not lock.
 xlksw LKX WINB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrlk LKX LKD VSS sky130_fd_pr__res_high_po_0p35 l=400
 xclk LKD VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xlkoff LKD WINB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlkin LKB LKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlkip LKB LKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* READY latches at lock until RUN falls: READYB = NOR(LOCK, READY), READY = NOR(RUNB, READYB)
 xlkn LOCK LKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlkp LOCK LKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* READY latches at lock until LOOP falls, so a test-bus step that pulls a drain out of its window cannot
+* ground the word line: READYB = NOR(LOCK, READY), READY = NOR(LOOPB, READYB). PRESET clears it on the
+* supply ramp, where the latch can power up set.
 xrbn1 READYB LOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrbn2 READYB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrbp1 RBX LOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrbp2 READYB READY RBX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdn1 READY RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdn1 READY LOOPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdn2 READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdp1 RDX RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdp1 RDX LOOPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdp2 READY READYB RDX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
