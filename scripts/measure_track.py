@@ -9,9 +9,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from measure import (BAND, CODES, FINAL_TOLERANCE, GUARD, HOLD_DELAY, STEADY, TAIL, TRACK_FLOOR,  # noqa: E402
-                     TRACK_SPAN, MeasureError, check_ends, code_trace, crossings, final_value, settling_time,
-                     track_law, track_target)
+                     TRACK_SPAN, MeasureError, check_ends, code_trace, crossings, final_value, ladder_ends,
+                     settling_time, track_law, track_target)
 from ngraw import read_raw, vector  # noqa: E402
+import testmode  # noqa: E402
 
 
 # TRACK MODE
@@ -50,7 +51,7 @@ def track_figures(plot, vref, vdd):
 
 # TRACK WAKE AND START-UP
 
-TRACK_WAKE_CODES = range(CODES)
+TRACK_WAKE_CODES = (1, 31)  # the codes that bound every other, see the bench
 READY_START = 0.1       # share of VDD at which READY starts to rise
 # The loops settle over hundreds of ns, so a final value must be steady over a longer tail than in normal mode.
 TRACK_TAIL = 500e-9     # s
@@ -101,6 +102,8 @@ def track_wake_figures(plot, vref, vdd):
         if kind == "track" and np.any(pd[inside] > vdd / 2):
             raise MeasureError(f"PD is high in the wake from TRACK at {edge * 1e9:.1f} ns")
         k = int(held[0])
+        if k not in TRACK_WAKE_CODES:
+            raise MeasureError(f"code {k} woken from {kind.upper()}, expected codes {list(TRACK_WAKE_CODES)}")
         if k in times[kind]:
             raise MeasureError(f"code {k} woken twice from {kind.upper()}")
         latest = max(latest, first_rise(time, ready, vdd / 2, edge, end, "READY") - edge)
@@ -156,6 +159,41 @@ def startup_figures(plot, vref, vdd):
         return figures
     figures["failed"] = 0
     return figures
+
+
+# TRACK TEST MODE
+
+TRACK_TEST_CODES = range(4)
+
+
+def track_test_figures(plot, vref, vdd):
+    """error_mv: worst |TBUS - tap| at the strobes of codes 0 to 3 after TEST rises, with the tap taken between
+    the T1 and TOP that the locked loops hold over the tail before TEST rises; worst_code and level_mv where
+    it was found."""
+    time = vector(plot, "time")
+    test = vector(plot, "v(test)")
+    tbus = vector(plot, "v(tbus)")
+    test_edges = testmode.rising_edges(time, test, vdd)
+    if len(test_edges) != 1:
+        raise MeasureError(f"TEST rises {len(test_edges)} times, expected once")
+    test_on = test_edges[0]
+    if np.any(test[time > test_on] < vdd / 2):
+        raise MeasureError("TEST falls during the run")
+    if np.any(vector(plot, "v(xdut.ready)")[time < test_on] < vdd / 2):
+        raise MeasureError("READY is low before TEST rises")
+    t1, top = ladder_ends(plot, test_on - GUARD, TRACK_TAIL)
+    strobes = [edge for edge in testmode.rising_edges(time, vector(plot, "v(strobe)"), vdd) if edge > test_on]
+    if len(strobes) != len(TRACK_TEST_CODES):
+        raise MeasureError(f"{len(strobes)} rising strobe edges after TEST rose, expected {len(TRACK_TEST_CODES)}")
+    errors = []
+    for expected, instant in zip(TRACK_TEST_CODES, strobes):
+        code = testmode.code_at(plot, instant, vdd)
+        if code != expected:
+            raise MeasureError(f"strobe {expected} found TCODE at {code}")
+        level = float(np.interp(instant, time, tbus))
+        errors.append((abs(level - track_law(code, t1, top)), code, level))
+    error, code, level = max(errors)
+    return {"error_mv": error * 1e3, "worst_code": code, "level_mv": level * 1e3}
 
 
 # LOOP GAIN
@@ -282,7 +320,7 @@ def loop_figures(plots, vref, vdd):
 
 
 BENCHES = {"track": track_figures, "track_wake": track_wake_figures, "startup": startup_figures,
-           "loop": loop_figures}
+           "track_test": track_test_figures, "loop": loop_figures}
 
 
 # the track bench writes operating points only, and the loop bench three files a case and its step

@@ -146,7 +146,7 @@ WAKE_DWELL = 1.5e-6
 WAKE_LOW = 100e-9  # PD high or TRACK low at the start of each window
 
 
-def track_wake_case(order=tuple(range(32)), ready_after=None, taus=None, bumps=None, early_ready=()):
+def track_wake_case(order=measure_track.TRACK_WAKE_CODES, ready_after=None, taus=None, bumps=None, early_ready=()):
     """PD windows with TRACK high, then TRACK windows with PD low, each code of ORDER once in each. WL sits
     at 0 (at its normal-mode level before TRACK rises, then falls with 1 ns) until READY, READY_AFTER[kind]
     after the edge, and then rises onto its tap with TAUS[kind][code]. BUMPS[(kind, code)] is a 5 ns bump of
@@ -198,26 +198,26 @@ def expected_track_wake(code, ready_after, tau):
 
 def test_track_wake_known_answer(tmp_path):
     taus = {"pd": {k: 20e-9 for k in range(32)}, "track": {k: 20e-9 for k in range(32)}}
-    taus["track"][8] = 40e-9
-    figures = run(tmp_path, "track_wake", track_wake_case(taus=taus, bumps={("pd", 5): 0.4e-3}))
+    taus["track"][1] = 60e-9
+    figures = run(tmp_path, "track_wake", track_wake_case(taus=taus, bumps={("pd", 1): 0.4e-3}))
     assert figures["pd_time_ns"] == pytest.approx(expected_track_wake(31, 150e-9, 20e-9), abs=1.2)
     assert figures["pd_worst_code"] == 31
-    assert figures["track_time_ns"] == pytest.approx(expected_track_wake(8, 200e-9, 40e-9), abs=1.2)
-    assert figures["track_worst_code"] == 8
+    assert figures["track_time_ns"] == pytest.approx(expected_track_wake(1, 200e-9, 60e-9), abs=1.2)
+    assert figures["track_worst_code"] == 1
     assert figures["time_ns"] == figures["track_time_ns"]
     assert figures["early_mv"] == pytest.approx(0.4, abs=1e-3)
     assert figures["ready_ns"] == pytest.approx(200, abs=1.2)
 
 
 def test_track_wake_same_in_both_orders(tmp_path):
-    taus = {"pd": {k: 15e-9 + 1e-9 * k for k in range(32)}, "track": {k: 40e-9 - 1e-9 * k for k in range(32)}}
-    bumps = {("pd", 3): 0.2e-3, ("track", 27): 0.7e-3}
+    taus = {"pd": {1: 60e-9, 31: 20e-9}, "track": {1: 15e-9, 31: 45e-9}}
+    bumps = {("pd", 1): 0.2e-3, ("track", 31): 0.7e-3}
     up = run(tmp_path, "track_wake", track_wake_case(taus=taus, bumps=bumps))
-    down = run(tmp_path, "track_wake", track_wake_case(tuple(range(31, -1, -1)), taus=taus, bumps=bumps))
+    down = run(tmp_path, "track_wake", track_wake_case((31, 1), taus=taus, bumps=bumps))
     assert up == pytest.approx(down, abs=1.2)
     assert up["early_mv"] == pytest.approx(0.7, abs=1e-3)
-    assert up["pd_worst_code"] == 31 and up["track_worst_code"] == max(
-        range(1, 32), key=lambda k: expected_track_wake(k, 200e-9, taus["track"][k]))
+    assert up["pd_worst_code"] == 1 and up["track_worst_code"] == 31
+    assert up["pd_time_ns"] == pytest.approx(expected_track_wake(1, 150e-9, 60e-9), abs=1.2)
 
 
 def test_track_wake_ignores_the_pull_down_after_track_rises(tmp_path):
@@ -226,7 +226,7 @@ def test_track_wake_ignores_the_pull_down_after_track_rises(tmp_path):
 
 
 def test_track_wake_judges_no_hold_when_ready_comes_at_once(tmp_path):
-    vectors = track_wake_case(ready_after={"pd": 150e-9, "track": 10e-9}, bumps={("pd", 9): 0.3e-3})
+    vectors = track_wake_case(ready_after={"pd": 150e-9, "track": 10e-9}, bumps={("pd", 31): 0.3e-3})
     figures = run(tmp_path, "track_wake", vectors)
     assert figures["early_mv"] == pytest.approx(0.3, abs=1e-3)
     assert figures["track_time_ns"] == pytest.approx(expected_track_wake(31, 10e-9, 20e-9), abs=1.2)
@@ -234,7 +234,7 @@ def test_track_wake_judges_no_hold_when_ready_comes_at_once(tmp_path):
 
 def test_track_wake_fails_when_ready_is_high_in_power_down(tmp_path):
     with pytest.raises(MeasureError, match="already high"):
-        run(tmp_path, "track_wake", track_wake_case(early_ready=(12,)))
+        run(tmp_path, "track_wake", track_wake_case(early_ready=(31,)))
 
 
 def test_track_wake_fails_when_ready_never_rises(tmp_path):
@@ -253,7 +253,7 @@ def test_track_wake_fails_on_a_flat_line(tmp_path):
 
 def test_track_wake_fails_on_a_slow_tail(tmp_path):
     taus = {"pd": {k: 20e-9 for k in range(32)}, "track": {k: 20e-9 for k in range(32)}}
-    taus["pd"][17] = 300e-9
+    taus["pd"][31] = 300e-9
     with pytest.raises(MeasureError, match="moving|from the law"):
         run(tmp_path, "track_wake", track_wake_case(taus=taus))
 
@@ -262,8 +262,8 @@ def test_track_wake_fails_on_a_creeping_tail(tmp_path):
     # 1 mV more over 2 us moves by under 0.01 mV in 20 ns, but far more over the loops' longer tail
     vectors = track_wake_case()
     time = vectors["time"]
-    begin = 40 * WAKE_DWELL + WAKE_LOW + 200e-9
-    creeping = (time >= begin) & (time < 41 * WAKE_DWELL)
+    begin = 2 * WAKE_DWELL + WAKE_LOW + 200e-9
+    creeping = (time >= begin) & (time < 3 * WAKE_DWELL)
     vectors["v(wl)"][creeping] += 1e-3 * (1 - np.exp(-(time[creeping] - begin) / 2e-6))
     with pytest.raises(MeasureError, match="moving"):
         run(tmp_path, "track_wake", vectors)
@@ -271,12 +271,105 @@ def test_track_wake_fails_on_a_creeping_tail(tmp_path):
 
 def test_track_wake_fails_on_a_missing_code(tmp_path):
     with pytest.raises(MeasureError, match="never woken"):
-        run(tmp_path, "track_wake", track_wake_case(tuple(k for k in range(32) if k != 16)))
+        run(tmp_path, "track_wake", track_wake_case((31,)))
+
+
+def test_track_wake_fails_on_a_code_outside_the_chosen_ones(tmp_path):
+    with pytest.raises(MeasureError, match="code 16 woken"):
+        run(tmp_path, "track_wake", track_wake_case((1, 16, 31)))
 
 
 def test_track_wake_fails_on_a_truncated_file(tmp_path):
     with pytest.raises(RawError, match="truncated"):
         run(tmp_path, "track_wake", track_wake_case(), truncate=11)
+
+
+# TRACK TEST MODE
+
+TEST_ON = 1e-6
+STROBES = [2.85e-6 + 1.6e-6 * k for k in range(4)]
+
+
+def track_test_case(offsets=None, codes=(0, 1, 2, 3), t1_dip=0.0, strobes=STROBES):
+    """TEST rises at TEST_ON with the ladder ends at T1 and TOP; TCODE steps to each of CODES 1.2 us before its
+    strobe, and TBUS sits on the tap of the code plus OFFSETS[index] (V) from then on. T1_DIP lowers T1 and
+    TBUS together from the first code change on, as a bus draw would."""
+    offsets = offsets or [0.0] * len(codes)
+    time = np.arange(0, 8e-6, 5e-9)
+    test = np.where(time >= TEST_ON, VDD, 0.0)
+    strobe = np.zeros_like(time)
+    tbus = np.zeros_like(time)
+    t1 = np.full_like(time, T1)
+    code = np.zeros(len(time), dtype=int)
+    for index, instant in enumerate(strobes):
+        change = instant - 1.2e-6
+        after = time >= change
+        code[after] = codes[index]
+        tbus[after] = measure_track.track_law(codes[index], T1, TOP) + offsets[index] - (t1_dip if index else 0)
+        strobe[(time >= instant) & (time < instant + 100e-9)] = VDD
+    t1[time >= strobes[0] - 1.2e-6] -= t1_dip
+    vectors = {"time": time, "v(test)": test, "v(strobe)": strobe, "v(tbus)": tbus, "v(wl)": tbus,
+               "v(xdut.t1)": t1, "v(xdut.top)": np.full_like(time, TOP), "v(xdut.ready)": np.full_like(time, VDD)}
+    for bit in range(5):
+        vectors[f"v(tcode{bit})"] = VDD * ((code >> bit) & 1)
+    return vectors
+
+
+def test_track_test_known_answer(tmp_path):
+    figures = run(tmp_path, "track_test", track_test_case(offsets=[0.2e-3, -0.3e-3, 1.5e-3, 0.1e-3]))
+    assert figures["error_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["worst_code"] == 2
+    assert figures["level_mv"] == pytest.approx((measure_track.track_law(2, T1, TOP) + 1.5e-3) * 1e3, abs=1e-6)
+
+
+def test_track_test_worst_in_both_orders_and_signs(tmp_path):
+    low = run(tmp_path, "track_test", track_test_case(offsets=[0.0, -1.2e-3, 0.0, 0.6e-3]))
+    high = run(tmp_path, "track_test", track_test_case(offsets=[0.0, 0.6e-3, 0.0, -1.2e-3]))
+    assert low["error_mv"] == pytest.approx(1.2, abs=1e-6) and low["worst_code"] == 1
+    assert high["error_mv"] == pytest.approx(1.2, abs=1e-6) and high["worst_code"] == 3
+
+
+def test_track_test_target_is_the_ladder_before_test(tmp_path):
+    # T1 pulled down by the bus and the bus on the pulled T1: the error is the pull, not zero
+    figures = run(tmp_path, "track_test", track_test_case(t1_dip=3e-3))
+    assert figures["error_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_track_test_fails_when_the_ends_move_before_test(tmp_path):
+    vectors = track_test_case()
+    time = vectors["time"]
+    vectors["v(xdut.t1)"] = vectors["v(xdut.t1)"] + 1e-3 * time / TEST_ON
+    with pytest.raises(MeasureError, match="moving"):
+        run(tmp_path, "track_test", vectors)
+
+
+def test_track_test_fails_on_a_missing_strobe(tmp_path):
+    with pytest.raises(MeasureError, match="3 rising strobe edges"):
+        run(tmp_path, "track_test", track_test_case(codes=(0, 1, 2), strobes=STROBES[:3]))
+
+
+def test_track_test_fails_on_a_wrong_code(tmp_path):
+    with pytest.raises(MeasureError, match="strobe 2 found TCODE at 5"):
+        run(tmp_path, "track_test", track_test_case(codes=(0, 1, 5, 3)))
+
+
+def test_track_test_fails_when_ready_is_low_before_test(tmp_path):
+    vectors = track_test_case()
+    vectors["v(xdut.ready)"][vectors["time"] < 0.5e-6] = 0.0
+    with pytest.raises(MeasureError, match="READY is low"):
+        run(tmp_path, "track_test", vectors)
+
+
+def test_track_test_fails_when_test_falls(tmp_path):
+    vectors = track_test_case()
+    vectors["v(test)"][(vectors["time"] > 5e-6) & (vectors["time"] < 5.1e-6)] = 0.0
+    with pytest.raises(MeasureError, match="TEST"):
+        run(tmp_path, "track_test", vectors)
+
+
+def test_track_test_fails_on_a_truncated_file(tmp_path):
+    with pytest.raises(RawError, match="truncated"):
+        run(tmp_path, "track_test", track_test_case(), truncate=11)
 
 
 # START-UP

@@ -1,0 +1,62 @@
+denlog track test: TRACK high, sequencer in d_cosim on a 10 MHz clock, codes 0 to 3 onto a 5 pF test bus
+.include $ROOT/spice/denlog_core.sp
+.include $ROOT/spice/denlog_wires.sp
+.include $ROOT/spice/denlog.sp
+.include $ROOT/benches/wl_load.sp
+.include $ROOT/benches/seq_port.sp
+
+.param period=100n test_on=1u reset_off=1.6u
+
+* SEQUENCER RTL
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/denlog_seq.vvp"]
+
+* SUPPLIES AND REFERENCE
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+vdrain vd 0 {vdd/2}
+
+* NORMAL INPUTS AT CODE 21, ENABLED, TRACK HIGH
+vcodehigh code_high 0 {vdd}
+vcodelow code_low 0 0
+rcode0 code_high code0 500
+rcode1 code_low code1 500
+rcode2 code_high code2 500
+rcode3 code_low code3 500
+rcode4 code_high code4 500
+ven en_source 0 {vdd}
+ren en_source en 500
+vpd pd_source 0 0
+rpd pd_source pd 500
+vtrack track_source 0 {vdd}
+rtrack track_source track 500
+
+* TESTER
+* The loops are locked from the operating point, and the ladder ends before TEST rises are the target.
+* The sequencer's timing is the test-mode bench's: strobe 12 clocks after each code change. The steps 0
+* to 1 (the whole code-1 level onto the bus) and 1 to 2 are the ones that pull T1, so the run stops
+* 350 ns after strobe 3 (clock 60 after the release), before the change to code 4.
+vtest test_source 0 pwl(0 0 {test_on} 0 {test_on+200p} {vdd})
+rtest test_source test 500
+vreset reset_source 0 pwl(0 0 {reset_off} 0 {reset_off+200p} {vdd})
+rreset reset_source rst_n 500
+vclock clock_source 0 pulse(0 {vdd} {period/2} 200p 200p {period/2-200p} {period})
+rclock clock_source tclk 500
+ctbus tbus 0 5p
+
+* DUT, SEQUENCER AND LOAD
+xdut vdd 0 vref code0 code1 code2 code3 code4 en pd track test strobe wl tbus
++ vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog
+xseq tclk rst_n tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe vddt 0 seq_port
+xload wl vd 0 wl_load
+
+.tran 1n {reset_off+63*period} 0 5n
+
+.control
+set num_threads=1
+set filetype=binary
+save time v(tbus) v(strobe) v(test) v(wl) v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4) v(xdut.t1) v(xdut.top) v(xdut.ready)
+run
+write track_test.raw v(tbus) v(strobe) v(test) v(wl) v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4) v(xdut.t1) v(xdut.top) v(xdut.ready)
+.endc
+.end
