@@ -213,3 +213,86 @@ the span by about 1.2 mV alone, and 30 samples of the track bench at tt gave a s
 worst proportionality error of 16.6 % (single ``signoff sim signoff/denlog.toml track --corner tt --samples 30``
 run on the block's first attempt). The samples also show the single access cell's own spread: in the worst ones
 its code-1 current is 4 to 13 times nominal, so at code 31 it leaves weak inversion.
+
+Loop integrators on the supply
+------------------------------
+
+The slow loops' integrators were pfet MOS capacitors whose channel plate was VDD, so VAZ and VBZ followed the
+supply and the word line with them. On the start-up ramp this lifted both ends: at the end of a 10 us ramp at tt
+TOP sat at 601 mV and T1 at 386 mV against 426 and 299 mV once locked (730 and 448 mV at ff_hot), with both
+replica drains pulled to ground, and the loops took 8 to 10 us to slew back. Both integrators are now MIM
+capacitors to VSS, 2.3 pF for loop A and 3.8 pF for loop B at tt, close to the MOS capacitors' 2.28 and 3.80 pF
+at their bias. The loop bench gave a worst phase margin of 55.2 degrees at tt (54.8 before), 53.6 at ss_cold and
+54.5 at ff_hot. The MIM capacitors take about 3000 um2 against 800 um2 for the MOS capacitors. Stacking the
+second MIM layer over them would halve that, which was not tried. These are single ``signoff sim`` runs of the
+loop bench on the schematic track block with the extracted core.
+
+Start-up resting state
+----------------------
+
+In the failing start-up runs (tt and ff_hot, before the integrators moved to VSS) the bias was up at the end of
+the ramp: PG at 831 mV with VIX at VREF at tt, 1.063 V with VIX at 478 mV at ff_hot. So the VREF amplifier does
+not rest at VDD, as its comment says, and the reason then on the pending list (a bias without a start-up path)
+was wrong. What rested was the pair of loops, with their integrators lifted by the supply (above) and the replica
+drains at ground. With the integrators on VSS, READY rose 9.8 us (tt), 11.8 us (ss_cold) and 8.7 us (ff_hot)
+after the start of the ramp and the word line was on its tap by the end, so track_startup is met at the three
+corners (single ``signoff sim ... startup`` runs, schematic track block, extracted core). The node voltages come
+from a scratch copy of the start-up bench that saved the block's nodes.
+
+READY latched at lock
+---------------------
+
+READY was the two drain windows, unlatched. In test mode with TRACK high at ss_cold the step from code 0 to 1
+draws about 2.6 pC from T1 through the 5 pF bus, T1 falls, DA leaves its window and READY drops, so HOLD grounds
+the word line. READY is now a latch. It is set once both windows have held for an RC time (372 kOhm and 1.17 pF,
+330 ns at ss_cold in a scratch wake) and cleared only when LOOP falls. Because LOOP is low during PRESET, the
+same clear takes care of a latch that powers up set on the supply ramp, which a first version without that clear
+did (READY followed VDD from 3 us on the ramp). The latch is set in every operating point with the loops locked,
+so the track and loop benches still find READY high.
+
+The new track test-mode row runs the sequencer on the tester's timing (10 MHz, strobe 12 clocks after each code
+change, 5 pF bus) through codes 0 to 3 with TRACK high, and takes its target from the T1 and TOP held before
+TEST rises. READY now stays high through the run at every corner, and at ss_cold the bus reads 475 mV at code 1
+against the 335 mV of the unlatched READY. The row still misses at tt (2.34 mV, code 1) and ss_cold (24.9 mV,
+code 1) and is met at ff_hot (0.08 mV). The cause is T1's buffer, which can only sink, so the bus draw is paid
+back by the ladder current and the slow loop: at tt T1 falls by 12 mV in the 300 ns after the step and is still
+1.3 mV low at the strobe, where the bus reads 2.3 mV low. A buffer that can also source T1 is needed. These are single ``signoff sim ... track_test`` runs on
+the schematic track block with the extracted core; the bench takes 85 s at tt.
+
+Track wake
+----------
+
+The track wake bench woke the 32 codes twice with 1.5 us awake, while READY first rose 3.2 to 5.3 us after the
+edge, so track_wake and track_hold printed no value. The bench now wakes codes 1 and 31 only, from PD and from
+TRACK, with 10 us awake. A tap's error is a weighted mean of the errors at T1 and TOP, so code 1 and code 31
+bound every other code, and code 31 also has the largest word-line step. The four dwells take about 41 us of
+simulated time against 115 us before, and the bench took 74 s of CPU time at tt against about 260 s.
+
+The wake is a chain of slow steps: PG slews from VDD over 1 to 2 us with about 4 pF of mirror gates, PRESET is
+timed from PB, which exists only once PG is down, and the loops then settle from presets that miss. Three
+attempts were recorded.
+
+- As first landed: READY 3.2 to 5.3 us after PD falls, so the old bench found no READY within its 1.5 us and
+  gave no figure.
+- Integrators kept across power-down, RC-timed presets and a start-up amplifier on PG (scratch copies of the
+  wake and start-up benches). The integrators were switched off, not discharged, and came back within 1.5 mV.
+  PRESET ran for an RC time, a 10 uA symmetric amplifier held VIX at VREF during it, the replica drains and VMID
+  were preset at VDD/2, and the tails and windows ran off PG, so the PB and NB lines went. READY then came 0.95 us
+  after PD at tt and 0.6 us at ff_hot, but T1 settled only 1.5 to 2 us after the edge, because the end buffers
+  start about 50 ns after PG settles and overshoot by up to 50 mV (TOP at 637 mV against 590 mV at ss_cold). The
+  overshoot pulls the replica drains out of their windows and winds up the integrators, and at ss_cold the wake
+  took more than 3.5 us. A cold start then slews both integrators from zero at 30 to 55 mV/us, so READY came
+  after 20 us and track_startup failed. It was not kept. A cold-start preset that does not disturb a kept charge,
+  and end buffers that settle without overshoot, are both needed before it can be.
+- The first landing's sequencing with the READY latch above and lvt preset gates, which is what the block now
+  holds. The gates put DA at 806 mV at the end of PRESET at ss_cold against VP at 801 mV (1.07 V with the
+  standard-threshold gates). READY came up to 3.93 us after the edge at tt, 4.71 us at ss_cold and 3.63 us at
+  ff_hot, and the word line was within 0.5 mV of its tap after 6935 ns (tt), 7851 ns (ss_cold) and 5030 ns
+  (ff_hot), worst at code 1 in every case. The word line stayed within 0.16 mV of ground until READY, so
+  track_hold is met. The lock time adds about 0.3 us to each wake.
+
+The supply bench with TRACK high gave 20.50 uA at tt, as before the change, and 7.51 nA in power-down at ff_hot
+against 5.66 nA before. The 1.9 nA come from the lvt preset gates, which pass the leakage of the divider's
+L 0.15 pfet into the grounded replica drain. With TRACK low the power-down current at ff_hot rose from 5.03 to
+6.91 nA for the same reason. These are single ``signoff sim`` runs of the track wake and supply benches on the
+schematic track block with the extracted core.
