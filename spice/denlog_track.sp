@@ -74,10 +74,11 @@ xvpp VPT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xrvp1 VPT VP VSS sky130_fd_pr__res_high_po_0p35 l=50
 xrvp2 VP VPB VSS sky130_fd_pr__res_high_po_0p35 l=50
 xvpn VPB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtvmn VP PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtvmp VP PRESETB VMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtdan VP PRESET DA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtdap VP PRESETB DA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lvt gates, which still conduct at VDD/2 at ss_cold
+xtvmn VP PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtvmp VP PRESETB VMID VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdan VP PRESET DA VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdap VP PRESETB DA VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * UNIT CURRENT
 * VREF/RU through the master's two units, 637 nA at tt: 50 pA for each of replica A's 6400 units.
@@ -149,11 +150,13 @@ xsan1 SAN1 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 p
 xsan2 VA SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvaoff VA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvazoff VAZ RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PI network to VDD: 465 kOhm and a 2.5 pF lvt MOS capacitor, zero near 0.14 MHz.
-* Loop A, broken at T1 with loop B closed (scratch AC deck, Middlebrook double injection), codes 1 and 31,
-* TEST low and high: crossover 0.50 to 0.79 MHz, phase margin 52 degrees at ss_cold, 58 at tt, 59 at ff_hot.
+* PI network to VSS: 465 kOhm and 2.3 pF of MIM, zero near 0.15 MHz. A MOS capacitor on VDD made the
+* word line follow the supply (R39).
+* Loop A, broken at T1 with loop B closed (loop bench), codes 1 and 31, TEST low and high: crossover 0.27
+* to 0.42 MHz, phase margin 53.6 degrees at ss_cold, 55.2 at tt, 54.5 at ff_hot.
 xrza VA VAZ VSS sky130_fd_pr__res_high_po_0p35 l=500
-xcia VDD VAZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcia0 VSS VAZ sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcia1 VSS VAZ sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * T1 preset: QA sits one span below TOP, four NB units through RSP
 xrsp TOP QA VSS sky130_fd_pr__res_high_po_0p35 l=196
 xqs QA NB QSX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -198,10 +201,12 @@ xsbn1 SBN1 SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 p
 xsbn2 VB SBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvboff VB RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvbzoff VBZ RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 140 kOhm and a 4.2 pF lvt MOS capacitor. Loop B, broken at TOP with loop A closed: crossover 0.74 to
-* 1.3 MHz, phase margin 64 degrees at ss_cold, 74 at tt, 80 at ff_hot.
+* 140 kOhm and 3.8 pF of MIM to VSS. Loop B, broken at TOP with loop A closed: crossover 0.78 to
+* 1.4 MHz, phase margin 66.9 degrees at ss_cold, 72.6 at tt, 77.1 at ff_hot.
 xrzb VB VBZ VSS sky130_fd_pr__res_high_po_0p35 l=150
-xcib VDD VBZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcib0 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcib1 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcib2 VSS VBZ sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * TOP preset from replica B as a diode carrying its own current
 xtdbn DB PRESET GB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtdbp DB PRESETB GB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -227,7 +232,7 @@ xccb XB TOP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * READY
 * Each loop's window holds while the OTA's diode branch carries a quarter to three quarters of the tail,
-* so while its drain sits within about 40 mV of VMID. READY = RUN, not PRESET and both windows.
+* so while its drain sits within about 40 mV of VMID.
 xwa1n WA1 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwa1p WA1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa2n WA2 SAN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -244,18 +249,36 @@ xwb1off WB1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.12
 xwb2off WB2 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb1in WB1B WB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwb1ip WB1B WB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd0n READYB WA1B RD1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd0p READYB WA1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd1n RD1 WA2 RD2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd1p READYB WA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd2n RD2 WB1B RD3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd2p READYB WB1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd3n RD3 WB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd3p READYB WB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdon READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdor READY RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdop RDX READYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdos READY PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdrp RDY RUNB RDX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdsp READY PRESET RDY VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* WINB = NAND(LOOP, both windows)
+xwi0n WINB LOOP WI1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwi1n WI1 WA1B WI2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwi2n WI2 WA2 WI3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwi3n WI3 WB1B WI4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwi4n WI4 WB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwi0p WINB LOOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwi1p WINB WA1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwi2p WINB WA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwi3p WINB WB1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwi4p WINB WB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Lock is both windows held for an RC time, about 300 ns at tt. A window that drops sooner restarts the
+* count, so a loop that only passes through its window does not lock.
+xlksw LKX WINB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrlk LKX LKD VSS sky130_fd_pr__res_high_po_0p35 l=400
+xclk LKD VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xlkoff LKD WINB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlkin LKB LKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlkip LKB LKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlkn LOCK LKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlkp LOCK LKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* READY latches at lock until LOOP falls, so a test-bus step that pulls a drain out of its window cannot
+* ground the word line: READYB = NOR(LOCK, READY), READY = NOR(LOOPB, READYB). PRESET clears it on the
+* supply ramp, where the latch can power up set.
+xrbn1 READYB LOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbn2 READYB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbp1 RBX LOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrbp2 READYB READY RBX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdn1 READY LOOPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdn2 READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdp1 RDX LOOPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdp2 READY READYB RDX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
