@@ -35,10 +35,15 @@ xtcode4p TCODE4 TESTB C4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=
 
 * TAP LINE DRIVERS
 * invdelay tt wn0.42 wp0.84 L0.35 fo8: 358 ps, so twice that size for 16 tree gates and 120 um of line
-xsb0n SB0 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb0p SB0 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs0n S0 SB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs0p S0 SB0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* Tap 0 breaks before it makes. S0 and SB0 both come from C0, SB0 through one inverter with a low threshold
+* and S0 through two whose first has a high one, and both drivers pull up weakly. Each line therefore
+* leaves early and arrives late, so the tap-0 pair never joins T1 to VSS through P00.
+xc0bn C0B C0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc0bp C0B C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsb0n SB0 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsb0p SB0 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0n S0 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs0p S0 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsb1n SB1 C1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsb1p SB1 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xs1n S1 SB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
