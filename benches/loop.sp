@@ -1,14 +1,14 @@
-denlog loop: each track loop broken at its force output, codes 1 and 31, TEST low and high, then a step of VREF
+denlog loop: each track loop broken at its force output and each buffer at its feedback gate, codes 1 and 31, TEST low and high, the word line against VDD, then a step of VREF
 .include $ROOT/spice/denlog_core.sp
 .include $ROOT/spice/denlog_wires.sp
 .include $ROOT/benches/wl_load.sp
 
-.param code=31 test=0 inject_t1=0 inject_top=0 current=0
+.param code=31 test=0
 .param step_at=2u step=0.1
 
 * SUPPLIES AND REFERENCE
 * VREF steps by STEP for the transient, which moves the unit current by the same share.
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} ac 0
 vreference vref_source 0 pwl(0 {vref} {step_at} {vref} {step_at+200p} {vref*(1+step)})
 rreference vref_source vref 10
 vdrain vd 0 {vdd/2}
@@ -45,10 +45,11 @@ rtest test_source test 500
 ctbus tbus 0 5p
 rtbus tbus 0 1g
 
-* BLOCKS AS IN THE MACRO, EACH LOOP BROKEN BETWEEN ITS FORCE PORT AND THE LADDER
-* The sense inputs stay on the ladder side of the break.
+* BLOCKS AS IN THE MACRO
+* Each slow loop breaks between its force port and the ladder, with the sense inputs on the ladder side. Each
+* buffer breaks between the ladder end and its feedback gate.
 xcore top t1 wl foot s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 vss_core denlog_core
-xtrack vref_far top_force top t1_force t1 track pd ready vdd 0 denlog_track
+xtrack vref_far top_force top top_gate t1_force t1 t1_gate track pd ready vdd 0 denlog_track
 xdecode code0 code1 code2 code3 code4 tcode0 tcode1 tcode2 tcode3 tcode4
 + test en pd track ready s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vdd 0 denlog_decode
 xout wl hold 0 denlog_out
@@ -61,49 +62,79 @@ xload wl vd 0 wl_load
 * ladder end with its replica gate, upper ladder, word line and test bus on the other are a decade or more
 * apart at the slow loop's crossover, but meet towards 10 MHz (ratio 0.01 to 2 from 10 kHz to 10 MHz at tt),
 * where a voltage injection alone crosses unity again and reads a false margin. A closed break is a 0 V source.
-vbreakt1 t1 t1_force dc 0 ac {inject_t1*(1-current)}
-ibreakt1 0 t1 dc 0 ac {inject_t1*current}
-vbreaktop top top_force dc 0 ac {inject_top*(1-current)}
-ibreaktop 0 top dc 0 ac {inject_top*current}
+vbreakt1 t1 t1_force dc 0 ac 0
+ibreakt1 0 t1 dc 0 ac 0
+vbreaktop top top_force dc 0 ac 0
+ibreaktop 0 top dc 0 ac 0
+vbreakbuffera t1_gate t1_force dc 0 ac 0
+ibreakbuffera 0 t1_gate dc 0 ac 0
+vbreakbufferb top_gate top_force dc 0 ac 0
+ibreakbufferb 0 top_gate dc 0 ac 0
 
 .control
 set num_threads=1
 set filetype=binary
 
 * LOOP GAIN
-foreach side 1 2
-  if $side = 1
-    set end = t1
-    alterparam inject_t1 = 1
-    alterparam inject_top = 0
-  else
-    set end = top
-    alterparam inject_t1 = 0
-    alterparam inject_top = 1
-  end
-  foreach code 1 31
-    foreach test 0 1
-      alterparam code = $code
-      alterparam test = $test
-      alterparam current = 0
-      reset
-      op
-      write loop_{$end}_code{$code}_test{$test}_op.raw v(t1) v(top) v(wl) v(ready)
-      ac dec 20 10 10g
-      write loop_{$end}_code{$code}_test{$test}_v.raw v({$end}) v({$end}_force) i(vbreak{$end})
-      alterparam current = 1
-      reset
-      ac dec 20 10 10g
-      write loop_{$end}_code{$code}_test{$test}_i.raw v({$end}) v({$end}_force) i(vbreak{$end})
+* A break's sources are set in turn, a voltage run then a current run. The slow loops cross over below
+* 2 MHz and the buffers at 10 to 50 MHz, so each sweep covers its own band.
+foreach code 1 31
+  foreach test 1 0
+    alterparam code = $code
+    alterparam test = $test
+    reset
+    op
+    write loop_code{$code}_test{$test}_op.raw v(t1) v(top) v(wl) v(ready)
+    foreach side 1 2 3 4
+      if $side = 1
+        set break = t1
+        set load = t1
+        set driver = t1_force
+      end
+      if $side = 2
+        set break = top
+        set load = top
+        set driver = top_force
+      end
+      if $side = 3
+        set break = buffera
+        set load = t1_gate
+        set driver = t1_force
+      end
+      if $side = 4
+        set break = bufferb
+        set load = top_gate
+        set driver = top_force
+      end
+      set low = 10
+      set high = 100meg
+      if $side > 2
+        set low = 10k
+        set high = 1g
+      end
+      alter vbreak{$break} acmag = 1
+      ac dec 10 $low $high
+      write loop_{$break}_code{$code}_test{$test}_v.raw v({$load}) v({$driver}) i(vbreak{$break})
       destroy all
+      alter vbreak{$break} acmag = 0
+      alter ibreak{$break} acmag = 1
+      ac dec 10 $low $high
+      write loop_{$break}_code{$code}_test{$test}_i.raw v({$load}) v({$driver}) i(vbreak{$break})
+      destroy all
+      alter ibreak{$break} acmag = 0
     end
   end
 end
 
+* WORD LINE AGAINST VDD
+* at code 31 with TEST low, the last case above
+alter vsupply acmag = 1
+ac dec 10 10 10meg
+write loop_supply.raw v(wl) v(vdd)
+destroy all
+alter vsupply acmag = 0
+
 * STEP OF THE UNIT CURRENT
-alterparam inject_t1 = 0
-alterparam inject_top = 0
-alterparam current = 0
 alterparam code = 31
 alterparam test = 0
 reset

@@ -156,7 +156,7 @@ def tap_deck():
     taps = range(1, TAPS + 1)
     lines = ["denlog model bench: taps of the ladder, footer and top switch", *preamble(), "",
              "vreference vref_source 0 {vref}", "rreference vref_source vref 10", "vfoot foot 0 {vdd}",
-             "vtrack track 0 0", "xtrack vref top top t1 t1 track 0 ready foot 0 denlog_track",
+             "vtrack track 0 0", "xtrack vref top top top t1 t1 t1 track 0 ready foot 0 denlog_track",
              "xladder top bot " + " ".join(f"t{k}" for k in taps) + " 0 denlog_ladder",
              "xfooter bot foot 0 denlog_footer"]
     lines += [f"iprobe{k} 0 t{k} dc 0 ac 0" for k in taps]
