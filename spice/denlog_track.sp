@@ -164,22 +164,43 @@ xtzan T1 PRESET VAZ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.243
 xtzap T1 PRESETB VAZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BUFFER A
-* Unity gain, symmetric first stage with an lvt pair whose body is VDD. Body effect lifts the pair's
-* sources at low input, which keeps 0.3 V on the pair at ff_hot with T1 at 0.15 V. Closed-loop
-* bandwidth 8 to 10 MHz into 2.3 pF (scratch AC). The ladder's current is its pull-up.
+* Unity gain with a push-pull output. Symmetric first stage with an lvt pair whose body is VDD, so body
+* effect lifts the pair's sources and keeps 0.3 V on the pair at ff_hot with T1 at 0.15 V. The output
+* mirrors are 1:2 with W1 L0.5 units, which doubles the stage's transconductance for one more branch
+* current and keeps the mirror poles above 50 MHz.
 xbat BAT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xba1 BAN1 VA BAT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xba2 BAN2 T1F BAT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xban1 BAN1 BAN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xban2 BAN2 BAN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xban3 BAP3 BAN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xban4 XA BAN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbap3 BAP3 BAP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbap4 XA BAP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xban1 BAN1 BAN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xban2 BAN2 BAN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xban3 BAP3 BAN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xban4 XA BAN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbap3 BAP3 BAP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbap4 XAP BAP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xaoff XA RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sinks 6.6 to 14.4 uA, vdsat 87 mV against 148 mV at ff_hot; L0.35 for the off state
+xapoff XAP RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Class-AB control between the two output gates, carrying the second stage's branch current. AVP sets
+* the pull-up's resting current, AVN the pull-down's least current while the pull-up sources hard.
+xacn XAP AVN XA VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xacp XA AVP XAP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xavni AVN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a quarter of xacn at a quarter of its current
+xavn2 AVN AVN AVN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xavn1 AVN1 AVN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xavnoff AVN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xavpi AVP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xavp2 AVP AVP AVP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* half the pull-up, for about 0.1 uA at rest at tt
+xavp1 AVP1 AVP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xavpoff AVP RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sinks the ladder's 6.6 to 14.7 uA; L0.35 for the off state
 xoa T1 XA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcca XA T1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Pull-up for kicks that pull T1 down. Regular Vt and L0.35, so that it leaks picoamperes into T1 with
+* TRACK low; an lvt pfet leaks about 0.4 uA/um at ff_hot.
+xoap T1 XAP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Miller capacitor with a nulling resistor whose zero sits near the output pole, about 12 MHz
+xcca XA ZA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xrca ZA T1 VSS sky130_fd_pr__res_high_po_0p35 l=300
 
 * REPLICA B
 xpb DB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=18 mult=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -211,19 +232,37 @@ xtzbn TOP PRESET VBZ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.24
 xtzbp TOP PRESETB VBZ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BUFFER B
+* As buffer A, with the pull-up carrying the ladder's current and a small lvt pull-down
 xbbt BBT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbb1 BBN1 VB BBT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbb2 BBN2 TOPF BBT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbbn1 BBN1 BBN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbbn2 BBN2 BBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbbn3 BBP3 BBN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbbn4 XB BBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbbp3 BBP3 BBP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbbp4 XB BBP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbbn1 BBN1 BBN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbbn2 BBN2 BBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbbn3 BBP3 BBN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbbn4 XBN BBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbbp3 BBP3 BBP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbbp4 XB BBP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboff XB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sources 6.6 to 14.4 uA from VDD; L0.35 for the off state
+xbnoff XBN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Class-AB control. BVN sets the pull-down's resting current, BVP the pull-up's least current while the
+* pull-down sinks hard.
+xbcn XB BVN XBN VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xbcp XBN BVP XB VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xbvni BVN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbvn2 BVN BVN BVN1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a fifth of the pull-down, for about 0.1 uA at rest at tt
+xbvn1 BVN1 BVN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbvnoff BVN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbvpi BVP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbvp2 BVP BVP BVP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbvp1 BVP1 BVP1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbvpoff BVP RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sources the ladder's 6.6 to 14.7 uA from VDD; L0.35 for the off state
 xob TOP XB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xccb XB TOP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xobn TOP XBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller capacitor with a nulling resistor, as in buffer A
+xccb XB ZB sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xrcb ZB TOP VSS sky130_fd_pr__res_high_po_0p35 l=300
 
 * READY
 * Each loop's window holds while the OTA's diode branch carries a quarter to three quarters of the tail,
