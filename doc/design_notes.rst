@@ -213,3 +213,99 @@ the span by about 1.2 mV alone, and 30 samples of the track bench at tt gave a s
 worst proportionality error of 16.6 % (single ``signoff sim signoff/denlog.toml track --corner tt --samples 30``
 run on the block's first attempt). The samples also show the single access cell's own spread: in the worst ones
 its code-1 current is 4 to 13 times nominal, so at code 31 it leaves weak inversion.
+
+Tap-0 pair crowbar
+------------------
+
+The tap-0 pair of the tree shares P00 between xtap00 (VSS, gate SB0) and xtap01 (T1, gate S0). SB0 was one
+inverter after C0 and S0 two, so on every step where C0 falls (31 to 0, 1 to 0, 7 to 8, 15 to 16, 23 to 24) both
+switches conducted for about 565 ps and shorted T1 to VSS. In track mode T1 dipped by 34 to 39 mV on those steps at
+tt and took the word line 85 to 125 ns to settle. The normal mode had the same overlap on its stiffer ladder.
+
+The tree is drawn, so the fix is in the decode and uses inverters only. S0 and SB0 now both come from C0. SB0 is
+driven by one inverter with a strong nfet and a weak pfet, so its threshold is low and it rises slowly. S0 is
+driven through an inverter with a strong pfet (high threshold) and then one with a strong nfet, so it falls early.
+Both lines therefore leave early and arrive late. In scratch decks cut from the settle bench (TRACK high) the gap
+between S0 falling through T1 plus a threshold and SB0 rising through a threshold was +611 ps at tt (0.45 V),
++1549 ps at ss_cold (0.6 V) and +246 ps at ff_hot (0.3 V), against -600 ps before. The gap on the other edge is
++560 ps or more at every corner.
+
+T1's excursion on the C0 steps fell to 5.0 mV (31 to 0), 5.8 mV (1 to 0), 5.6 mV (7 to 8), 5.2 mV (15 to 16) and
+5.7 mV (23 to 24) at tt, against 35.1, 34.4, 38.8, 38.1 and 38.8 mV before, from single ``signoff sim
+signoff/denlog.toml settle --corner tt --at track=1`` runs on the schematic track block and decode with the
+extracted core, before and after. What remains is the charge of the switches themselves.
+
+Ladder-end buffers: push-pull and their own loop
+------------------------------------------------
+
+Each buffer's own loop is now measured in the loop bench, broken at its feedback gate with both slow loops closed.
+The block has a port for each feedback gate (T1F, TOPF), tied to its ladder end in denlog. The slow loop takes the
+buffer's DC away, so this loop gain rises through unity near the slow loop's crossover and falls through it again
+near 10 MHz, and the margin is read at every falling crossing. On the block as first landed, buffer A read 50.5
+degrees at 7.8 MHz and buffer B 29.1 degrees at 10.3 MHz (code 31, TEST low, tt). The second stage drives the
+ladder's 12.5 kOhm and 1.3 to 2.3 pF of replica gate, so its gain is only about 1.5 and its pole sits near 15 MHz,
+close to the first stage's unity-gain frequency.
+
+The buffers now have:
+
+- output mirrors of 1:2 with W1 L0.5 units, which double the first stage's transconductance for one more branch
+  current and keep the mirror poles above 50 MHz;
+- a 4.5 x 4.5 um Miller capacitor with a 300 um res_high_po_0p35 nulling resistor (about 280 kOhm), whose zero
+  cancels most of the output pole;
+- push-pull outputs with a floating class-AB control (one nfet and one pfet between the two output gates, each
+  biased from a two-diode stack to its own rail, about 0.07 uA a stack). Buffer A gains a pfet pull-up of W1 and
+  buffer B an lvt nfet pull-down of W2, each at about 0.1 uA at rest at tt. The device that carries the ladder's
+  current keeps a least current set by the other stack while the small one drives hard.
+
+Every added device is off with TRACK low, and every added pfet is regular Vt at L 0.35 (see the next note).
+
+We recorded three attempts on the track settle rows, each as single ``signoff sim signoff/denlog.toml settle
+--at track=1`` runs on the schematic track block with the extracted core (rise, carry and skew in ns):
+
+- the tap-0 fix alone: 97.8, 96.8 and 86.0 at tt, 134.4, 134.0 and 69.9 at ss_cold, 57.2, 76.3 and 110.3 at
+  ff_hot;
+- with the buffers above, a 5 x 5 um capacitor and 300 um resistor in A, 4 x 4 um and 350 um in B, and regular-Vt
+  pull-ups and pull-downs: 38.0, 40.5 and 34.0 at tt, 63.8, 62.6 and 45.9 at ss_cold, 21.7, 35.3 and 35.1 at
+  ff_hot. Buffer B's margin was 56 degrees at ff_hot;
+- with lvt pull-ups and pull-downs, so that the small output device's gate stays above or below the large one's at
+  ss_cold, and 4 x 4 um and 350 um in both: 61.3, 60.6 and 47.1 at ss_cold (a scratch copy of the settle bench),
+  but buffer A's margin fell to 58.9 degrees at tt.
+
+The netlist now has 4.5 x 4.5 um and 300 um in both buffers, an lvt pull-down in B and a regular-Vt pull-up in A.
+It reads 39.0, 42.1 and 34.5 at tt, 65.5, 64.0 and 44.9 at ss_cold and 21.0, 34.7 and 29.9 at ff_hot, with buffer
+margins of 66.7, 76.6 and 66.7 degrees. With TEST low the buffers cross over at 9.7 to 10.8 MHz at tt, 5.4 to
+6.9 MHz at ss_cold and 11.7 to 13.4 MHz at ff_hot (single ``signoff sim signoff/denlog.toml loop`` runs).
+
+At ss_cold the steps from code 0 still miss by a few nanoseconds. There the PTAT unit current puts 84 nA on each
+input device against 135 nA at tt, the buffers cross over at 5.4 to 6.9 MHz with 77 to 87 degrees, and T1 dips by
+22 mV when the word line charges from it on the step from 0 to 1. More first-stage current would fit the
+bandwidth, but the active current allows only about 1 uA more for both buffers.
+
+Leaky lvt pfets in the buffers' off state
+-----------------------------------------
+
+The first push-pull cut used lvt pfets for the class-AB control and for buffer A's pull-up, so that their stacks
+fit under 1.62 V at ss_cold. With TRACK low the control pfets sit between an output gate pulled to VDD and one
+pulled to VSS, and the pull-up between VDD and T1, all at zero gate voltage. At ff_hot each leaked about 0.33
+uA/um: the supply bench read 1110 nA in power-down against the 100 nA row, and the law bench 3.04 mV against 2 mV,
+from the pull-up's 0.39 uA into the code-1 node. These pfets are now regular Vt at L 0.35, which brought the law
+bench back to 0.202 mV and power-down to 4.95 nA at ff_hot (single ``signoff sim`` runs on the schematic track
+block with the extracted core). The lvt nfets (B's pull-down and its control) leak under 0.1 nA. With regular
+pfets the p-side stacks cannot fit at ss_cold, so there the pull-up's gate rests close to its clamp and buffer A
+behaves nearly as class A.
+
+Loop bench: buffer breaks and supply run
+----------------------------------------
+
+The loop bench now takes one operating point for each code and TEST level and breaks four loops at it: the two
+slow loops at their force ports (10 Hz to 100 MHz) and the two buffers at their feedback gates (10 kHz to 1 GHz),
+each by Tian's method at 10 points a decade. It then runs VDD as the AC source at code 31 with TEST low. Each AC
+run repeats the circuit's operating point, which costs about 2.1 s at tt against well under a second for the
+sweep itself, so the bench took 101 s of CPU at tt against 62 s for the old eight cases at 20 points a decade
+to 10 GHz.
+
+The word line follows the supply while the loop integrators' channel plates sit on VDD. |WL/VDD| at code 31
+read 0.108 at 100 kHz, 0.732 at 1 MHz and 1.174 at 10 MHz at tt, with a worst of 1.227 over 10 Hz to 10 MHz
+(1.323 at ss_cold and 1.222 at ff_hot), from single ``signoff sim signoff/denlog.toml loop`` runs on the schematic track block with the extracted core. The row track_supply holds the worst to 0.03, so that 10 mV of ripple moves the word line by
+0.3 mV and a cell's current by about 1 % at n kT/q of 37 mV. It stays pending until the integrators are referred
+to VSS.
