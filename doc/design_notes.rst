@@ -253,8 +253,9 @@ The buffers now have:
 - a 4.5 x 4.5 um Miller capacitor with a 300 um res_high_po_0p35 nulling resistor (about 280 kOhm), whose zero
   cancels most of the output pole;
 - push-pull outputs with a floating class-AB control (one nfet and one pfet between the two output gates, each
-  biased from a two-diode stack to its own rail, about 0.07 uA a stack). Buffer A gains a pfet pull-up of W1 and
-  buffer B an lvt nfet pull-down of W2, each at about 0.1 uA at rest at tt. The device that carries the ladder's
+  biased from a two-diode stack to its own rail, about 0.06 uA a stack). Buffer A gains a pfet pull-up of W1,
+  which rests at 0.016 uA at tt, and buffer B an lvt nfet pull-down of W2, which rests at 0.10 uA (operating
+  point of the loop bench at code 31). The device that carries the ladder's
   current keeps a least current set by the other stack while the small one drives hard.
 
 Every added device is off with TRACK low, and every added pfet is regular Vt at L 0.35 (see the next note).

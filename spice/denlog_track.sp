@@ -190,7 +190,8 @@ xavn1 AVN1 AVN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 xavnoff AVN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xavpi AVP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xavp2 AVP AVP AVP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half the pull-up, for about 0.1 uA at rest at tt
+* Half the pull-up. Two regular pfet diodes leave the stack's source under 0.1 V, so the pull-up rests at
+* about 16 nA at tt and nearly off at ss_cold.
 xavp1 AVP1 AVP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xavpoff AVP RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sinks the ladder's 6.6 to 14.7 uA; L0.35 for the off state
