@@ -290,8 +290,9 @@ fit under 1.62 V at ss_cold. With TRACK low the control pfets sit between an out
 pulled to VSS, and the pull-up between VDD and T1, all at zero gate voltage. At ff_hot each leaked about 0.33
 uA/um: the supply bench read 1110 nA in power-down against the 100 nA row, and the law bench 3.04 mV against 2 mV,
 from the pull-up's 0.39 uA into the code-1 node. These pfets are now regular Vt at L 0.35, which brought the law
-bench back to 0.202 mV and power-down to 4.95 nA at ff_hot (single ``signoff sim`` runs on the schematic track
-block with the extracted core). The lvt nfets (B's pull-down and its control) leak under 0.1 nA. With regular
+bench back to 0.202 mV and power-down to 4.95 nA at ff_hot, against 0.206 mV and 5.06 nA on the block before
+this change (single ``signoff sim`` runs and scratch copies of them on the schematic track block with the
+extracted core). The lvt nfets (B's pull-down and its control) leak under 0.1 nA. With regular
 pfets the p-side stacks cannot fit at ss_cold, so there the pull-up's gate rests close to its clamp and buffer A
 behaves nearly as class A.
 
