@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,21 +13,101 @@ from measure import (BAND, CODES, FINAL_TOLERANCE, GUARD, HOLD_DELAY, STEADY, TA
                      TRACK_SPAN, MeasureError, check_ends, code_trace, crossings, final_value, settling_time,
                      track_law, track_target)
 from ngraw import read_raw, vector  # noqa: E402
+import ladder_solve  # noqa: E402
 
 
 # TRACK MODE
 
 TRACK_CODES = range(1, CODES)
 TAP_TOLERANCE = 2e-3  # word line against the tap interpolated between T1 and TOP, V
-# I(1) at tt from a single `signoff sim signoff/denlog.toml track --corner tt --samples 0` run on the schematic
-# track block with the extracted core
-UNIT_CURRENT_TT = 9.8912e-11
+TRACK_BLOCK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "denlog_track.sp")
 
 
-def track_figures(plot, vref, vdd):
+# UNIT CURRENT LAW
+
+def block_devices(path):
+    """Instances of the subcircuit in PATH as name -> (nodes, model, parameters), continuation lines joined."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    devices = {}
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        fields = [word for word in words[1:] if "=" not in word]
+        parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                try:
+                    parameters[key.lower()] = float(value)
+                except ValueError as error:
+                    raise MeasureError(f"{words[0]}: {word} is not a number") from error
+        devices[words[0].lower()] = ([node.upper() for node in fields[:-1]], fields[-1], parameters)
+    return devices
+
+
+def resistor_chain(devices, start, end, prefix):
+    """Resistance at tt and 27 C of the res_high_po string PREFIX0, PREFIX1 and so on from START to END,
+    every piece in series and used once."""
+    pieces = {name: device for name, device in devices.items() if re.fullmatch(prefix + r"\d+", name)}
+    total, node = 0.0, start
+    while node != end:
+        step = [name for name, (nodes, _, _) in pieces.items() if nodes[0] == node]
+        if len(step) != 1:
+            raise MeasureError(f"{len(step)} resistors of {prefix} leave {node}, expected one")
+        nodes, model, parameters = pieces.pop(step[0])
+        if not model.startswith("sky130_fd_pr__res_high_po_") or "l" not in parameters:
+            raise MeasureError(f"{step[0]} is {model}, not a res_high_po of fixed width with its length")
+        width = float(model.rsplit("_", 1)[1].replace("p", "."))
+        setting = ladder_solve.CORNERS["tt"]
+        total += ladder_solve.resistance(parameters["l"], w=width, process=setting["process"], res=setting["res"],
+                                         temp=setting["temp"])
+        node = nodes[1]
+    if pieces:
+        raise MeasureError(f"{sorted(pieces)} are not in the string from {start} to {end}")
+    return total
+
+
+def units(devices, name):
+    """Number of units of kit device NAME, from m, which must equal mult."""
+    if name not in devices:
+        raise MeasureError(f"{name} is missing from the track block")
+    parameters = devices[name][2]
+    count = parameters.get("m", 1.0)
+    if count != parameters.get("mult", 1.0) or count < 1 or count != round(count):
+        raise MeasureError(f"{name} has m={count:g} and mult={parameters.get('mult', 1.0):g}")
+    return int(count)
+
+
+def unit_current_tt(path=None):
+    """The unit current at tt from the block's law: VREF/RU through the master, shared over the master's
+    units, times replica A's mirror units, shared over replica A's count."""
+    devices = block_devices(TRACK_BLOCK if path is None else path)
+    master, mirror = (units(devices, name) for name in ("xmaster", "xpa"))
+    count = units(devices, "xra")
+    shapes = {name: (devices[name][2].get("w"), devices[name][2].get("l"), devices[name][1])
+              for name in ("xmaster", "xpa")}
+    if shapes["xmaster"] != shapes["xpa"]:
+        raise MeasureError(f"the master's unit {shapes['xmaster']} differs from replica A's {shapes['xpa']}")
+    master_drain = devices["xmaster"][0][0]
+    resistance = resistor_chain(devices, master_drain, "VSS", "xru")
+    return ladder_solve.CORNERS["tt"]["vref"] / resistance * mirror / master / count
+
+
+def track_figures(plot, vref, vdd, unit=None):
     """prop_pct, the worst |I(k)/(k*I(1)) - 1| over codes 1 to 31 in percent, and unit_ratio, I(1) against
-    its value at tt, from one operating point per code. Every point must have READY high and the word line
-    on the tap that the ladder makes between T1 and TOP."""
+    UNIT (by default the unit current at tt from the block's law), from one operating point per code. Every
+    point must have READY high and the word line on the tap that the ladder makes between T1 and TOP."""
     codes = np.rint(vector(plot, "code")).astype(int)
     if sorted(codes.tolist()) != list(TRACK_CODES):
         raise MeasureError(f"operating points at codes {codes.tolist()}, expected 1 to {CODES - 1} once each")
@@ -46,7 +127,8 @@ def track_figures(plot, vref, vdd):
     if any(current[k] <= 0 for k in TRACK_CODES):
         raise MeasureError(f"no cell current at codes {[k for k in TRACK_CODES if current[k] <= 0]}")
     errors = [abs(current[k] / (k * current[1]) - 1) for k in TRACK_CODES]
-    return {"prop_pct": max(errors) * 100, "unit_ratio": current[1] / UNIT_CURRENT_TT}
+    unit = unit_current_tt() if unit is None else unit
+    return {"prop_pct": max(errors) * 100, "unit_ratio": current[1] / unit}
 
 # TRACK WAKE AND START-UP
 

@@ -32,12 +32,14 @@ def run(tmp_path, bench, vectors, **options):
 
 T1_TT = 0.324
 TOP_TT = 0.452
+UNIT = 50e-12
+UNIT_BLOCK = os.path.join(HERE, "cases", "track", "unit_block.sp")
 
 
 def track_case(order=range(1, 32), unit=None, error=None):
     """Operating points with an ideal cell, I(k) = k*UNIT, the word line on its tap and READY high. ERROR
     (code, fraction) scales one code's current."""
-    unit = measure_track.UNIT_CURRENT_TT if unit is None else unit
+    unit = UNIT if unit is None else unit
     codes = np.array(list(order), dtype=float)
     current = codes * unit
     if error:
@@ -50,11 +52,11 @@ def track_case(order=range(1, 32), unit=None, error=None):
 
 def track(tmp_path, vectors, truncate=0):
     path = write_raw(tmp_path / "track_op.raw", vectors, truncate=truncate)
-    return measure_track.track_figures(read_raw(path), VREF, VDD)
+    return measure_track.track_figures(read_raw(path), VREF, VDD, unit=UNIT)
 
 
 def test_track_ideal_cell(tmp_path):
-    figures = track(tmp_path, track_case(unit=0.5 * measure_track.UNIT_CURRENT_TT))
+    figures = track(tmp_path, track_case(unit=0.5 * UNIT))
     assert figures["prop_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["unit_ratio"] == pytest.approx(0.5, rel=1e-9)
 
@@ -120,7 +122,7 @@ def test_track_fails_on_a_garbled_file(tmp_path):
     text = path.read_bytes().replace(b"No. Points: 31", b"No. Points: 3l")
     path.write_bytes(text)
     with pytest.raises(ValueError):
-        measure_track.track_figures(read_raw(path), VREF, VDD)
+        measure_track.track_figures(read_raw(path), VREF, VDD, unit=UNIT)
 
 
 def test_track_fails_without_a_vector(tmp_path):
@@ -139,6 +141,83 @@ def test_track_command_prints_both_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"prop_pct", "unit_ratio"}
     assert float(printed["prop_pct"]) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_track_ratio_against_the_block_law(tmp_path):
+    path = write_raw(tmp_path / "track_op.raw", track_case(unit=0.9 * measure_track.unit_current_tt()))
+    figures = measure_track.track_figures(read_raw(path), VREF, VDD)
+    assert figures["unit_ratio"] == pytest.approx(0.9, rel=1e-9)
+
+
+# UNIT CURRENT LAW
+
+def unit_block(tmp_path, *edits):
+    text = open(UNIT_BLOCK).read()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "unit_block.sp"
+    path.write_text(text)
+    return str(path)
+
+
+def test_unit_current_known_answer():
+    # 0.4 V over 8 x 78070.9 Ohm, over the master's 2 units and replica A's 6400
+    assert measure_track.unit_current_tt(UNIT_BLOCK) == pytest.approx(50.034e-12, rel=2e-4)
+
+
+def test_unit_current_follows_each_count(tmp_path):
+    base = measure_track.unit_current_tt(UNIT_BLOCK)
+    master = unit_block(tmp_path, ("l=20 m=2 mult=2", "l=20 m=4 mult=4"))
+    assert measure_track.unit_current_tt(master) == pytest.approx(base / 2, rel=1e-9)
+    mirror = unit_block(tmp_path, ("xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20",
+                                   "xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=3 mult=3"))
+    assert measure_track.unit_current_tt(mirror) == pytest.approx(base * 3, rel=1e-9)
+    replica = unit_block(tmp_path, ("m=6400 mult=6400", "m=3200 mult=3200"))
+    assert measure_track.unit_current_tt(replica) == pytest.approx(base * 2, rel=1e-9)
+
+
+def test_unit_current_follows_the_string(tmp_path):
+    base = measure_track.unit_current_tt(UNIT_BLOCK)
+    longer = unit_block(tmp_path, ("xru3 RU3 RU4 VSS sky130_fd_pr__res_high_po_0p35 l=77.5",
+                                   "xru3 RU3 RU4 VSS sky130_fd_pr__res_high_po_0p35 l=155.247"))
+    # one piece twice its body: 9 x 78070.9 - 717.6 Ohm in all
+    assert measure_track.unit_current_tt(longer) == pytest.approx(base * 8 * 78070.9 / (9 * 78070.9 - 717.6),
+                                                                  rel=2e-4)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("xra DA GA", "xrx DA GA"), "xra is missing"),
+    (("m=6400 mult=6400", "m=6400 mult=1"), "xra has m=6400 and mult=1"),
+    (("xru5 RU5 RU6", "xru5 RU5 RU9"), "0 resistors of xru leave RU9"),
+    (("xru2 RU2 RU3 VSS sky130_fd_pr__res_high_po_0p35 l=77.5",
+      "xru2 RU2 RU3 VSS sky130_fd_pr__res_high_po_0p35 l=77.5\nxru8 RU2 RU3 VSS sky130_fd_pr__res_high_po_0p35 l=9"),
+     "2 resistors of xru leave RU2"),
+    (("xru6 RU6 RU7 VSS sky130_fd_pr__res_high_po_0p35 l=77.5", "xru6 RU6 RU7 VSS sky130_fd_pr__res_high_po_0p35"),
+     "xru6 is sky130_fd_pr__res_high_po_0p35, not"),
+    (("xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20",
+      "xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10"), "differs from replica A"),
+    (("l=77.5\nxru1", "l=7x.5\nxru1"), "l=7x.5 is not a number"),
+])
+def test_unit_current_fails_on_a_broken_block(tmp_path, edit, message):
+    with pytest.raises(MeasureError, match=message):
+        measure_track.unit_current_tt(unit_block(tmp_path, edit))
+
+
+def test_unit_current_fails_without_the_block(tmp_path):
+    with pytest.raises(MeasureError, match="No such file"):
+        measure_track.unit_current_tt(str(tmp_path / "missing.sp"))
+
+
+def test_track_command_fails_without_the_block(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "track_op.raw", track_case())
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(measure_track, "TRACK_BLOCK", str(tmp_path / "missing.sp"))
+    assert measure_track.main(["measure_track.py", "track"]) == 1
+    assert capsys.readouterr().out == ""
+
 
 # TRACK WAKE
 
