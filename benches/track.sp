@@ -51,7 +51,9 @@ set filetype=binary
 
 * The cell carries femtoamperes at code 1 in the specification's mode at ss_cold and needs the law bench's
 * tight abstol here too, because the measurement compares every code with code 1.
-option abstol=1e-18
+* ngspice puts gmin across every drain junction, m times over: at the default 1e-12 S each replica unit
+* leaks 0.9 pA at VDD/2 that no real device has, and the loops count it as unit current.
+option abstol=1e-18 gmin=1e-15
 setplot new
 set results = $curplot
 let code = vector(31)

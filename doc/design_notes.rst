@@ -213,3 +213,132 @@ the span by about 1.2 mV alone, and 30 samples of the track bench at tt gave a s
 worst proportionality error of 16.6 % (single ``signoff sim signoff/denlog.toml track --corner tt --samples 30``
 run on the block's first attempt). The samples also show the single access cell's own spread: in the worst ones
 its code-1 current is 4 to 13 times nominal, so at code 31 it leaves weak inversion.
+
+Replica mismatch after the resize
+---------------------------------
+
+With replica B at 3600 units, replica A at 6400 and a unit current of 50 pA, 30 samples of the track bench at tt
+gave a worst proportionality error of 10.65 % (sample 12), with 29 of the 30 samples within 10 % (single ``signoff
+sim signoff/denlog.toml track --corner tt --samples 30`` run on the schematic track block with the extracted
+core, before the bench's gmin was lowered). Each sample was then rerun in a scratch deck under the same seed with
+the cell's gate on its own source, which leaves every draw in place. That gives three things per sample.
+
+- The mirror. The 18:1 ratio of xpb to xpa spread 0.58 % sigma over the 30 samples, and xpa against the master
+  0.72 %. Only the first moves the span, by about 0.2 mV of the 1.29 mV span sigma, so the mirror's share of the
+  span's variance is about 3 %. The rest comes from the two replicas.
+- The DAC alone. The word-line levels of each sample, turned into current with a nominal cell swept at tt, gave
+  at most 10.1 % (sample 14, span 2.8 mV wide) and 3.0 % in sample 12.
+- The cell alone. The nominal levels applied to each sample's cell gave at most 6.4 %, in sample 12.
+
+Sample 12 fails because of its access cell. The cell's code-1 current is 13.6 times nominal, so its threshold is
+about 95 mV low. Its slope at equal current matches the nominal cell's (n*kT/q of 36.65 against 36.66 mV from
+50 pA to 1.6 nA). Over the currents it carries in the sample (0.68 to 21 nA), the kit model's slope is 2.7 %
+shallower (37.63 mV), so its code-31 current falls 6.4 % short. A nominal cell lifted to the same code-1 current
+gives -6.6 %, the same figure. The cell carries 18.6 nA at code 31, an inversion coefficient of about 0.02, but
+the kit model's slope already moves by 0.4 mV per e-fold of current there. The DAC adds -3.0 % to the sample
+through a span 1.8 mV narrow.
+
+Lowering the unit current keeps such a cell lower on its curve. With ideal replicas a cell at 13.6 times nominal
+misses code 31 by 11.2 % at 100 pA, 8.3 % at 50 pA and 6.0 % at 25 pA (nominal cell swept at tt).
+
+Attempts on track_prop_mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - replica B at 3600 units, replica A at 6400, unit current 50 pA
+     - worst 10.65 % (sample 12), 29 of 30 within 10 %. With the bench's gmin lowered (see below) the same design
+       gives 12.17 % (sample 12) and 29 of 30 within 10 %, with 9.95 % and 9.28 % next (samples 28 and 19), and
+       track_prop 0.76 % at tt, 2.26 % at ss_cold and 0.51 % at ff_hot.
+   * - 2
+     - unit current 25 pA at the same replica currents (replica A 12800 units, B 7200)
+     - track_prop 0.55 % at tt, 0.30 % at ff_hot and 5.41 % at ss_cold, so track_prop is missed and the mismatch
+       run was not made. At ss_cold xpa gives 232.2 nA and replica A draws only 220.3 nA of channel current, a
+       deficit of about 0.9 pA a unit that weighs twice as much at 17 pA. The design was put back.
+
+These are single ``signoff sim`` runs of the track bench on the schematic track block with the extracted core;
+the samples are the bench's 30 fixed seeds at tt. Only two attempts were made, so the row stays on the pending
+list. A third would try a unit current between the two, which can trade the ss_cold loss against the cell's
+share.
+
+gmin in the replicas
+--------------------
+
+ngspice puts gmin across each drain junction and multiplies it by m. At the default 1e-12 S every replica unit
+leaks 0.9 pA at VDD/2 outside the device's channel current, and the loops count it as unit current, while the
+bench reads the cell's channel current. At 50 pA that made the cell 1.8 % short at code 1 and every higher code
+look 1.8 % too strong. The track bench now sets gmin to 1e-15. track_prop at tt fell from 2.03 % to 0.76 %, and
+at ss_cold from 3.67 % to 2.26 %. The worst mismatch sample, whose error is negative, grew from 10.65 % to
+12.17 %, because the artefact had been covering part of it. An operating point at tt with a single cell checked
+the leak: drain current minus channel current was 0.90 pA at any gate voltage with a drain at 0.9 V, 0.10 pA
+at 0.1 V, and 1.5 fA with gmin at 1e-15.
+
+Unit current at tt from the block
+---------------------------------
+
+track_unit used to divide the code-1 cell current by a value typed in from one tt run, so it read 1.000 at tt by
+construction, and it went stale when the unit current was halved. The measurement now reads the track block's
+netlist and works out the unit current from its law: VREF/RU through the master, shared over the master's units,
+times replica A's mirror units, shared over replica A's count, with RU summed from the kit's res_high_po
+expressions at tt and 27 C. That gives 50.03 pA for the present block. The tt figure now shows the real error of
+the mirror, the VREF amplifier's offset and the replica loop. It was 1.006 at tt, 0.727 at ss_cold and 1.322 at
+ff_hot (single ``signoff sim signoff/denlog.toml track`` runs with the lowered gmin).
+
+Sharing the replicas and loops in a bank
+----------------------------------------
+
+Each word line of a bank keeps its two buffers and its top switch. The replicas, the unit current, the VREF
+amplifier, the bias lines, the drain reference, the slow loops, the presets and READY could be shared. The
+figures below come from one operating point of the track bench's deck at tt, code 31, TRACK high, on the
+schematic track block (branch currents from VDD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - current (uA)
+     - shared in a bank
+   * - replica B (xpb)
+     - 5.76
+     - yes
+   * - unit current master
+     - 0.64
+     - yes
+   * - VREF amplifier
+     - 0.78
+     - yes
+   * - bias lines NB and PB
+     - 0.52
+     - yes
+   * - drain reference
+     - 0.18
+     - yes
+   * - replica A (xpa)
+     - 0.32
+     - yes
+   * - loops A and B
+     - 0.23
+     - yes
+   * - READY windows
+     - 0.78
+     - yes
+   * - buffers A and B, bias and first stages
+     - 1.08
+     - no
+   * - ladder, through buffer B's output
+     - 10.22
+     - no
+   * - total from VDD
+     - 20.51
+     -
+
+A bank would save 9.21 uA for every word line after the first. The area estimate takes a replica unit at
+0.45 um2 in shared-diffusion rows, any other transistor at twice its gate area (1 um2 at least for each unit), MOS
+capacitors at their gate area, MIM capacitors at their plate and res_high_po at its length with heads times a
+0.83 um pitch. On that basis the shared part is about 8800 um2: 4500 um2 of replica units, 1350 um2 of poly
+resistor, 800 um2 of MOS capacitor, 700 um2 of MIM capacitor and 1470 um2 of other transistors. A word line keeps
+about 150 um2 of it (buffers and top switch). None of this is drawn yet.

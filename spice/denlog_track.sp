@@ -130,7 +130,8 @@ xmid2 VSS VSS VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1
 
 * REPLICA A
 * 6400 units at the unit current, B 3600 units at 32 times it, so B's current is 18 units of the mirror.
-* B sets the span's spread: one unit spreads 1.52 in ln I at 0.324 V of gate, 0.9 mV of span at 3600.
+* The span spreads 1.29 mV sigma over the track bench's 30 samples at tt, 0.2 mV of it from the 18:1
+* mirror and the rest from the two replicas.
 * Each is one instance with m = mult = N, one draw with the spread of N units. Per-unit ad/as for
 * shared-diffusion rows.
 xpa DA PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
