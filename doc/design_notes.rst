@@ -440,11 +440,23 @@ Attempts on track_prop_mismatch:
      - track_prop 0.55 % at tt, 0.30 % at ff_hot and 5.41 % at ss_cold, so track_prop is missed and the mismatch
        run was not made. At ss_cold xpa gives 232.2 nA and replica A draws only 220.3 nA of channel current, a
        deficit of about 0.9 pA a unit that weighs twice as much at 17 pA. The design was put back.
+   * - 3
+     - unit current 33 pA at the same replica counts: RU of 12 segments instead of 8, and the VREF amplifier's
+       tail, the bias lines and both buffer tails at three mirror units instead of two, so that every bias
+       current stays as it was and replica B draws 3.8 uA
+     - track_prop 0.62 % at tt, 1.35 % at ss_cold and 0.49 % at ff_hot, track_unit 1.009, 0.736 and 1.331. In the
+       30 samples 29 were measured, all within 7.95 % (samples 30 and 25 worst). In sample 13 the operating point
+       at code 19 landed on a second state with T1 and TOP both at 0.63 V and READY low. Taking such a point
+       again from gmin stepping cleared code 19, but code 21 then landed on the same state, and rerun alone in a
+       fresh process code 21 converged to the locked state at once. The state depends on the path of the
+       solution, not on the code. The row therefore reads unmeasured, and the design was put back.
 
 These are single ``signoff sim`` runs of the track bench on the schematic track block with the extracted core;
-the samples are the bench's 30 fixed seeds at tt. Only two attempts were made, so the row stays on the pending
-list. A third would try a unit current between the two, which can trade the ss_cold loss against the cell's
-share.
+the samples are the bench's 30 fixed seeds at tt. After three attempts the row stays on the pending list at its
+measured best, 12.17 % on the landed design. The third attempt is the better design. It needs a track bench
+whose operating points cannot fall onto the second state, for example one solution per code started from the
+locked state of the one before, and a check that the state cannot be reached from a wake or a start-up, before
+it can be taken.
 
 gmin in the replicas
 --------------------
@@ -521,5 +533,37 @@ A bank would save 9.21 uA for every word line after the first. The area estimate
 0.45 um2 in shared-diffusion rows, any other transistor at twice its gate area (1 um2 at least for each unit), MOS
 capacitors at their gate area, MIM capacitors at their plate and res_high_po at its length with heads times a
 0.83 um pitch. On that basis the shared part is about 8800 um2: 4500 um2 of replica units, 1350 um2 of poly
-resistor, 800 um2 of MOS capacitor, 700 um2 of MIM capacitor and 1470 um2 of other transistors. A word line keeps
+resistor, 800 um2 of MOS capacitor, 700 um2 of MIM capacitor and 1470 um2 of other transistors. That estimate was made
+before the loop integrators became MIM capacitors to VSS, which take about 3000 um2 in place of the 800 um2 of
+MOS capacitor, so the shared part is now about 11000 um2. A word line keeps
 about 150 um2 of it (buffers and top switch). None of this is drawn yet.
+
+Normal-mode wake slower after the buffer change
+-----------------------------------------------
+
+With the push-pull buffers in place the normal-mode wake read 31.7 ns at tt, 35.6 ns at ss_cold and 26.3 ns at
+ff_hot, worst at code 1, against 8.3 ns at tt before (single ``signoff sim signoff/denlog.toml wake`` runs on the
+schematic track block with the extracted core). Both wake rows still hold (150 ns, and the 50 ns stretch). At
+code 1 the word line comes within 5 mV of its level 2 ns after PD falls and creeps over the last 5 mV with a time
+constant of about 11 ns. That matches buffer A's Miller network, about 280 kOhm of nulling resistor in series
+with 41 fF, which hangs from T1 to XA while XA is held at VSS in normal mode and must follow T1 from VREF down
+to its level. We have not yet confirmed it with a run without the network. Opening the network with TRACK low
+would restore the old figure.
+
+Simulator settings tried for CI time
+------------------------------------
+
+The benches run with reltol 1e-5, which sets most of their time. We tried three settings and kept one.
+
+- The law bench's time step limited to 5 ns instead of 1 ns halved its run (43 to 23 s of CPU at tt). Against
+  the 1 ns run the error moved by 0.02 uV at tt and the smallest step by 0.13 uV at ss_cold. Kept.
+- Device bypass (``bypass=1`` for every bench) cut the law bench by 35 % and the header bench by 45 %, but with
+  TRACK high the operating points of the track and loop benches landed with READY low at tt, and the hold
+  figures moved by 15 %. Dropped.
+- Gear integration in the test-mode bench took 745 s of CPU at tt against about 400 s with the trapezoidal rule.
+  The header bench with a 5 ns step limit took as long as with 1 ns, because its steps are set by the clock edges.
+  Both dropped.
+
+The time cuts under bypass come from scratch copies of the law and header decks run by ngspice outside signoff.
+The READY and hold figures under bypass, the gear run, the header run with a 5 ns limit and the law runs are
+single ``signoff sim`` runs at tt (and ss_cold for the law bench) on the extracted core.

@@ -170,3 +170,197 @@ A second reading of the plan added two cases.
        strobe, with the routed sequencer on VDDT, and holds the pin under 50 mV from 20 ns later. In CI run I it
        read 0.074 mV at worst (ff_hot) and 0.014 mV at tt. A single ``signoff sim`` run of the strobe bench at
        tt on the extracted core left VDDT at 0.51 V 4 us after TEST fell.
+
+Review of the built design
+--------------------------
+
+The built design was read whole against the specification, with the settle and header benches run at tt, an
+independent operating-point check of the law and the cells' current, and the unit tests, layout and planted
+patches run in a scratch clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The ladder's end rows have no poly neighbour, and the fine strings are stacked in tap order rather than
+       interleaved. A 1 % error on the step from code 1 to 2 moves code 2 by 0.157 mV, and extraction, which
+       uses drawn widths, cannot see it.
+     - silicon risk, layout wording of the specification
+     - Full-length dummy rows at both ends and interleaved strings, with the strap list redone.
+     - Waits for the drawing of the whole macro, which redraws the ladder with a layout test of its rows.
+   * - R17
+     - The carry record took only the side above the final value (24.4 mV at tt where the 16 to 15 step dips
+       92.7 mV), and every bench switched the five code bits at one instant.
+     - wrong record
+     - Excursions on both sides, and a settle case with the bits 300 ps apart from either end.
+     - The settle bench's recorded carry and skew figures (tt: carry 7.92 ns, excursion 93.3 mV, skew 8.89 ns,
+       excursion 196.2 mV) and ``tests/test_measure.py`` (an undershoot alone, a dip against a rising step,
+       skewed steps in both orders).
+   * - R18
+     - model_agreement holds by construction, because the model's taps are copied from the same ladder and
+       compared after 199 ns of dwell.
+     - verification hole
+     - A row on the model's settling against the circuit's, with a planted slip in the model's output equation,
+       and EN, PD and TRACK pins in the model.
+     - Waits for the model in both modes.
+   * - R19
+     - The crossings ran before the routed sequencer and the wider header, and some records quoted figures and
+       sources that no longer held.
+     - records claim more than was run
+     - The records were corrected when found. The crossings are run again on the final design.
+     - The README's and datasheet's run names. The crossings rerun waits for the drawn macro.
+   * - R20
+     - The VREF route outside the core was a capacitor only, though it carries the ladder's 10 to 13.3 uA.
+     - silicon risk invisible to CI
+     - denlog_wires carries 2.7 Ohm on VREF and 2.4 Ohm on the ladder's VSS return, the resistance of the wide
+       met2 that the macro will draw.
+     - law_error with both in the deck (0.125 mV at tt, 0.220 mV at ss_cold, 0.202 mV at ff_hot in single
+       ``signoff sim`` runs of the law bench on the extracted core). The macro's strap list follows with it.
+   * - R21
+     - Every bench with TEST high held CODE at 0, so a slip in the CODE gates would never fight TCODE.
+     - verification hole
+     - CODE is held at 21 in the test-mode, strobe and header benches.
+     - main, main_tt, strobe_idle and the header rows.
+   * - R22
+     - The column of 16 cells misses its ideal current by 51.5 % at ss_cold and 28.8 % at ff_hot, because the
+       law tracks kT/q but not the cells' slope factor.
+     - purpose missed at the corners
+     - Track mode.
+     - track_prop at every corner (0.76 % at tt, 2.26 % at ss_cold, 0.51 % at ff_hot) and the track rows below.
+   * - R23
+     - The decode, output stage, test block and track block are schematics with estimated wires, so signoff
+       prints the stretch rows as met on the schematic.
+     - specification's extracted rows partly estimated
+     - The whole macro drawn.
+     - Waits for the drawing of the whole macro.
+   * - R29
+     - scripts/crossings.py filed a printed figure with no verdict as recorded and ignored the exit status of
+       signoff sim.
+     - a check that can't run passed
+     - Missing verdicts and a non-zero exit fail the run.
+     - ``tests/test_crossings.py``: a known answer, rows in both orders, cut output, a failed exit.
+   * - R30
+     - strobe_idle only asked that STROBE was high at some time before TEST fell.
+     - latent verification hole
+     - STROBE must be high at the falling edge of TEST.
+     - ``tests/test_measure.py``: a strobe high only before the fall fails.
+
+Review of the track-mode plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Replicas of 256 units spread the span by 1.77 mV at code 31, and the 32:1 mirror was left out.
+     - misses its own row
+     - Replicas sized from the measured unit spread (R34).
+     - track_prop_mismatch, pending (R34).
+   * - R25
+     - TRACK raised with the 10 Ohm reference on VREF: loop B fights the source.
+     - mode change breaks the mode
+     - A top switch of W 80 from VREF to the ladder, opened by TRACK and solved into the ladder.
+     - law_error with the switch in place, and every track row with the bench's source connected.
+   * - R26
+     - A word-line step draws 13 to 19 fC from ladder ends that only slow loops hold.
+     - misses settling
+     - A fast buffer on each end inside its slow loop.
+     - track_settle_rise, _fall, _carry and _skew at every corner (R31, R36, R37).
+   * - R27
+     - A discharged replica drain needs microseconds, while HOLD ignored TRACK.
+     - mode change drives the cells
+     - READY gates ON; wake rows from PD and from TRACK; a start-up bench.
+     - track_hold and track_startup, met at every corner; track_wake, pending (R32).
+   * - R28
+     - Stability rested on the absence of ringing in the settle bench.
+     - unshown stability
+     - AC loop gain of each slow loop broken at its output, codes 1 and 31, TEST low and high.
+     - track_margin, at least 45 degrees (53.6 to 55.1 degrees over the corners in single ``signoff sim`` runs of
+       the loop bench).
+
+Review of track mode as first landed
+------------------------------------
+
+The figures after each fix are single ``signoff sim`` runs at tt, ss_cold and ff_hot of the settle, loop,
+track test-mode, wake and track benches on the schematic track block and decode with the extracted core, unless
+the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The ladder-end buffers are class A, so a kick of the other sign is undone by the ladder's current or the
+       slow loops. Track settling read 54.6 to 162.5 ns against 60 ns.
+     - own rows missed
+     - Push-pull outputs with a floating class-AB control, off and long in normal mode.
+     - track_settle_skew met at every corner (34.5, 44.8, 29.9 ns), track_settle_rise and _carry met at tt and
+       ff_hot and pending at ss_cold (65.4 and 64.0 ns), with three attempts in the design notes.
+   * - R32
+     - READY rose 3.2 to 5.3 us after PD, beyond the 1.5 us that the wake bench stayed awake, so the wake rows
+       printed no figure.
+     - own rows without a figure
+     - The wake bench stays awake 10 us and wakes codes 1 and 31, which bound the others. The presets' gates are
+       lvt, so that they conduct at VDD/2 at ss_cold. Held integrators with a start-up amplifier on PG were
+       tried and dropped.
+     - track_hold met (at most 0.16 mV). track_wake pending at 5.0 to 7.9 us with three attempts in the notes.
+   * - R33
+     - track_startup failed at two corners while the comments and the pending list disagreed on the cause.
+     - own row missed, contradictory records
+     - The runs showed the bias up and the loops stuck, their integrators lifted by the supply. With the
+       integrators on VSS (R39) the start-up holds.
+     - track_startup met at every corner (READY at 8.7 to 11.8 us after the ramp starts).
+   * - R34
+     - One unit spreads 1.52 in ln I at 0.324 V of gate, not 0.87, so 3 of 30 samples missed 10 %.
+     - own row missed, cause not shown
+     - Replica B at 3600 units, the unit current at 50 pA. The worst sample was split into the DAC's share and
+       the cell's, and the mirror's share measured (about 3 % of the span's variance).
+     - track_prop_mismatch pending at 12.17 %, 29 of 30 samples within 10 %, caused mostly by the access cell;
+       three attempts in the notes.
+   * - R35
+     - CI took 2365 s against 20 minutes.
+     - CI over its time
+     - The wake bench wakes two codes, the law bench steps at up to 5 ns, and the loop bench sweeps at 10 points
+       a decade over each loop's own band. A table of each bench's CPU time is in the design notes.
+     - The wall time of ``.ci/run`` recorded in the README.
+   * - R36
+     - The tap-0 pair of the tree conducted together for about 565 ps on every step where C0 falls, and shorted
+       T1 to VSS.
+     - track settling missed, crowbar in both modes
+     - S0 and SB0 both from C0 through skewed inverters, so that the side turning off leads.
+     - The settle bench's t1_excursion_mv (5.0 to 5.8 mV at tt on the C0 steps, against 34.4 to 38.8 mV), and
+       the normal-mode settle rows (at most 4.15 ns).
+   * - R37
+     - Buffer B's own loop had 24 to 31 degrees of margin, so TOP rang at about 13 MHz.
+     - track settling missed, stability row blind
+     - Output mirrors of 1:2 and a Miller capacitor with a nulling resistor. Each buffer is broken at its
+       feedback gate in the loop bench.
+     - track_buffer_margin, at least 60 degrees (66.7 at tt, 76.5 at ss_cold, 66.7 at ff_hot).
+   * - R38
+     - At ss_cold the step to code 1 onto the 5 pF bus dropped READY, and the bus read 335 mV at code 1.
+     - test mode fails in track mode
+     - READY latched at lock until the loops are switched off; a short test-mode bench with TRACK high.
+     - track_testmode met at tt (1.06 mV) and ff_hot (0.08 mV), pending at ss_cold (12.55 mV).
+   * - R39
+     - The loop integrators' channel plates sat on VDD, so the word line followed the supply.
+     - supply rejection, start-up row missed
+     - Both integrators are MIM capacitors to VSS.
+     - track_startup met. track_supply pending: |WL/VDD| at code 31 reads 0.42 at worst up to 10 MHz at tt
+       against 1.23 before.

@@ -6,10 +6,17 @@ the gates of 16 nfet_01v8 access transistors in subthreshold with
     V(k) = VREF * (0.6875 + 0.3125 * ln k / ln 32)   for k = 1 to 31,   V(0) = 0
 
 so that each cell's current is proportional to its code. VREF is a PTAT reference of 400 mV at 27 C, so the 125 mV
-log span tracks kT/q. The converter is a two-layer res_high_po ladder read through an nfet_01v8 pass-gate tree. It
-has no amplifier and no bias current, and its accuracy is set by resistor ratios alone. A power-down footer stops
-the ladder current between inference bursts, and a test mode steps all 32 codes onto a 5 pF test bus for the
-production tester.
+log span tracks kT/q. The converter is a two-layer res_high_po ladder read through an nfet_01v8 pass-gate tree. In
+its normal mode it has no amplifier and no bias current, and its accuracy is set by resistor ratios alone. A
+power-down footer stops the ladder current between inference bursts, and a test mode steps all 32 codes onto a
+5 pF test bus for the production tester.
+
+The law tracks kT/q but not the cells' slope factor, so in the normal mode a column of 16 cells misses its ideal
+current by up to 51.5 % at ss_cold. Track mode (TRACK high) fixes that. The footer and a top switch open, and two
+replicas of the access transistor, biased at 1 and 32 unit currents, drive the ladder's code-1 node T1 and its top
+through slow loops and push-pull buffers. The ladder's ratios then put tap k where one cell conducts k unit
+currents, at every corner. The block raises READY once both loops have held their window for about 300 ns, and the
+word line stays at ground until then.
 
 ## Block diagram
 
@@ -21,7 +28,9 @@ production tester.
        │    └─ fine string 0 (7 seg.) across  1..8  ─ taps 1..7 ───┤  2 string levels │
        │                                   VSS as tap 0 ──────────┘                  └─ test gate ── TBUS (5 pF)
        └─ bottom segment ─ BOT ─ denlog_footer (FOOT) ─ VSS
- CODE[4:0], TCODE[4:0], TEST, EN, PD ── denlog_decode ── S/SB[3:0], S4·ON, SB4·ON, FOOT, HOLD
+ TRACK, PD, VREF ── denlog_track ── replica A ─ buffer A ── T1 (code-1 node);  replica B ─ buffer B ── ladder top;
+                                     top switch from VREF to the ladder top (open in track mode), READY
+ CODE[4:0], TCODE[4:0], TEST, EN, PD, TRACK, READY ── denlog_decode ── S/SB[3:0], S4·ON, SB4·ON, FOOT, HOLD
  TEST ── denlog_test ── test gate WL to TBUS, header VDD to VDDT, STROBE = TEST · SEQSTROBE
  TCLK, RST_N ── denlog_seq (SystemVerilog, on VDDT) ── TCODE[4:0], SEQSTROBE
 ```
@@ -34,6 +43,7 @@ production tester.
 | denlog_decode | spice/denlog_decode.sp | CODE/TCODE transmission-gate multiplexer, line drivers, ON, FOOT, HOLD with the zero detect |
 | denlog_out | spice/denlog_out.sp | word-line pull-down |
 | denlog_test | spice/denlog_test.sp | test gate (nfet W 4 um), sequencer header (pfet W 48 um, L 0.35 um), STROBE gating |
+| denlog_track | spice/denlog_track.sp | track mode: unit current from VREF, replica A (6400 units of W 0.42 L 0.15) and replica B (3600 units), a PI loop and a push-pull buffer for each ladder end, READY latched at lock, and the W 80 top switch from VREF to the ladder |
 | denlog_wires | spice/denlog_wires.sp | estimated wire capacitance of the routes outside the drawn core |
 | denlog_core, denlog | spice/ | the core (ladder, footer, tree) and the macro |
 | denlog_seq | rtl/denlog_seq.sv | test sequencer, placed and routed on sky130hd by the stock flow (flow/) |
@@ -49,6 +59,7 @@ production tester.
 | CODE[4:0] | input | VDD logic | code in normal operation |
 | EN | input | VDD logic | low holds WL at ground with the ladder biased |
 | PD | input | VDD logic | high opens the footer and holds WL at ground |
+| TRACK | input | VDD logic | track mode: opens the footer and the top switch, runs the replica loops, and holds WL at ground until the block's internal READY rises |
 | TEST | input | VDD logic | selects the sequencer's code, closes the test gate, powers the sequencer |
 | TCLK | input | VDD logic | tester clock, 10 MHz, test mode only |
 | RST_N | input | VDD logic | sequencer reset, asynchronous, active low, held low while TEST rises |
