@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from CI run I (2026-12-24). Edit the generator, not this file.
+.. Written by scripts/datasheet.py from CI run J (2026-12-24). Edit the generator, not this file.
 
 denlog datasheet
 ================
@@ -110,10 +110,13 @@ Results
 
 The figures come from the following runs.
 
-- CI run I, made on 2026-12-24 by ``signoff run``, which ended SIGNOFF PASS. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
+- CI run J, made on 2026-12-24 by ``signoff run``, which ended SIGNOFF OPEN. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
 
 "Extracted core" means the ladder, footer and tree extracted from the layout, with the decode,
 output stage and test block as schematics and the estimated wires of the routes outside the core.
+
+The header, strobe and supply benches also hold the routed sequencer, at transistor level
+in the kit's cells, on VDDT behind the header.
 
 Each row is given at the corners that its limit names, and min and max carry the corner where they
 occur. The limits are the specification's.
@@ -131,39 +134,39 @@ occur. The limits are the specification's.
      - from
    * - law_error
      - at most 2
-     - 0.09925 (tt)
-     - 0.09925
-     - 0.2045 (ss_cold)
+     - 0.1253 (tt)
+     - 0.1253
+     - 0.2201 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - law_error_stretch
      - at most 1 (stretch)
-     - 0.09925 (tt)
-     - 0.09925
-     - 0.2045 (ss_cold)
+     - 0.1253 (tt)
+     - 0.1253
+     - 0.2201 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - law_error_mismatch
      - at most 3
-     - 0.3225
+     - 0.1634
      - 
-     - 1.384
+     - 1.112
      - mV
      - tt, 30 samples
      - extracted core
    * - monotonic
      - at least 0.5
-     - 0.9234 (ss_cold)
-     - 1.181
-     - 1.404 (ff_hot)
+     - 0.9238 (ss_cold)
+     - 1.182
+     - 1.405 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - monotonic_mismatch
      - at least 0.5
-     - 1.079
+     - 1.084
      - 
      - 1.247
      - mV
@@ -171,73 +174,73 @@ occur. The limits are the specification's.
      - extracted core
    * - wake
      - at most 150
-     - 8.185 (ss_cold)
-     - 8.845
-     - 8.923 (ff_hot)
+     - 26.3 (ff_hot)
+     - 31.7
+     - 35.61 (ss_cold)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - wake_stretch
      - at most 50 (stretch)
-     - 8.185 (ss_cold)
-     - 8.845
-     - 8.923 (ff_hot)
+     - 26.3 (ff_hot)
+     - 31.7
+     - 35.61 (ss_cold)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - settle_rise
      - at most 60
-     - 2.023 (ff_hot)
-     - 2.368
-     - 2.944 (ss_cold)
+     - 2.064 (ff_hot)
+     - 2.572
+     - 3.574 (ss_cold)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - settle_fall
      - at most 60
-     - 1.318 (ff_hot)
-     - 1.648
-     - 2.382 (ss_cold)
+     - 1.913 (ff_hot)
+     - 2.567
+     - 4.155 (ss_cold)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - active_current
      - at most 22
-     - 9.995
-     - 9.995
-     - 9.995
+     - 9.99
+     - 9.99
+     - 9.99
      - uA
      - tt
-     - extracted core
+     - extracted core with the routed sequencer on VDDT
    * - sleep_current
      - at most 100
-     - 0.8927
+     - 6.84
      - 
-     - 0.8927
+     - 6.84
      - nA
      - ff_hot
-     - extracted core
+     - extracted core with the routed sequencer on VDDT
    * - main_tt
      - at most 2
-     - 0.1049
-     - 0.1049
-     - 0.1049
+     - 0.1311
+     - 0.1311
+     - 0.1311
      - mV
      - tt
      - extracted core
    * - main
      - at most 2
-     - 0.1049 (tt)
-     - 0.1049
-     - 0.2191 (ss_cold)
+     - 0.1311 (tt)
+     - 0.1311
+     - 0.2326 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - model_agreement
      - at most 0.5
-     - 0.0002561 (tt)
-     - 0.0002561
-     - 0.0009936 (ff_hot)
+     - 0.01913 (ss_cold)
+     - 0.02673
+     - 0.03602 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - model against the extracted core
@@ -299,25 +302,25 @@ occur. The limits are the specification's.
      - routed sequencer, stock flow
    * - strobe_idle
      - at most 50
-     - 0.004633 (ss_cold)
+     - 0.00463 (ss_cold)
      - 0.01436
-     - 0.0737 (ff_hot)
+     - 0.07368 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
-     - extracted core
+     - extracted core with the routed sequencer on VDDT
    * - hold_pd
      - at most 1
-     - 0.001303 (ss_cold)
-     - 0.00163
-     - 0.001781 (ff_hot)
+     - 0.001467 (ss_cold)
+     - 0.001772
+     - 0.001901 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - hold_en
      - at most 1
-     - 0.01183 (ss_cold)
-     - 0.01479
-     - 0.02767 (ff_hot)
+     - 0.01152 (ss_cold)
+     - 0.01446
+     - 0.01735 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
@@ -328,7 +331,7 @@ occur. The limits are the specification's.
      - 0 (tt)
      - 
      - tt, ss_cold, ff_hot
-     - extracted core
+     - extracted core with the routed sequencer on VDDT
    * - header_rail
      - at least 1.44
      - 1.554 (ss_cold)
@@ -336,36 +339,166 @@ occur. The limits are the specification's.
      - 1.863 (ff_hot)
      - V
      - tt, ss_cold, ff_hot
-     - extracted core
+     - extracted core with the routed sequencer on VDDT
    * - header_sequence_ss_hot
      - at most 0
      - 0
      - 
      - 0
      - 
-     - ss_cold
-     - extracted core
+     - ss, 85 C, 1.62 V, high resistors
+     - extracted core with the routed sequencer on VDDT
    * - header_rail_ss_hot
      - at least 1.44
      - 1.549
      - 
      - 1.549
      - V
-     - ss_cold
-     - extracted core
+     - ss, 85 C, 1.62 V, high resistors
+     - extracted core with the routed sequencer on VDDT
    * - model_error
      - at most 2
-     - 0.09921 (tt)
-     - 0.09921
-     - 0.2043 (ss_cold)
+     - 0.09862 (tt)
+     - 0.09862
+     - 0.2064 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - model
+   * - track_prop
+     - at most 5
+     - 0.3661 (ff_hot)
+     - 0.7544
+     - 2.111 (ss_cold)
+     - %
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_prop_mismatch
+     - at most 10
+     - 0.9914
+     - 
+     - 13.62
+     - %
+     - tt, 30 samples
+     - extracted core
+   * - track_unit
+     - at least 0.5, at most 2
+     - 0.7284 (ss_cold)
+     - 1.006
+     - 1.324 (ff_hot)
+     - 
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_active
+     - at most 22
+     - 21.09
+     - 
+     - 21.09
+     - uA
+     - tt, 27 C, 1.8 V, typical resistors
+     - extracted core with the routed sequencer on VDDT
+   * - track_sleep
+     - at most 100
+     - 7.042
+     - 
+     - 7.042
+     - nA
+     - ff, 85 C, 1.98 V, low resistors
+     - extracted core with the routed sequencer on VDDT
+   * - track_settle_rise
+     - at most 60
+     - 20.98 (ff_hot track=1)
+     - 
+     - 65.39 (ss_cold track=1)
+     - ns
+     - tt, 27 C, 1.8 V, typical resistors; ss, -40 C, 1.62 V, high resistors; ff, 85 C, 1.98 V, low resistors
+     - extracted core
+   * - track_settle_fall
+     - at most 60
+     - 1.92 (ff_hot track=1)
+     - 
+     - 4.15 (ss_cold track=1)
+     - ns
+     - tt, 27 C, 1.8 V, typical resistors; ss, -40 C, 1.62 V, high resistors; ff, 85 C, 1.98 V, low resistors
+     - extracted core
+   * - track_settle_carry
+     - at most 60
+     - 34.72 (ff_hot track=1)
+     - 
+     - 64 (ss_cold track=1)
+     - ns
+     - tt, 27 C, 1.8 V, typical resistors; ss, -40 C, 1.62 V, high resistors; ff, 85 C, 1.98 V, low resistors
+     - extracted core
+   * - track_settle_skew
+     - at most 60
+     - 29.9 (ff_hot track=1)
+     - 
+     - 44.85 (ss_cold track=1)
+     - ns
+     - tt, 27 C, 1.8 V, typical resistors; ss, -40 C, 1.62 V, high resistors; ff, 85 C, 1.98 V, low resistors
+     - extracted core
+   * - track_wake
+     - at most 1000
+     - 5137 (ff_hot)
+     - 7242
+     - 8116 (ss_cold)
+     - ns
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_hold
+     - at most 1
+     - 0.08245 (ff_hot)
+     - 0.1289
+     - 0.17 (ss_cold)
+     - mV
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_startup
+     - at most 0
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     - 
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_testmode
+     - at most 2
+     - 0.08039 (ff_hot)
+     - 1.061
+     - 12.55 (ss_cold)
+     - mV
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_margin
+     - at least 45
+     - 53.59 (ss_cold)
+     - 55.13
+     - 55.13 (tt)
+     - deg
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_buffer_margin
+     - at least 60
+     - 66.65 (tt)
+     - 66.65
+     - 76.55 (ss_cold)
+     - deg
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - track_supply
+     - at most 0.03
+     - 0.3702 (ff_hot)
+     - 0.4179
+     - 0.5261 (ss_cold)
+     - 
+     - tt, ss_cold, ff_hot
+     - extracted core
 
 The benches also record figures that no row reads. The access current comes from an operating point
 at each code, per cell of the 16, and the exponent is the fitted slope of ln I against ln k over
 codes 1 to 31. The carry figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both
-directions.
+directions. An excursion is how far WL strays beyond the old level or the final value. On the skewed
+bus the bits cross 300 ps apart, from bit 0 and from bit 4, on the steps 7/8, 15/16 and 23/24 both
+ways, and the settling time counts from the first bit.
 
 These figures come from the extracted core.
 
@@ -377,25 +510,33 @@ These figures come from the extracted core.
      - ss_cold
      - ff_hot
    * - access-current exponent
-     - 0.986
+     - 0.9859
      - 1.132
-     - 0.8844
+     - 0.8843
    * - cell current at code 1
      - 25.8 pA
      - 0.345 fA
-     - 6.27 nA
+     - 6.26 nA
    * - cell current at code 31
      - 764 pA
      - 16.8 fA
      - 133 nA
    * - carry settling time
-     - 7.223 ns
-     - 8.224 ns
-     - 6.588 ns
-   * - carry overshoot above the final value
-     - 24.42 mV
-     - 20.83 mV
-     - 29.83 mV
+     - 7.917 ns
+     - 9.933 ns
+     - 6.643 ns
+   * - carry excursion beyond the step
+     - 93.3 mV
+     - 60.11 mV
+     - 109.9 mV
+   * - settling time on the skewed bus
+     - 8.886 ns
+     - 10.83 ns
+     - 7.726 ns
+   * - excursion on the skewed bus
+     - 196.2 mV
+     - 112.2 mV
+     - 280.5 mV
 
 The model bench records the model's own law error and the error of the 16-row MAC column over
 its random code vectors, once with the model and once with the circuit.
@@ -408,31 +549,31 @@ its random code vectors, once with the model and once with the circuit.
      - ss_cold
      - ff_hot
    * - log-law error of the model
-     - 0.09921 mV
-     - 0.2043 mV
-     - 0.1276 mV
+     - 0.09862 mV
+     - 0.2064 mV
+     - 0.1664 mV
    * - MAC column error, worst vector, model
-     - 3.966 %
-     - 51.45 %
-     - 28.8 %
+     - 3.961 %
+     - 51.47 %
+     - 28.81 %
    * - MAC column error, rms over the vectors, model
      - 3.606 %
-     - 47.28 %
-     - 26.65 %
+     - 47.29 %
+     - 26.66 %
    * - MAC column error, worst of the first 10 vectors, model
      - 3.721 %
      - not run
      - not run
    * - MAC column error, worst of the first 10 vectors, circuit
-     - 3.721 %
+     - 3.757 %
      - not run
      - not run
    * - MAC column error, rms of the first 10 vectors, model
-     - 3.492 %
+     - 3.493 %
      - not run
      - not run
    * - MAC column error, rms of the first 10 vectors, circuit
-     - 3.492 %
+     - 3.527 %
      - not run
      - not run
    * - model output resistance
@@ -450,12 +591,12 @@ Static transfer
 .. figure:: datasheet/law.png
    :width: 100%
 
-   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, CI run I of 2026-12-24, extracted core.
+   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, CI run J of 2026-12-24, extracted core.
 
 .. figure:: datasheet/access.png
    :width: 100%
 
-   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). CI run I of 2026-12-24, extracted core.
+   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). CI run J of 2026-12-24, extracted core.
 
 Wake-up and settling
 --------------------
@@ -466,12 +607,12 @@ value. The settling rows use the word-line load with the test gate off.
 .. figure:: datasheet/wake.png
    :width: 100%
 
-   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. CI run I of 2026-12-24, extracted core.
+   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. CI run J of 2026-12-24, extracted core.
 
 .. figure:: datasheet/settle.png
    :width: 100%
 
-   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. CI run I of 2026-12-24, extracted core.
+   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. CI run J of 2026-12-24, extracted core.
 
 Test mode
 ---------
@@ -483,7 +624,7 @@ STROBE.
 .. figure:: datasheet/testmode.png
    :width: 100%
 
-   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.105 mV at code 31. CI run I of 2026-12-24, extracted core.
+   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.131 mV at code 31. CI run J of 2026-12-24, extracted core.
 
 MAC column
 ----------
@@ -491,7 +632,7 @@ MAC column
 .. figure:: datasheet/mac.png
    :width: 100%
 
-   The 16-row MAC column against its ideal current. Top, column current against the ideal one. Bottom, the difference in percent of the ideal current for each random code vector, at tt, ss_cold and ff_hot. From the model bench, CI run I of 2026-12-24. Dots are the model, and crosses, where the bench ran them, the whole circuit with the extracted core.
+   The 16-row MAC column against its ideal current. Top, column current against the ideal one. Bottom, the difference in percent of the ideal current for each random code vector, at tt, ss_cold and ff_hot. From the model bench, CI run J of 2026-12-24. Dots are the model, and crosses, where the bench ran them, the whole circuit with the extracted core.
 
 Layout
 ------

@@ -567,3 +567,86 @@ The benches run with reltol 1e-5, which sets most of their time. We tried three 
 The time cuts under bypass come from scratch copies of the law and header decks run by ngspice outside signoff.
 The READY and hold figures under bypass, the gear run, the header run with a 5 ns limit and the law runs are
 single ``signoff sim`` runs at tt (and ss_cold for the law bench) on the extracted core.
+
+CPU time of the benches
+-----------------------
+
+Each bench below was run once at tt with ``signoff sim signoff/denlog.toml BENCH --corner tt --samples 0 -j 1``
+on main at 3835b16 (schematic track block, extracted core), all fourteen started together on 8 cores. The CPU
+time is ngspice's and the measurement's user time. Where a row of the configuration sets another condition, the
+bench runs once for each, and the figure covers both. The runs in CI count every corner, the 30 samples and the
+planted faults' reruns at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU at tt (s)
+     - runs in CI
+     - CPU in CI (s, estimate)
+   * - testmode
+     - 562
+     - 3
+     - 1690
+   * - header (tt, and 85 C with high resistors)
+     - 298
+     - 7
+     - 1040
+   * - wake
+     - 171
+     - 3
+     - 510
+   * - strobe
+     - 171
+     - 3
+     - 510
+   * - settle (TRACK low and high)
+     - 162
+     - 6
+     - 490
+   * - model
+     - 138
+     - 6
+     - 830
+   * - supply (TRACK low and high)
+     - 114
+     - 4
+     - 230
+   * - track_wake
+     - 110
+     - 3
+     - 330
+   * - loop
+     - 109
+     - 3
+     - 330
+   * - track_test
+     - 102
+     - 3
+     - 310
+   * - track
+     - 95
+     - 36
+     - 3420
+   * - law
+     - 34
+     - 36
+     - 1220
+   * - startup
+     - 27
+     - 3
+     - 80
+   * - hold
+     - 20
+     - 6
+     - 120
+
+The whole comes to about 11000 CPU seconds, so the denlog configuration alone needs 23 minutes on 8 cores however
+well its runs are packed. The track bench's 30 samples are the largest share. Each of its 31 operating points
+takes about 3 s, almost all of it in gmin stepping, because the loops' integrators leave the block with a very
+high gain at DC. An abstol of 1e-15 in place of 1e-18 took 461 s of CPU for the three corners and moved
+track_prop at ss_cold by 0.008 points, so it saves nothing and was not kept. signoff also notes that one of the
+track bench's points converged only through ngspice's fallback to a transient operating point. A sweep of the code on one DC analysis, where each point starts from the one before, took as
+long as the separate points in a scratch copy of the deck. The track wake bench was cut from about 260 s to 110 s by waking two codes, and the
+law bench's transient was halved by its step limit. The test-mode bench at 562 s is the longest single run and sets the
+tail of CI.

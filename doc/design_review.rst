@@ -232,7 +232,8 @@ patches run in a scratch clone.
        law tracks kT/q but not the cells' slope factor.
      - purpose missed at the corners
      - Track mode.
-     - track_prop at every corner (0.76 % at tt, 2.26 % at ss_cold, 0.51 % at ff_hot) and the track rows below.
+     - track_prop at every corner (0.75 % at tt, 2.11 % at ss_cold, 0.37 % at ff_hot in CI run J) and the track rows
+       below.
    * - R23
      - The decode, output stage, test block and track block are schematics with estimated wires, so signoff
        prints the stretch rows as met on the schematic.
@@ -293,9 +294,8 @@ Review of the track-mode plan
 Review of track mode as first landed
 ------------------------------------
 
-The figures after each fix are single ``signoff sim`` runs at tt, ss_cold and ff_hot of the settle, loop,
-track test-mode, wake and track benches on the schematic track block and decode with the extracted core, unless
-the row names another run.
+The figures after each fix come from CI run J, a whole ``.ci/run`` on a fresh clone of a4e2d5b (schematic track
+block and decode, extracted core), unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ the row names another run.
      - The wake bench stays awake 10 us and wakes codes 1 and 31, which bound the others. The presets' gates are
        lvt, so that they conduct at VDD/2 at ss_cold. Held integrators with a start-up amplifier on PG were
        tried and dropped.
-     - track_hold met (at most 0.16 mV). track_wake pending at 5.0 to 7.9 us with three attempts in the notes.
+     - track_hold met (at most 0.17 mV). track_wake pending at 5.1 to 8.1 us with three attempts in the notes.
    * - R33
      - track_startup failed at two corners while the comments and the pending list disagreed on the cause.
      - own row missed, contradictory records
@@ -332,21 +332,22 @@ the row names another run.
      - own row missed, cause not shown
      - Replica B at 3600 units, the unit current at 50 pA. The worst sample was split into the DAC's share and
        the cell's, and the mirror's share measured (about 3 % of the span's variance).
-     - track_prop_mismatch pending at 12.17 %, 29 of 30 samples within 10 %, caused mostly by the access cell;
-       three attempts in the notes.
+     - track_prop_mismatch pending at 13.62 % (sample 24), 29 of 30 samples within 10 %. The split of the worst
+       sample of an earlier run put it mostly on the access cell. Three attempts are in the notes.
    * - R35
      - CI took 2365 s against 20 minutes.
      - CI over its time
      - The wake bench wakes two codes, the law bench steps at up to 5 ns, and the loop bench sweeps at 10 points
        a decade over each loop's own band. A table of each bench's CPU time is in the design notes.
-     - The wall time of ``.ci/run`` recorded in the README.
+     - CI run J took 1711 s, against 2365 s before, which is still over 20 minutes. The track bench's 30
+       samples are the largest share (design notes, CPU time of the benches).
    * - R36
      - The tap-0 pair of the tree conducted together for about 565 ps on every step where C0 falls, and shorted
        T1 to VSS.
      - track settling missed, crowbar in both modes
      - S0 and SB0 both from C0 through skewed inverters, so that the side turning off leads.
      - The settle bench's t1_excursion_mv (5.0 to 5.8 mV at tt on the C0 steps, against 34.4 to 38.8 mV), and
-       the normal-mode settle rows (at most 4.15 ns).
+       the normal-mode settle rows (at most 4.15 ns in CI run J).
    * - R37
      - Buffer B's own loop had 24 to 31 degrees of margin, so TOP rang at about 13 MHz.
      - track settling missed, stability row blind

@@ -105,8 +105,8 @@ The model bench (scripts/model_bench.py) measures the parameters at each corner 
 come from an operating point of the extracted ladder and footer. r_out and c_out come from an AC point of the
 extracted tree with the decode, output stage and test block, plus the tap's own source resistance in the ladder,
 at the code with the longest time constant (code 3). The bench then runs the model and the whole circuit on the
-law bench's stimulus and compares their log-law errors, code by code. The model has no EN or PD pin, and one r_out and
-c_out serve every code, so it settles a little slower than the circuit at the codes with low tap resistance.
+law bench's stimulus and compares their log-law errors, code by code. The model has no EN, PD or TRACK pin, and one
+r_out and c_out serve every code. Its settling has not been compared with the circuit's yet.
 
 The bench also carries the multiply-accumulate column. Each of 16 rows is a model driving one access transistor
 (nfet_01v8, W 0.42 um, L 0.15 um) on a bit line held at VDD/2, over 200 random code vectors from a fixed seed. The
@@ -117,11 +117,11 @@ vectors also run on 16 whole circuits with the extracted core.
 |---|---|---|---|
 | worst of 200 vectors, model | 3.97 % | 51.5 % | 28.8 % |
 | rms of 200 vectors, model | 3.61 % | 47.3 % | 26.7 % |
-| worst of the first 10 vectors, model / whole circuit | 3.72 % / 3.72 % | not run | not run |
+| worst of the first 10 vectors, model / whole circuit | 3.72 % / 3.76 % | not run | not run |
 
 The column error comes from the access-current exponent (1.13 at ss_cold and 0.88 at ff_hot), not from the
-model. A law whose slope is set by VREF alone cannot match the cells' subthreshold slope factor at every corner.
-These figures are from CI run I.
+model. A law whose slope is set by VREF alone cannot match the cells' subthreshold slope factor at every corner,
+which is what track mode is for. These figures are from CI run J, with TRACK low.
 
 ## Sequencer
 
@@ -138,7 +138,7 @@ SPICE by scripts/routed_spice.py, which adds junction areas that the kit's cell 
 sits on VDDT behind the header in the supply, strobe and header benches, so the power-down current counts the
 real cells' leakage. The header bench starts the sequencer with TEST high and holds the first strobe, the first
 code change and the lowest VDDT in rows of our own. The clock edges pull VDDT down by up to 117 mV (ff_hot), and
-the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V (CI run I, extracted core).
+the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V (CI run J, extracted core).
 
 ## Results
 
@@ -146,85 +146,94 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 corners, the recorded figures and the main curves. `make datasheet` writes it with scripts/datasheet.py from the
 run folder of `signoff run signoff/denlog.toml`, and it names that run and its date.
 
-| row | limit | value | corner | from | run |
-|---|---|---|---|---|---|
-| law_error | at most 2 mV | 0.205 mV | ss_cold (tt 0.099, ff_hot 0.128) | extracted core | CI run I |
-| law_error_stretch | at most 1 mV (stretch) | 0.205 mV | ss_cold | extracted core | CI run I |
-| law_error_mismatch | at most 3 mV, 30 samples | 1.384 mV | tt, sample 28 | extracted core | CI run I |
-| monotonic | at least 0.5 mV | 0.923 mV | ss_cold | extracted core | CI run I |
-| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.079 mV | tt, sample 21 | extracted core | CI run I |
-| wake | at most 150 ns | 8.92 ns | ff_hot | extracted core | CI run I |
-| wake_stretch | at most 50 ns (stretch) | 8.92 ns | ff_hot | extracted core | CI run I |
-| settle_rise | at most 60 ns | 2.94 ns | ss_cold | extracted core | CI run I |
-| settle_fall | at most 60 ns | 2.38 ns | ss_cold | extracted core | CI run I |
-| active_current | at most 22 uA | 9.995 uA | tt | extracted core | CI run I |
-| sleep_current | at most 100 nA | 0.893 nA | ff_hot | extracted core, routed sequencer on VDDT | CI run I |
-| main_tt | at most 2 mV | 0.105 mV | tt | extracted core | CI run I |
-| main | at most 2 mV | 0.219 mV | ss_cold | extracted core | CI run I |
-| model_agreement | at most 0.5 mV | 0.00099 mV | ff_hot | model against the extracted core | CI run I |
-| model_error (own row) | at most 2 mV | 0.204 mV | ss_cold | model | CI run I |
-| seq_failures | 0 | 0 | | RTL and routed netlist in Icarus | CI run I |
-| seq_unknowns | 0 | 0 | | RTL and routed netlist in Icarus | CI run I |
-| flow_violations | 0 | 0 | | routed sequencer | CI run I |
-| setup_slack_slow, hold_slack_slow | at least 0 ns | 75.59 ns, 1.601 ns | ss, -40 C, 1.44 V | routed sequencer | CI run I |
-| setup_slack_fast, hold_slack_fast | at least 0 ns | 78.88 ns, 0.132 ns | ff, -40 C, 1.95 V | routed sequencer | CI run I |
-| strobe_idle (own row) | at most 50 mV | 0.074 mV | ff_hot | extracted core, routed sequencer on VDDT | CI run I |
-| hold_pd (own row) | at most 1 mV | 0.0018 mV | ff_hot | extracted core | CI run I |
-| hold_en (own row) | at most 1 mV | 0.028 mV | ff_hot | extracted core | CI run I |
-| header_sequence (own row) | 0 | 0 | every corner | extracted core, routed sequencer on VDDT | CI run I |
-| header_rail (own row) | at least 1.44 V | 1.554 V | ss_cold | extracted core, routed sequencer on VDDT | CI run I |
-| header_sequence_ss_hot (own row) | 0 | 0 | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run I |
-| header_rail_ss_hot (own row) | at least 1.44 V | 1.549 V | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT | CI run I |
-| core_law_error | at most 2 mV | 0.204 mV | ss_cold (tt 0.099) | extracted placed core alone | CI run I |
-| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.043) | extracted placed core alone | CI run I |
-| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core | CI run I |
+Every figure below comes from CI run J, `.ci/run` on a fresh clone of commit a4e2d5b on 2026-12-24, with CI=true
+and an empty HOME. It exited 0 in 1711 s on 8 cores, against 2365 s for the run before track mode's repairs and
+20 minutes aimed at. `signoff run signoff/denlog.toml` ended SIGNOFF OPEN with 37 of 43 items met, the six open
+items being the pending track rows below, and all six planted faults caught. `signoff run
+signoff/denlog_core.toml` ended SIGNOFF PASS. "Extracted core" means the ladder, footer and tree extracted from
+the layout (capacitance only), with the decode, output stage, test block and track block on the schematic with the
+estimated wires of the routes outside the core, so signoff prints these rows as met on the schematic. The worst
+corner of each row is given.
 
-CI run I is `.ci/run` on a fresh clone of commit 1e4fb6f on 2026-12-24, with CI=true and an empty HOME. It exited 0
-in 581 s on 8 cores. `signoff run signoff/denlog.toml` and `signoff run signoff/denlog_core.toml` both ended SIGNOFF
-PASS, with nothing on the pending list, and all six planted faults (five in denlog.toml, one in denlog_core.toml)
-were caught. The datasheet was generated from that run's folder, and the commit after 1e4fb6f changes only
-README.md and the datasheet. Runs G (f87e669) and H (1603145), before the last checks of the routed netlist's
-conversion and tests were added, printed the same values to every digit of signoff's values.csv.
-"Extracted core" means the ladder, footer and tree extracted from the layout (capacitance only), with the decode,
-output stage and test block on the schematic with the estimated wires of the routes outside the core, so signoff
-prints these rows as met on the schematic. The worst corner of each row is given, and the figures at the other
-corners are in the datasheet.
+| row | limit | value | corner | from |
+|---|---|---|---|---|
+| law_error | at most 2 mV | 0.220 mV | ss_cold (tt 0.125, ff_hot 0.202) | extracted core |
+| law_error_stretch | at most 1 mV (stretch) | 0.220 mV | ss_cold | extracted core |
+| law_error_mismatch | at most 3 mV, 30 samples | 1.112 mV | tt, sample 4 | extracted core |
+| monotonic | at least 0.5 mV | 0.924 mV | ss_cold | extracted core |
+| monotonic_mismatch | at least 0.5 mV, 30 samples | 1.084 mV | tt, sample 11 | extracted core |
+| wake | at most 150 ns | 35.6 ns | ss_cold | extracted core |
+| wake_stretch | at most 50 ns (stretch) | 35.6 ns | ss_cold | extracted core |
+| settle_rise | at most 60 ns | 3.57 ns | ss_cold | extracted core |
+| settle_fall | at most 60 ns | 4.15 ns | ss_cold | extracted core |
+| active_current | at most 22 uA | 9.990 uA | tt | extracted core |
+| sleep_current | at most 100 nA | 6.84 nA | ff_hot | extracted core, routed sequencer on VDDT |
+| main_tt | at most 2 mV | 0.131 mV | tt | extracted core |
+| main | at most 2 mV | 0.233 mV | ss_cold | extracted core |
+| model_agreement | at most 0.5 mV | 0.036 mV | ff_hot | model against the extracted core |
+| model_error (own row) | at most 2 mV | 0.206 mV | ss_cold | model |
+| seq_failures, seq_unknowns | 0 | 0 | | RTL and routed netlist in Icarus |
+| flow_violations | 0 | 0 | | routed sequencer |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 75.59 ns, 1.601 ns | ss, -40 C, 1.44 V | routed sequencer |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | 78.88 ns, 0.132 ns | ff, -40 C, 1.95 V | routed sequencer |
+| strobe_idle (own row) | at most 50 mV | 0.074 mV | ff_hot | extracted core, routed sequencer on VDDT |
+| hold_pd (own row) | at most 1 mV | 0.0019 mV | ff_hot | extracted core |
+| hold_en (own row) | at most 1 mV | 0.017 mV | ff_hot | extracted core |
+| header_sequence (own row) | 0 | 0 | every corner | extracted core, routed sequencer on VDDT |
+| header_rail (own row) | at least 1.44 V | 1.554 V | ss_cold | extracted core, routed sequencer on VDDT |
+| header_sequence_ss_hot (own row) | 0 | 0 | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT |
+| header_rail_ss_hot (own row) | at least 1.44 V | 1.549 V | ss, 85 C, 1.62 V, high resistors | extracted core, routed sequencer on VDDT |
+| core_law_error | at most 2 mV | 0.143 mV | ff_hot (tt 0.039) | extracted placed core alone |
+| footer_share | at most 0.1 % | 0.064 % | ff_hot (tt 0.047) | extracted placed core alone |
+| DRC (KLayout and Magic) and LVS | clean, matched | clean, matched | | ladder, footer, tree and the placed core |
+
+Track mode's rows are the project's own. Their targets are the taps that the ladder makes between T1 and TOP,
+because VREF only sets the unit current there.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| track_prop, worst I(k)/(k*I(1)) - 1 | at most 5 % | 0.75 % | 2.11 % | 0.37 % | met |
+| track_prop_mismatch, 30 samples at tt | at most 10 % | 13.62 % (sample 24), 29 of 30 within 10 % | | | pending |
+| track_unit, I(1) against its tt law | 0.5 to 2 | 1.006 | 0.728 | 1.324 | met |
+| track_active | at most 22 uA | 21.09 uA | | | met |
+| track_sleep | at most 100 nA | | | 7.04 nA | met |
+| track_settle_rise | at most 60 ns | 39.0 ns | 65.4 ns | 21.0 ns | pending at ss_cold |
+| track_settle_fall | at most 60 ns | 2.57 ns | 4.15 ns | 1.92 ns | met |
+| track_settle_carry | at most 60 ns | 42.1 ns | 64.0 ns | 34.7 ns | pending at ss_cold |
+| track_settle_skew | at most 60 ns | 34.5 ns | 44.8 ns | 29.9 ns | met |
+| track_wake, codes 1 and 31 | at most 1000 ns | 7242 ns | 8116 ns | 5137 ns | pending |
+| track_hold, WL until READY | at most 1 mV | 0.129 mV | 0.170 mV | 0.082 mV | met |
+| track_startup, 10 us VDD ramp | 0 | 0 | 0 | 0 | met |
+| track_testmode, codes 0 to 3 on the 5 pF bus | at most 2 mV | 1.06 mV | 12.55 mV | 0.080 mV | pending at ss_cold |
+| track_margin, slow loops | at least 45 deg | 55.1 deg | 53.6 deg | 54.7 deg | met |
+| track_buffer_margin, buffers at their feedback gates | at least 60 deg | 66.7 deg | 76.5 deg | 66.7 deg | met |
+| track_supply, worst WL/VDD up to 10 MHz at code 31 | at most 0.03 | 0.418 | 0.526 | 0.370 | pending |
+
+The pending rows, with what the runs showed and the attempts made on each, are listed in signoff/pending and in
+doc/design_notes.rst. A bank of word lines sharing the replicas, the unit current and the slow loops would save
+about 9.2 uA and 11000 um2 for every word line after the first, each keeping its two buffers and top switch (design
+notes, from an operating point at tt on the schematic).
 
 The same run recorded these figures, which no row reads. The access current comes from an operating point at each
 code, per cell of the 16, and the exponent is the fitted slope of ln I against ln k over codes 1 to 31. The carry
-figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both directions.
+figures are the worst over the steps 0/1, 7/8, 15/16 and 23/24 in both directions, and the excursion is how far WL
+strays beyond the old level or the final value. The skewed bus steps 7/8, 15/16 and 23/24 both ways with the code
+bits crossing 300 ps apart, from bit 0 and from bit 4.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | access-current exponent | 0.986 | 1.132 | 0.884 |
-| cell current at code 1 | 25.8 pA | 0.345 fA | 6.27 nA |
+| cell current at code 1 | 25.8 pA | 0.345 fA | 6.26 nA |
 | cell current at code 31 | 764 pA | 16.8 fA | 133 nA |
-| carry settling time | 7.22 ns | 8.22 ns | 6.59 ns |
-
-CI run I also recorded the carry overshoot above the final value alone (24.4, 20.8 and 29.8 mV), which missed the
-dip of the step from 16 to 15 below it. The settle bench now records in its place settle.carry_excursion_mv, how
-far WL strays beyond the old level or the final value. It also steps 7/8, 15/16 and 23/24 both ways with the code
-bits crossing 300 ps apart, from bit 0 and from bit 4, and records the worst settling time from the first bit and
-the worst excursion of those steps (settle.skew_ns, settle.skew_excursion_mv). On that bus 7 to 8, 8 to 7, 15 to
-16 and 16 to 15 each pass through code 0 in one of the two orders, which fires the pull-down. Single
-`signoff sim` runs of the settle bench of commit a36810f at each corner, on the extracted core, gave these figures.
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| carry excursion beyond the step | 92.3 mV | 60.5 mV | 107 mV |
-| settling time on the skewed bus | 8.35 ns | 9.07 ns | 7.57 ns |
-| excursion on the skewed bus | 196 mV | 111 mV | 304 mV |
-
-The worst carry excursion is the dip of 16 to 15 below its final value at every corner. On the skewed bus the
-worst excursion at tt and ff_hot is a step through code 0 (8 to 7 from bit 4 at tt, 7 to 8 from bit 0 at ff_hot).
-Every settling time stays far inside the 60 ns of the settle rows.
+| carry settling time | 7.92 ns | 9.93 ns | 6.64 ns |
+| carry excursion beyond the step | 93.3 mV | 60.1 mV | 110 mV |
+| settling time on the skewed bus | 8.89 ns | 10.8 ns | 7.73 ns |
+| excursion on the skewed bus | 196 mV | 112 mV | 280 mV |
 
 The block benches also ran once at four crossings of devices, resistors, temperature and supply, outside CI
-(doc/crossings.rst). That run was made on 2026-12-23 on the extracted core, with the law, wake, settle, hold, supply
-and strobe benches at every crossing and testmode at one, and every row was met in it, the worst law error being
-0.500 mV with ss devices, low resistors, -40 C and 1.62 V. It came before the ladder's guard ring was redrawn and
-before the routed sequencer was put on VDDT behind the W 48 header, so its supply and strobe benches carried the
-RTL's port cells and the header bench did not exist yet. The crossings are to be run again on the final design.
+(doc/crossings.rst), on 2026-12-23 on the extracted core, and every row was met in it, the worst law error being
+0.500 mV with ss devices, low resistors, -40 C and 1.62 V. That run came before the routed sequencer, the W 48
+header and track mode, so it is to be run again on the final design.
 
 ## Set-up and use
 
@@ -235,6 +244,10 @@ pytest and gdstk. `.ci/run` installs the packages and checks the tools. On a fre
 
     make sim          # law and test mode on the whole circuit at tt
     make test         # unit tests of the solver, the tables and the measurement scripts
+
+`make sim` takes about 10 minutes at tt on one core for the test-mode bench (562 s of CPU) and under a minute
+for the law bench, which runs beside it. The CPU time of every bench at tt is tabled in doc/design_notes.rst, and
+a whole `signoff run signoff/denlog.toml` needs about 11000 CPU seconds.
 
 | command | what it does |
 |---|---|
@@ -255,4 +268,5 @@ pytest and gdstk. `.ci/run` installs the packages and checks the tools. On a fre
 | `signoff run signoff/denlog_core.toml` | DRC, LVS and extraction of the drawn core, and the core bench on it |
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A row that is not met, or a part not built, is
-listed with its reason in signoff/pending, and the run then ends SIGNOFF OPEN. The list is empty.
+listed with its reason in signoff/pending, and the run then ends SIGNOFF OPEN. The list holds six of track mode's
+own rows, and no row of the specification.
