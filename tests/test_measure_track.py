@@ -10,6 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 sys.path.insert(0, HERE)
 
+import measure_loop  # noqa: E402
 import measure_track  # noqa: E402
 from measure import MeasureError, law  # noqa: E402
 from ngraw import RawError, read_raw  # noqa: E402
@@ -534,7 +535,7 @@ def loop_runs(loop, name, driver=1e3, load=1e3, gain=None):
     """The voltage and current runs of the loop broken at NAME, whose driving side is an inverting source of
     output resistance DRIVER into a LOAD to ground, scaled so that the loop gain itself is two_pole(LOOP), or
     GAIN where given."""
-    driven, driving = measure_track.LOOP_BREAKS[name]
+    driven, driving = measure_loop.LOOP_BREAKS[name]
     ratio = driver / load
     gain = (two_pole(loop) if gain is None else gain) * (1 + ratio)
     forward = 1 / (1 + gain + ratio)
@@ -570,7 +571,7 @@ def band_pass_answer(unity, pole, low=3e5):
 
 def test_phase_margin_known_answer():
     for loop in LOOPS:
-        margin, unity = measure_track.phase_margin(FREQUENCY, two_pole(loop))
+        margin, unity = measure_loop.phase_margin(FREQUENCY, two_pole(loop))
         assert margin == pytest.approx(loop["margin_deg"], abs=0.05)
         assert unity == pytest.approx(loop["unity_hz"], rel=2e-3)
 
@@ -578,7 +579,7 @@ def test_phase_margin_known_answer():
 def test_loop_gain_by_both_injections(tmp_path):
     loop = LOOPS[0]
     voltage_plot, current_plot = loop_plots(tmp_path, *loop_runs(loop, "t1"), "t1")
-    frequency, gain = measure_track.loop_gain(voltage_plot, current_plot, "t1")
+    frequency, gain = measure_loop.loop_gain(voltage_plot, current_plot, "t1")
     assert gain == pytest.approx(two_pole(loop), rel=1e-9)
     # the voltage injection alone would read twice the gain here, the driver being as stiff as the load
     voltage_only = -voltage_plot["v(t1_force)"] / voltage_plot["v(t1)"]
@@ -587,17 +588,17 @@ def test_loop_gain_by_both_injections(tmp_path):
 
 def test_phase_margin_fails_without_gain():
     with pytest.raises(MeasureError, match="below unity"):
-        measure_track.phase_margin(FREQUENCY, two_pole(LOOPS[0]) / 5000)
+        measure_loop.phase_margin(FREQUENCY, two_pole(LOOPS[0]) / 5000)
 
 
 def test_phase_margin_fails_on_positive_feedback():
     with pytest.raises(MeasureError, match="not negative feedback"):
-        measure_track.phase_margin(FREQUENCY, -two_pole(LOOPS[0]))
+        measure_loop.phase_margin(FREQUENCY, -two_pole(LOOPS[0]))
 
 
 def test_phase_margin_fails_without_a_crossing():
     with pytest.raises(MeasureError, match="stays above unity"):
-        measure_track.phase_margin(FREQUENCY[:100], two_pole(LOOPS[0], FREQUENCY[:100]))
+        measure_loop.phase_margin(FREQUENCY[:100], two_pole(LOOPS[0], FREQUENCY[:100]))
 
 
 def test_phase_margin_takes_the_worst_crossing():
@@ -605,7 +606,7 @@ def test_phase_margin_takes_the_worst_crossing():
     def gain(frequency):
         s = 1j * frequency
         return 1000 / (1 + s / 1e3) * (1 + s / 2e6) ** 2 / (1 + s / 2e7) ** 2 / (1 + s / 5e7)
-    margin, unity = measure_track.phase_margin(FREQUENCY, gain(FREQUENCY))
+    margin, unity = measure_loop.phase_margin(FREQUENCY, gain(FREQUENCY))
     dense = np.logspace(0, 10, 20001)
     magnitude, phase = np.abs(gain(dense)), np.degrees(np.unwrap(np.angle(gain(dense))))
     crossing = np.nonzero((magnitude[:-1] > 1) != (magnitude[1:] > 1))[0]
@@ -617,19 +618,19 @@ def test_phase_margin_takes_the_worst_crossing():
 
 def test_buffer_margin_known_answer():
     for unity, pole in ((12e6, 20e6), (8e6, 60e6)):
-        margin, crossing = measure_track.buffer_margin(FREQUENCY, band_pass(unity, pole))
+        margin, crossing = measure_loop.buffer_margin(FREQUENCY, band_pass(unity, pole))
         expected_unity, expected_margin = band_pass_answer(unity, pole)
         assert crossing == pytest.approx(expected_unity, rel=0.01)
         assert margin == pytest.approx(expected_margin, abs=0.5)
     # by hand: the crossing falls to 10.6 MHz, where the pole at 20 MHz takes 27.9 degrees of the integrator's
     # 90 and the double pole at 0.3 MHz gives back 3.2
-    margin, crossing = measure_track.buffer_margin(FREQUENCY, band_pass(12e6, 20e6))
+    margin, crossing = measure_loop.buffer_margin(FREQUENCY, band_pass(12e6, 20e6))
     assert crossing == pytest.approx(10.6e6, rel=0.01)
     assert margin == pytest.approx(65.3, abs=0.5)
 
 
 def test_buffer_margin_reads_an_inverted_loop_as_unstable():
-    margin, _ = measure_track.buffer_margin(FREQUENCY, -band_pass(12e6, 20e6))
+    margin, _ = measure_loop.buffer_margin(FREQUENCY, -band_pass(12e6, 20e6))
     assert margin == pytest.approx(band_pass_answer(12e6, 20e6)[1] - 180, abs=0.5)
 
 
@@ -638,7 +639,7 @@ def test_buffer_margin_skips_the_rising_crossing():
     gain = band_pass(12e6, 20e6)
     rising = np.nonzero((np.abs(gain[:-1]) <= 1) & (np.abs(gain[1:]) > 1))[0]
     assert len(rising) == 1
-    assert measure_track.buffer_margin(FREQUENCY, gain)[0] < 70
+    assert measure_loop.buffer_margin(FREQUENCY, gain)[0] < 70
 
 
 def test_buffer_margin_takes_the_worst_falling_crossing():
@@ -648,27 +649,27 @@ def test_buffer_margin_takes_the_worst_falling_crossing():
     gain = band_pass(12e6, 60e6) * peak
     index = np.nonzero((np.abs(gain[:-1]) > 1) & (np.abs(gain[1:]) <= 1))[0]
     assert len(index) == 2
-    margin, unity = measure_track.buffer_margin(FREQUENCY, gain)
-    first = measure_track.buffer_margin(FREQUENCY[:index[0] + 2], gain[:index[0] + 2])
+    margin, unity = measure_loop.buffer_margin(FREQUENCY, gain)
+    first = measure_loop.buffer_margin(FREQUENCY[:index[0] + 2], gain[:index[0] + 2])
     assert unity == pytest.approx(first[1], rel=1e-9)
     assert margin < first[0] - 30
 
 
 def test_buffer_margin_fails_without_gain():
     with pytest.raises(MeasureError, match="below unity"):
-        measure_track.buffer_margin(FREQUENCY, band_pass(12e6, 20e6) / 100)
+        measure_loop.buffer_margin(FREQUENCY, band_pass(12e6, 20e6) / 100)
 
 
 def test_buffer_margin_fails_above_unity_at_the_top():
     short = FREQUENCY < 5e6
     with pytest.raises(MeasureError, match="stays above unity"):
-        measure_track.buffer_margin(FREQUENCY[short], band_pass(12e6, 20e6, frequency=FREQUENCY[short]))
+        measure_loop.buffer_margin(FREQUENCY[short], band_pass(12e6, 20e6, frequency=FREQUENCY[short]))
 
 
 def test_loop_gain_of_a_buffer_break(tmp_path):
     gain = band_pass(12e6, 20e6)
     plots = loop_plots(tmp_path, *loop_runs(None, "bufferb", driver=50, load=1e6, gain=gain), "bufferb")
-    assert measure_track.loop_gain(*plots, "bufferb")[1] == pytest.approx(gain, rel=1e-9)
+    assert measure_loop.loop_gain(*plots, "bufferb")[1] == pytest.approx(gain, rel=1e-9)
 
 
 def supply_case(corner=1e6, level=0.5, frequency=np.logspace(1, 7, 61)):
@@ -679,7 +680,7 @@ def supply_case(corner=1e6, level=0.5, frequency=np.logspace(1, 7, 61)):
 
 
 def supply(tmp_path, vectors, truncate=0):
-    return measure_track.supply_figures(read_raw(write_raw(tmp_path / "loop_supply.raw", vectors,
+    return measure_loop.supply_figures(read_raw(write_raw(tmp_path / "loop_supply.raw", vectors,
                                                            truncate=truncate)))
 
 
@@ -723,12 +724,12 @@ def test_supply_fails_on_a_truncated_file(tmp_path):
 def loop_folder(tmp_path, loops, ready=VDD, step=None):
     """Every file of the loop bench, with LOOPS[case] as each case's loop gain, and the response STEP to a step
     of VREF: (T1 overshoot share, TOP time constant)."""
-    for point in measure_track.LOOP_POINTS:
+    for point in measure_loop.LOOP_POINTS:
         code = int(point.split("_")[0][4:])
         write_raw(tmp_path / f"loop_{point}_op.raw", {"v(t1)": [T1], "v(top)": [TOP],
                                                      "v(wl)": [measure_track.track_law(code, T1, TOP)],
                                                      "v(ready)": [ready]})
-    for case in measure_track.LOOP_CASES:
+    for case in measure_loop.LOOP_CASES:
         voltage_run, current_run = loop_runs(None, case.split("_")[0], gain=loops[case])
         write_raw(tmp_path / f"loop_{case}_v.raw", voltage_run)
         write_raw(tmp_path / f"loop_{case}_i.raw", current_run)
@@ -737,8 +738,8 @@ def loop_folder(tmp_path, loops, ready=VDD, step=None):
     return tmp_path
 
 
-SLOW_CASES = [case for case in measure_track.LOOP_CASES if case.split("_")[0] in measure_track.SLOW_BREAKS]
-BUFFER_CASES = [case for case in measure_track.LOOP_CASES if case.split("_")[0] in measure_track.BUFFER_BREAKS]
+SLOW_CASES = [case for case in measure_loop.LOOP_CASES if case.split("_")[0] in measure_loop.SLOW_BREAKS]
+BUFFER_CASES = [case for case in measure_loop.LOOP_CASES if case.split("_")[0] in measure_loop.BUFFER_BREAKS]
 
 
 def loop_gains(slow=None, buffer=None):
@@ -834,7 +835,7 @@ def test_loop_fails_without_the_supply_run(tmp_path, monkeypatch, capsys):
 
 def test_loop_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     folder = loop_folder(tmp_path, loop_gains())
-    path = folder / f"loop_{measure_track.LOOP_CASES[5]}_v.raw"
+    path = folder / f"loop_{measure_loop.LOOP_CASES[5]}_v.raw"
     data = path.read_bytes()
     path.write_bytes(data.replace(b"No. Variables: 4", b"No. Variables: 5"))
     status, figures = loop_command(folder, monkeypatch, capsys)
@@ -843,7 +844,7 @@ def test_loop_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
 
 def test_loop_fails_on_a_truncated_file(tmp_path, monkeypatch, capsys):
     folder = loop_folder(tmp_path, loop_gains())
-    case = measure_track.LOOP_CASES[2]
+    case = measure_loop.LOOP_CASES[2]
     write_raw(folder / f"loop_{case}_i.raw", loop_runs(LOOPS[0], case.split("_")[0])[1], truncate=40)
     status, figures = loop_command(folder, monkeypatch, capsys)
     assert status == 1 and figures == {}
@@ -853,19 +854,19 @@ def test_loop_fails_on_runs_of_other_frequencies(tmp_path):
     voltage_run, current_run = loop_runs(LOOPS[0], "top")
     current_run["frequency"] = FREQUENCY * 1.01
     with pytest.raises(MeasureError, match="differ in frequency"):
-        measure_track.loop_gain(*loop_plots(tmp_path, voltage_run, current_run, "top"), "top")
+        measure_loop.loop_gain(*loop_plots(tmp_path, voltage_run, current_run, "top"), "top")
 
 
 def test_loop_fails_without_a_step_response(tmp_path):
     vectors = step_case(0.163, 1e-6)
     vectors["v(top)"] = np.full_like(vectors["time"], TOP)
     with pytest.raises(MeasureError, match="TOP moves by"):
-        measure_track.step_figures(read_raw(write_raw(tmp_path / "loop_step.raw", vectors)))
+        measure_loop.step_figures(read_raw(write_raw(tmp_path / "loop_step.raw", vectors)))
 
 
 def test_loop_fails_on_a_slow_step_response(tmp_path):
     with pytest.raises(MeasureError, match="moving"):
-        measure_track.step_figures(read_raw(write_raw(tmp_path / "loop_step.raw", step_case(0.163, 8e-6))))
+        measure_loop.step_figures(read_raw(write_raw(tmp_path / "loop_step.raw", step_case(0.163, 8e-6))))
 
 
 def test_reader_reads_a_complex_plot(tmp_path):
