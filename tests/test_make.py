@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import datasheet  # noqa: E402
+import sheet_runs  # noqa: E402
 
 # the specification's commands, in its order
 COMMANDS = [["tables"], ["sim", "CORNER=ss", "TEMP=-40"], ["wake"], ["layout", "pex"], ["model"], ["testmode"],
@@ -84,5 +84,5 @@ def test_temperature_in_environment_stays_out_of_recipes():
 # DATASHEET WITHOUT A RUN
 
 def test_datasheet_names_the_run_that_it_needs(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match=r"signoff run signoff/denlog\.toml"):
-        datasheet.Run(str(tmp_path), os.path.join(ROOT, "signoff", "denlog.toml"))
+    with pytest.raises(sheet_runs.DatasheetError, match=r"signoff run signoff/denlog\.toml"):
+        sheet_runs.Run(str(tmp_path), os.path.join(ROOT, "signoff", "denlog.toml"))
