@@ -16,6 +16,12 @@ two-layer res_high_po ladder read through an nfet_01v8 pass-gate tree. It has no
 current, and resistor ratios alone set its accuracy. A footer stops the ladder current in power-down,
 and a test mode steps all 32 codes onto a 5 pF test bus for the production tester.
 
+The law tracks kT/q but not the cells' slope factor, so a cell's current is proportional to its code
+only at tt. With TRACK high, a track block drives both ends of the ladder instead: replicas of the
+access transistor, each many units of it at a set unit current, hold the code-1 tap (T1) and the top
+of the ladder (TOP) at the gate voltages that carry one and 32 unit currents, through slow loops and
+fast buffers. Every tap between them is then one unit current times its code, at every corner.
+
 Pins
 ----
 
@@ -47,6 +53,10 @@ Pins
      - input
      - VDD logic
      - high opens the footer and holds WL at ground
+   * - TRACK
+     - input
+     - VDD logic
+     - high selects track mode, in which the track block drives the ladder's ends and WL is held at ground until its loops are ready
    * - TEST
      - input
      - VDD logic
@@ -625,6 +635,72 @@ STROBE.
    :width: 100%
 
    Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.131 mV at code 31. CI run J of 2026-12-24, extracted core.
+
+Track mode
+----------
+
+In track mode the ladder's ends follow the replicas, so VREF sets only the unit current. The word line
+stays at ground until READY, which the track block raises once its loops have held lock for longer
+than they take to settle, after PD falls or TRACK rises. The test mode works in track mode too, with
+TBUS read against the tap between the T1 and TOP that the loops hold.
+
+.. figure:: datasheet/proportion.png
+   :width: 100%
+
+   Cell current against code times the current at code 1, at tt, ss_cold and ff_hot. Top, the normal mode (dashed, 16 cells on the law bench's operating points) and track mode (solid, one cell on the track bench's). Bottom, track mode's error, worst 0.75 % at tt, 2.11 % at ss_cold, 0.37 % at ff_hot, with the 5 % limit. CI run J of 2026-12-24, extracted core.
+
+.. figure:: datasheet/track_settle.png
+   :width: 100%
+
+   Settling in track mode. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. From the settle bench with TRACK high, CI run J of 2026-12-24.
+
+.. figure:: datasheet/track_wake.png
+   :width: 100%
+
+   Wake in track mode from PD falling with TRACK high at code 31. Top, WL. Bottom, READY, which releases the word line. CI run J of 2026-12-24, extracted core.
+
+.. figure:: datasheet/loop.png
+   :width: 100%
+
+   Loop gain at tt, code 31, TEST low, by Tian's method, each loop broken on its own with the others closed. The slow loops are broken at their force outputs and the buffers at their feedback gates. Phase margins 55.2 deg for slow loop A (T1), 70.8 deg for slow loop B (TOP), 66.9 deg for buffer A, 76.4 deg for buffer B. CI run J of 2026-12-24, extracted core.
+
+The track benches also record the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cell current at code 1 against its value at tt
+     - 1.006
+     - 0.7284
+     - 1.324
+   * - READY after PD falls or TRACK rises, latest of codes 1 and 31
+     - 3939 ns
+     - 5050 ns
+     - 3302 ns
+   * - slow loops' lowest unity-gain frequency
+     - 0.3525 MHz
+     - 0.2744 MHz
+     - 0.4185 MHz
+   * - buffers' lowest unity-gain frequency
+     - 6.114 MHz
+     - 4.4 MHz
+     - 7.249 MHz
+   * - abs(WL/VDD) at 100 kHz, code 31
+     - 0.01995
+     - 0.01675
+     - 0.02402
+   * - abs(WL/VDD) at 1 MHz, code 31
+     - 0.08067
+     - 0.1568
+     - 0.05877
+   * - abs(WL/VDD) at 10 MHz, code 31
+     - 0.4179
+     - 0.5261
+     - 0.3702
 
 MAC column
 ----------

@@ -13,6 +13,7 @@ from sheet_mac import mac_plot, model_sources  # noqa: E402
 from sheet_plots import access_plot, law_plot, one_source, settle_plot, testmode_plot, wake_plot  # noqa: E402
 from sheet_runs import (CORNERS, ROOT, TYPICAL, DatasheetError, Run, Runs, display_path, load_config,  # noqa: E402
                         supply)
+from sheet_track import LOOP_LABELS, loop_plot, proportion_plot, track_settle_plot, track_wake_plot  # noqa: E402
 from sheet_tables import figure_block, recorded_table, results_table, table, words  # noqa: E402
 
 # recorded figures, which no row reads
@@ -36,6 +37,15 @@ MODEL_RECORDED = [
     ("model.r_out_kohm", "model output resistance", "kOhm"),
     ("model.c_out_ff", "model output capacitance", "fF"),
 ]
+TRACK_RECORDED = [
+    ("track.unit_ratio", "cell current at code 1 against its value at tt", ""),
+    ("track_wake.ready_ns", "READY after PD falls or TRACK rises, latest of codes 1 and 31", "ns"),
+    ("loop.unity_mhz", "slow loops' lowest unity-gain frequency", "MHz"),
+    ("loop.buffer_unity_mhz", "buffers' lowest unity-gain frequency", "MHz"),
+    ("loop.supply_100khz", "abs(WL/VDD) at 100 kHz, code 31", ""),
+    ("loop.supply_1mhz", "abs(WL/VDD) at 1 MHz, code 31", ""),
+    ("loop.supply_10mhz", "abs(WL/VDD) at 10 MHz, code 31", ""),
+]
 
 
 # DOCUMENT
@@ -47,6 +57,8 @@ def pins(vdd_range, vref_range):
         ["CODE[4:0]", "input", "VDD logic", "code in normal operation"],
         ["EN", "input", "VDD logic", "low holds WL at ground with the ladder biased"],
         ["PD", "input", "VDD logic", "high opens the footer and holds WL at ground"],
+        ["TRACK", "input", "VDD logic", "high selects track mode, in which the track block drives the ladder's ends "
+         "and WL is held at ground until its loops are ready"],
         ["TEST", "input", "VDD logic", "selects the sequencer's code, closes the test gate, powers the sequencer"],
         ["TCLK", "input", "VDD logic", "tester clock, 10 MHz, test mode only"],
         ["RST_N", "input", "VDD logic", "sequencer reset, asynchronous, active low, held low while TEST rises"],
@@ -87,6 +99,11 @@ def document(config, runs, model, figures, folder="datasheet"):
         "two-layer res_high_po ladder read through an nfet_01v8 pass-gate tree. It has no amplifier and no bias",
         "current, and resistor ratios alone set its accuracy. A footer stops the ladder current in power-down,",
         "and a test mode steps all 32 codes onto a 5 pF test bus for the production tester.", "",
+        "The law tracks kT/q but not the cells' slope factor, so a cell's current is proportional to its code",
+        "only at tt. With TRACK high, a track block drives both ends of the ladder instead: replicas of the",
+        "access transistor, each many units of it at a set unit current, hold the code-1 tap (T1) and the top",
+        "of the ladder (TOP) at the gate voltages that carry one and 32 unit currents, through slow loops and",
+        "fast buffers. Every tap between them is then one unit current times its code, at every corner.", "",
     ]
 
     out += ["Pins", "----", ""]
@@ -163,6 +180,18 @@ def document(config, runs, model, figures, folder="datasheet"):
             "STROBE.", ""]
     out += figure_block(folder, "testmode.png", figures["testmode.png"])
 
+    out += ["Track mode", "----------", ""]
+    out += ["In track mode the ladder's ends follow the replicas, so VREF sets only the unit current. The word line",
+            "stays at ground until READY, which the track block raises once its loops have held lock for longer",
+            "than they take to settle, after PD falls or TRACK rises. The test mode works in track mode too, with",
+            "TBUS read against the tap between the T1 and TOP that the loops hold.", ""]
+    out += figure_block(folder, "proportion.png", figures["proportion.png"])
+    out += figure_block(folder, "track_settle.png", figures["track_settle.png"])
+    out += figure_block(folder, "track_wake.png", figures["track_wake.png"])
+    out += figure_block(folder, "loop.png", figures["loop.png"])
+    out += ["The track benches also record the following figures.", ""]
+    out += table(["figure"] + CORNERS, recorded_table(runs, TRACK_RECORDED))
+
     out += ["MAC column", "----------", ""]
     if model:
         out += figure_block(folder, "mac.png", figures["mac.png"])
@@ -182,9 +211,9 @@ def sentence(text):
     return text[:1].upper() + text[1:]
 
 
-def credit(runs, bench, corners=CORNERS):
-    """The runs that hold BENCH at CORNERS, with their dates and netlists."""
-    used = {runs.holding(bench, corner) for corner in corners}
+def credit(runs, bench, corners=CORNERS, benches=None):
+    """The runs that hold BENCH (or each of BENCHES) at CORNERS, with their dates and netlists."""
+    used = {runs.holding(name, corner) for name in (benches or [bench]) for corner in corners}
     return f"{'; '.join(sorted(run.stamp for run in used))}, {one_source(used)}"
 
 
@@ -230,6 +259,31 @@ def generate(folders, rst_path, figure_folder, config_path, model=True, names=()
         captions["testmode.png"] = (f"Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and "
                                     f"STROBE. Bottom, TBUS against the law at each strobe, worst {worst_mv:.3f} mV "
                                     f"at code {worst_code}. {sentence(credit(runs, 'testmode', [TYPICAL]))}.")
+
+        worst = proportion_plot(runs, config, os.path.join(scratch, "proportion.png"))
+        captions["proportion.png"] = ("Cell current against code times the current at code 1, at tt, ss_cold and "
+                                      "ff_hot. Top, the normal mode (dashed, 16 cells on the law bench's operating "
+                                      "points) and track mode (solid, one cell on the track bench's). Bottom, track "
+                                      "mode's error, worst " +
+                                      ", ".join(f"{worst[corner]:.2f} % at {corner}" for corner in CORNERS) +
+                                      f", with the 5 % limit. {sentence(credit(runs, 'law', benches=('law', 'track')))}.")
+        worst = track_settle_plot(runs, config, os.path.join(scratch, "track_settle.png"))
+        shown = "tt" if worst == TYPICAL else f"tt and at {worst}, the corner with the slowest carry"
+        captions["track_settle.png"] = (f"Settling in track mode. Top, the steps from code 0 to 31 and back at tt. "
+                                        f"Below, the carry steps at {shown}, against their final values, with the "
+                                        "0.5 mV band. From the settle bench with TRACK high, " +
+                                        "; ".join(sorted({runs.holding('settle', corner + '_track_1').stamp
+                                                          for corner in CORNERS})) + ".")
+        track_wake_plot(runs, config, os.path.join(scratch, "track_wake.png"))
+        captions["track_wake.png"] = ("Wake in track mode from PD falling with TRACK high at code 31. Top, WL. "
+                                      "Bottom, READY, which releases the word line. "
+                                      f"{sentence(credit(runs, 'track_wake'))}.")
+        margins = loop_plot(runs, config, os.path.join(scratch, "loop.png"))
+        captions["loop.png"] = ("Loop gain at tt, code 31, TEST low, by Tian's method, each loop broken on its own "
+                                "with the others closed. The slow loops are broken at their force outputs and the "
+                                "buffers at their feedback gates. Phase margins " +
+                                ", ".join(f"{margins[name][0]:.1f} deg for {LOOP_LABELS[name]}" for name in margins) +
+                                f". {sentence(credit(runs, 'loop', [TYPICAL]))}.")
 
         if model:
             sources = model_sources(runs)
