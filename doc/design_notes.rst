@@ -568,6 +568,53 @@ The time cuts under bypass come from scratch copies of the law and header decks 
 The READY and hold figures under bypass, the gear run, the header run with a 5 ns limit and the law runs are
 single ``signoff sim`` runs at tt (and ss_cold for the law bench) on the extracted core.
 
+Operating points with TRACK high
+--------------------------------
+
+Every operating point of the whole circuit with TRACK high needs gmin stepping. In CI run J none of the 1023
+points of the track bench (31 codes at three corners and in 30 samples) converged from the initial guess, and none
+reached a result by source stepping. Dynamic gmin stepping failed at most points and true gmin stepping converged
+at tt and ff_hot in about 2.2 s a point, while every ss_cold point ended in the transient operating point after
+source stepping had failed as well, at 11.7 s a point. The track bench now skips the initial iteration and
+source stepping (``optran 0 1 0 100n 10u 0``), which took its ss_cold run from 362 s to 142 to 162 s of CPU with
+tt unchanged at 66 s. The transient operating point is not exact: at ss_cold track_prop read 2.11 % in CI run J
+and 2.25 % with the two steps skipped, so the figure carries about 0.15 % of simulator uncertainty there.
+
+We looked for the cause in scratch copies of the track bench's deck at code 5 (ngspice outside signoff, with the
+kit's compatibility mode). These did not let Newton converge.
+
+- A DC sweep over the codes, each code's bits driven from one swept source, so that every point starts from the
+  last. Every point still needed gmin stepping, even a point that repeats the same code.
+- itl1 and itl2 up to 5000, abstol from 1e-18 to 1e-9, reltol 1e-2, vntol 1e-3, gmin 1e-12, rshunt 1e13 to
+  1e15, gshunt 1e-12 and 1e-14, gminfactor 2 to 100, and every node that only leakage defines tied to a rail
+  through 1 MOhm.
+- ``nodedamping``, which limits a Newton step that moves a node by more than 10 V, let dynamic gmin stepping
+  finish at tt (1.8 s a point against 4.5 s) with the cell current unchanged to 6e-9, but at ss_cold every method
+  then failed. On the whole track bench at tt it saved nothing, because half of the points still went on to true
+  gmin stepping.
+
+With the track block replaced by ideal sources on T1, TOP and READY the point converges directly, and closing loop
+A alone, even around an ideal amplifier and buffer, brings gmin stepping back. So the Newton iteration takes steps
+of volts somewhere in the replica loops, whose integrators give them an unbounded gain at DC. We have not found
+the node.
+
+Transient benches at a looser reltol
+------------------------------------
+
+Each transient bench was run at tt with ``option reltol`` set to 1e-4 and to 1e-3 in its deck (single
+``signoff sim`` runs on main at ecf56c5, schematic track block, extracted core) and compared with CI run J at the
+configuration's 1e-5.
+
+- The testmode and track test benches read the test bus at the strobes, long after each step has settled. At 1e-3
+  the testmode error moved from 0.1311 to 0.1312 mV at tt, 0.2326 to 0.2327 mV at ss_cold and 0.2112 to 0.2110 mV
+  at ff_hot, and the 32 strobe levels at tt agreed to 0.19 uV, in 218 s of CPU against 548 s. The track test error
+  moved by 4 uV at tt and 15 uV at ss_cold, in 39 s against 87 s. Both benches now run at 1e-3.
+- The benches that time an edge or catch a glitch moved. The strobe bench's idle level read 4.72 mV at 1e-3 and
+  0.080 mV at 1e-4 against 0.014 mV, the header's droop 86.2 and 86.5 mV against 90.6 mV, the settle bench's rise
+  2.93 and 2.54 ns against 2.57 ns, and the wake 31.29 and 31.69 ns against 31.70 ns. They stay at 1e-5.
+- A shorter dwell on the wake bench (400 instead of 600 ns a code) gave the same wake times at every corner but
+  no saving, because the steps around each edge set the run's time, not the idle dwell.
+
 CPU time of the benches
 -----------------------
 
