@@ -650,3 +650,104 @@ track bench's points converged only through ngspice's fallback to a transient op
 long as the separate points in a scratch copy of the deck. The track wake bench was cut from about 260 s to 110 s by waking two codes, and the
 law bench's transient was halved by its step limit. The test-mode bench at 562 s is the longest single run and sets the
 tail of CI.
+
+Supply rejection of the ladder-end buffers
+------------------------------------------
+
+The landed block reads a worst |WL/VDD| of 0.418 at tt, 0.526 at ss_cold and 0.370 at ff_hot, each at 10 MHz
+(single ``signoff sim signoff/denlog.toml loop`` runs on the schematic track block with the extracted core). At
+code 31 the word line is within 1 % of TOP, so the figure is buffer B and loop B. We looked for the paths in
+scratch copies of the loop bench's deck, run by ngspice outside signoff with the same corner headers. They take
+the bench's operating point at code 31, TEST low, and its AC run of VDD, and they reproduce the bench's figures
+exactly. In one set of runs the VDD terminals of a chosen group of devices moved to a second supply with no AC.
+In another set, nodes were added to the block.
+
+- Buffer B's Miller network hangs from the pull-up's gate XB to TOP. To hold TOP while VDD moves, XB must follow
+  VDD, and the current that the network then carries, s·Cm·VDD, must come from the first stage. The error is
+  about s·Cm/gm1, roughly 0.03 at 1 MHz and 0.3 at 10 MHz for 41 fF and the 135 nA input devices. With only xob's
+  source and body on the moving supply, the scratch deck read 0.44 at 10 MHz.
+- The drain reference VMID is VDD/2 at every frequency, but the cells' drains are quiet in the bench. Both loops
+  pull their replica drains after VMID, and the replica gates move to do it. A 20 pF capacitor from VMID to VSS
+  (scratch only) took the figure at 100 kHz from 0.020 to 0.0012 at tt, and at 1 MHz from 0.081 to 0.051. The
+  worst figure stays at 0.404 (tt), 0.509 (ss_cold) and 0.352 (ff_hot) because the buffer sets it.
+- At ss_cold buffer B's class-AB pair has no headroom. The pull-up needs 1.14 V of gate drive for 6.6 uA, so XB
+  sits at 0.477 V, while XBN must stay near 0.466 V for the pull-down's resting current. The control devices
+  between the two gates run in triode, so the gates move together. The p-side bias stacks of both buffers have
+  collapsed there as well (AVP and BVP below 1 mV).
+
+The third recorded attempt moved buffer B's Miller capacitor from XB to the pull-down's gate XBN. That node is
+referred to VSS, and the class-AB nfet xbcn passes the capacitor's current on to XB as a common-gate stage. The
+capacitor grew to 5.5 x 5.5 um and the nulling resistor fell to 20 um (about 19 kOhm), which was the best of 12
+sizes tried at tt for margin and crossover. In the scratch decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst |WL/VDD|, landed
+     - Miller on XBN
+     - Miller on XBN, VMID filtered
+     - buffer B margin and crossover, Miller on XBN
+   * - tt
+     - 0.418
+     - 0.088
+     - 0.044
+     - 73.2 to 78.5 deg, 8.2 to 10.1 MHz
+   * - ss_cold
+     - 0.526
+     - 0.541
+     - 0.528
+     - 74.4 to 75.2 deg, 3.3 to 3.8 MHz
+   * - ff_hot
+     - 0.370
+     - 0.091
+     - 0.037
+     - 67.2 to 69.6 deg, 11.0 to 14.6 MHz
+
+Buffer A kept 68 to 80 degrees at the three corners. At ss_cold the change does not help, because XB and XBN are
+tied by the triode pair, and it lowers buffer B's crossover from 4.4 to 5.4 MHz to 3.3 to 3.8 MHz. That would
+lengthen the ss_cold settling, which already misses 60 ns. With the move in place, a pull-up of W 16 or W 24 in place of W 8 read
+0.438 and 0.336 at ss_cold, and W 24 lifted XB by only 53 mV there. A capacitor from XB to VDD of 50 to 200 fF, on top of
+the move, gave 0.15 to 0.17 at tt and lowered buffer B's crossover to 2.5 to 7.4 MHz. Moving BVP's stack to lvt
+diodes made BVP follow VDD (0.95 at 10 MHz against 0.33) but left the figure at 0.086. None of these went into
+the netlist, so the block is as landed. We did not run the signoff benches on any variant.
+
+The row therefore needs three things at once. The first is a Miller network that is not referred to the
+pull-up's gate. The second is a class-AB output that fits under 1.62 V at ss_cold, for example an lvt pull-up
+behind a regular-Vt switch that is opened with TRACK low. The third is a drain reference that does not carry
+VDD above the slow loops' crossover, which lies outside the buffers.
+
+Resting current of buffer A's pull-up
+-------------------------------------
+
+The class-AB loop of the p side is VDD through xavp1 and xavp2 to AVP, then back up through xacp and the
+pull-up xoap. Every node sits below VDD by one or two regular pfet gate drives, so the loop fits only while
+Vsg(xoap) + Vsg(xacp) stays under VDD less the sink's headroom. At ss_cold xacp needs 1.12 V for its share of
+the branch current, so the pull-up is left with 0.50 V. The operating points of the scratch loop deck at code
+31 give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - AVP (V)
+     - XAP (V)
+     - pull-up current
+   * - tt
+     - 0.090
+     - 1.112
+     - 16.4 nA
+   * - ss_cold
+     - 0.0009
+     - 1.119
+     - 0.6 pA
+   * - ff_hot
+     - 0.527
+     - 1.407
+     - 34.9 nA
+
+An lvt diode in the stack does not help. With one lvt diode in the loop, the regular-Vt pull-up rests at about
+exp(-ΔVth/(n·UT)) of the ratio current, where ΔVth is the gap between the two thresholds, which comes to a few
+picoamperes at ss_cold. An lvt xacp or an lvt pull-up would leak in power-down (see the note on leaky lvt pfets).
+A resting current that holds at every corner needs the lvt pull-up behind a regular-Vt switch, as above. It has
+not been built or run, so track_testmode and the ss_cold settle rows are as in CI run J.
