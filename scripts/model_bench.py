@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import csv
 import os
 import re
 import subprocess
@@ -10,6 +9,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mac_column  # noqa: E402
 from measure import BAND, CODES, MeasureError, access_figures, law, law_levels  # noqa: E402
 from ngraw import RawError, read_raw, vector  # noqa: E402
 
@@ -17,18 +17,10 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 OSDI = os.path.join(ROOT, "build", "model", "denlog.osdi")
 LAW_DECK = os.path.join(ROOT, "benches", "law.sp")
 WIRES = os.path.join(ROOT, "spice", "denlog_wires.sp")
-PARENTS = [os.path.join(ROOT, "spice", "denlog_core.sp"), WIRES, os.path.join(ROOT, "spice", "denlog.sp")]
 
 BITS = 5
 TAPS = 31
 PROBE_FREQUENCY = 1e6  # Hz, far below the output pole
-ROWS = 16
-VECTORS = 200
-CIRCUIT_VECTORS = 10
-SEED = 2718
-CIRCUIT_CORNER = "tt"
-GROUP = 4  # whole macros a deck
-ACCESS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 MODEL = "denlog_va"
 
 
@@ -55,23 +47,6 @@ def agreement_mv(model_level, circuit_level, vref):
 def error_mv(level, vref):
     """Worst log-law error, mV."""
     return float(np.max(np.abs(law_errors(level, vref)))) * 1e3
-
-
-def mac_errors(ideal, column):
-    """Worst and rms relative error of the column currents against the ideal ones, %."""
-    ideal = np.asarray(ideal, dtype=float)
-    column = np.asarray(column, dtype=float)
-    if ideal.shape != column.shape or ideal.size == 0:
-        raise MeasureError(f"{column.size} column currents against {ideal.size} ideal ones")
-    if np.any(ideal <= 0):
-        raise MeasureError(f"no ideal current at vectors {np.nonzero(ideal <= 0)[0].tolist()}")
-    error = (column - ideal) / ideal
-    return {"worst_pct": float(np.max(np.abs(error))) * 100, "rms_pct": float(np.sqrt(np.mean(error ** 2))) * 100}
-
-
-def code_vectors(seed=SEED, count=VECTORS, rows=ROWS):
-    """Random codes for the column, one row of ROWS codes per vector."""
-    return np.random.default_rng(seed).integers(0, CODES, size=(count, rows))
 
 
 # RESULT FILES
@@ -112,28 +87,6 @@ def read_output(path, taps):
         raise MeasureError("output resistance or capacitance not positive")
     order = np.argsort(codes)
     return resistance[order], capacitance[order]
-
-
-def read_column(path, codes, expected):
-    """Column current of the unit vector, then of every vector in CODES. Each row's word line must sit
-    within the band of EXPECTED at its code, since a failed operating point lands anywhere."""
-    plot = read_raw(path)
-    column = vector(plot, "column")
-    if len(column) != len(codes) + 1:
-        raise MeasureError(f"{len(column)} column currents for {len(codes) + 1} vectors")
-    applied = np.vstack([np.ones((1, codes.shape[1]), dtype=int), codes])
-    for row in range(codes.shape[1]):
-        level = vector(plot, f"level{row + 1}")
-        target = np.array([expected[k] for k in applied[:, row]])
-        if len(level) != len(target):
-            raise MeasureError(f"{len(level)} levels of row {row + 1} for {len(target)} vectors")
-        wrong = np.nonzero(np.abs(level - target) > BAND)[0]
-        if len(wrong):
-            raise MeasureError(f"row {row + 1} at {level[wrong[0]] * 1e3:.3f} mV in vector {wrong[0]}, "
-                               f"expected {target[wrong[0]] * 1e3:.3f} mV")
-    if np.any(column <= 0):
-        raise MeasureError("no column current")
-    return column[0] / codes.shape[1], column[1:]
 
 
 # DECKS
@@ -236,64 +189,6 @@ def law_stimulus(title, head, dut=None, control=()):
     return [title, *head, *body]
 
 
-def column_control(sources, currents, levels, codes, vdd, raw):
-    """Operating points of the unit vector (every row at code 1) and then of each vector of CODES."""
-    count = len(codes) + 1
-    lines = ["option abstol=1e-18", "setplot new", "set results = $curplot", f"let column = vector({count})"]
-    lines += [f"let level{row + 1} = vector({count})" for row in range(len(sources))]
-    applied = np.vstack([np.ones((1, codes.shape[1]), dtype=int), codes])
-    previous = np.zeros_like(applied[0])
-    for index, vector_codes in enumerate(applied):
-        for row, code in enumerate(vector_codes):
-            for bit in range(BITS):
-                level = (code >> bit) & 1
-                if index == 0 or level != (previous[row] >> bit) & 1:
-                    lines.append(f"alter {sources[row]}{bit} dc = {vdd * level:g}")
-        previous = vector_codes
-        lines += ["op", "set point = $curplot", "setplot $results",
-                  f"let column[{index}] = " + " + ".join(currents)]
-        lines += [f"let level{row + 1}[{index}] = {{$point}}.{net}" for row, net in enumerate(levels)]
-        lines.append("destroy $point")
-    lines.append(f"write {raw} column " + " ".join(f"level{row + 1}" for row in range(len(sources))))
-    return lines
-
-
-def model_column_deck(card, codes, vdd):
-    lines = ["denlog model bench: MAC column of models", *preamble(), card, "", "vbitline bitline 0 {vdd/2}"]
-    for row in range(1, ROWS + 1):
-        lines += [f"vrow{row}bit{bit} row{row}code{bit} 0 0" for bit in range(BITS)]
-        lines.append(f"nrow{row} " + " ".join(f"row{row}code{bit}" for bit in range(BITS)) +
-                     f" row{row}wl 0 {MODEL}")
-        lines.append(f"xrow{row}cell bitline row{row}wl 0 0 {ACCESS}")
-    lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set filetype=binary"]
-    lines += column_control([f"vrow{row}bit" for row in range(1, ROWS + 1)],
-                            [f"@m.xrow{row}cell.msky130_fd_pr__nfet_01v8[id]" for row in range(1, ROWS + 1)],
-                            [f"v(row{row}wl)" for row in range(1, ROWS + 1)], codes, vdd, "column.raw")
-    lines += [".endc", ".end"]
-    return lines
-
-
-def circuit_column_deck(codes, vdd, rows, raw):
-    """Whole macros on ROWS of the column, each with its own VREF behind 10 Ohm as on the law bench."""
-    lines = ["denlog model bench: MAC column of whole circuits", *preamble(), *includes(*PARENTS), "",
-             "vsupply vdd 0 {vdd}", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
-             "vtrack track 0 0", "rseqstrobe seqstrobe 0 500", "vbitline bitline 0 {vdd/2}"]
-    lines += [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)]
-    for row in rows:
-        lines += [f"vrow{row}ref row{row}source 0 {{vref}}", f"rrow{row}ref row{row}source row{row}vref 10"]
-        lines += [f"vrow{row}bit{bit} row{row}code{bit} 0 0" for bit in range(BITS)]
-        lines += [f"xrow{row} vdd 0 row{row}vref " + " ".join(f"row{row}code{bit}" for bit in range(BITS)) +
-                  f" en pd track test row{row}strobe row{row}wl tbus",
-                  f"+ row{row}vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog",
-                  f"xrow{row}cell bitline row{row}wl 0 0 {ACCESS}"]
-    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
-    lines += column_control([f"vrow{row}bit" for row in rows],
-                            [f"@m.xrow{row}cell.msky130_fd_pr__nfet_01v8[id]" for row in rows],
-                            [f"v(row{row}wl)" for row in rows], codes[:, [row - 1 for row in rows]], vdd, raw)
-    lines += [".endc", ".end"]
-    return lines
-
-
 # RUNS
 
 FATAL = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|"
@@ -323,17 +218,6 @@ def simulate(folder, name, lines, outputs):
             raise SimulationError(f"{name}: ngspice wrote no {output}, see {log}")
     print(f"model: {name} took {time.monotonic() - started:.1f} s", file=sys.stderr)
     return [os.path.join(folder, output) for output in outputs]
-
-
-def write_csv(path, codes, ideal, column, circuit_ideal=None, circuit=None):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["vector", "code_sum", "ideal_a", "column_a", "circuit_ideal_a", "circuit_a"])
-        for index, row in enumerate(codes):
-            extra = ["", ""]
-            if circuit is not None and index < len(circuit):
-                extra = [f"{circuit_ideal[index]:.6e}", f"{circuit[index]:.6e}"]
-            writer.writerow([index, int(row.sum()), f"{ideal[index]:.6e}", f"{column[index]:.6e}", *extra])
 
 
 def bench(folder, corner, vref, vdd):
@@ -377,37 +261,8 @@ def bench(folder, corner, vref, vdd):
     figures["error_mv"] = error_mv(model_level, vref)
     figures.update(access_figures(read_raw(circuit_op), circuit_level))
 
-    # MAC COLUMN OF MODELS
-    codes = code_vectors()
-    column_raw, = simulate(folder, "column", model_column_deck(card, codes, vdd), ["column.raw"])
-    unit, column = read_column(column_raw, codes, taps)
-    ideal = codes.sum(axis=1) * unit
-    for name, value in mac_errors(ideal, column).items():
-        figures[f"mac_{name}"] = value
-
-    # MAC COLUMN OF WHOLE CIRCUITS
-    circuit_ideal = circuit = None
-    if corner == CIRCUIT_CORNER:
-        first = codes[:CIRCUIT_VECTORS]
-        circuit_unit = 0.0
-        circuit = np.zeros(CIRCUIT_VECTORS)
-        # ngspice expands subcircuits in a time that grows with the square of the deck (64 s for 16 macros,
-        # 4 s for 4), so the rows run in decks of GROUP. The bit line is an ideal source, so the column
-        # current is the sum over the decks.
-        for start in range(0, ROWS, GROUP):
-            rows = list(range(start + 1, start + GROUP + 1))
-            name = f"circuit_rows{rows[0]}to{rows[-1]}"
-            raw, = simulate(folder, name, circuit_column_deck(first, vdd, rows, f"{name}.raw"), [f"{name}.raw"])
-            unit, current = read_column(raw, first[:, start:start + GROUP], circuit_level)
-            circuit_unit += unit * GROUP / ROWS
-            circuit += current
-        circuit_ideal = first.sum(axis=1) * circuit_unit
-        for name, value in mac_errors(circuit_ideal, circuit).items():
-            figures[f"mac_circuit_{name}"] = value
-        for name, value in mac_errors(ideal[:CIRCUIT_VECTORS], column[:CIRCUIT_VECTORS]).items():
-            figures[f"mac_model10_{name}"] = value
-
-    write_csv(os.path.join(folder, "mac.csv"), codes, ideal, column, circuit_ideal, circuit)
+    # MAC COLUMN IN BOTH MODES
+    figures.update(mac_column.bench(folder, corner, vdd, card, taps, simulate, OSDI))
     return figures
 
 

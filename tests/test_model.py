@@ -1,4 +1,3 @@
-import csv
 import os
 import subprocess
 import sys
@@ -72,40 +71,6 @@ def test_error_scales_with_vref():
     assert model_bench.error_mv(level, VREF) > 50
 
 
-# MAC ERROR
-
-def test_mac_known_answer():
-    figures = model_bench.mac_errors([100e-12, 200e-12], [110e-12, 190e-12])
-    assert figures["worst_pct"] == pytest.approx(10, rel=1e-9)
-    assert figures["rms_pct"] == pytest.approx(np.sqrt((0.1 ** 2 + 0.05 ** 2) / 2) * 100, rel=1e-9)
-
-
-@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
-def test_mac_worst_in_both_orders(order):
-    ideal = np.array([100e-12, 200e-12])[order]
-    column = np.array([85e-12, 204e-12])[order]
-    figures = model_bench.mac_errors(ideal, column)
-    assert figures["worst_pct"] == pytest.approx(15, rel=1e-9)
-    assert figures["rms_pct"] == pytest.approx(np.sqrt((0.15 ** 2 + 0.02 ** 2) / 2) * 100, rel=1e-9)
-
-
-def test_mac_fails_without_an_ideal_current():
-    with pytest.raises(MeasureError):
-        model_bench.mac_errors([0.0, 1e-12], [1e-12, 1e-12])
-
-
-def test_mac_fails_on_unequal_lengths():
-    with pytest.raises(MeasureError):
-        model_bench.mac_errors([1e-12, 2e-12], [1e-12])
-
-
-def test_code_vectors_are_fixed():
-    codes = model_bench.code_vectors()
-    assert codes.shape == (model_bench.VECTORS, model_bench.ROWS)
-    assert codes.min() >= 0 and codes.max() <= 31
-    assert np.array_equal(codes, model_bench.code_vectors())
-
-
 # RESULT FILES
 
 def tap_vectors(shift=0.0):
@@ -177,61 +142,6 @@ def test_output_fails_on_a_truncated_file(tmp_path):
     taps, vectors = output_vectors(list(range(32)))
     with pytest.raises(RawError):
         model_bench.read_output(write_raw(tmp_path / "output.raw", vectors, truncate=16), taps)
-
-
-def column_vectors(codes, unit, expected):
-    """Column currents of an exactly linear column, unit vector first, and the rows' levels."""
-    applied = np.vstack([np.ones((1, codes.shape[1]), dtype=int), codes])
-    vectors = {"column": applied.sum(axis=1) * unit}
-    for row in range(codes.shape[1]):
-        vectors[f"level{row + 1}"] = np.array([expected[k] for k in applied[:, row]])
-    return vectors
-
-
-def test_column_known_answer(tmp_path):
-    codes = np.array([[3, 0, 31, 7], [1, 1, 2, 0]])
-    expected = [0.0] + [law(k, VREF) for k in range(1, 32)]
-    path = write_raw(tmp_path / "column.raw", column_vectors(codes, 2e-12, expected))
-    unit, column = model_bench.read_column(path, codes, expected)
-    assert unit == pytest.approx(2e-12, rel=1e-12)
-    assert column == pytest.approx([82e-12, 8e-12], rel=1e-12)
-
-
-def test_column_fails_on_a_wrong_level(tmp_path):
-    codes = np.array([[3, 0, 31, 7], [1, 1, 2, 0]])
-    expected = [0.0] + [law(k, VREF) for k in range(1, 32)]
-    vectors = column_vectors(codes, 2e-12, expected)
-    vectors["level3"][2] += 1e-3
-    with pytest.raises(MeasureError, match="row 3"):
-        model_bench.read_column(write_raw(tmp_path / "column.raw", vectors), codes, expected)
-
-
-def test_column_fails_on_a_missing_vector(tmp_path):
-    codes = np.array([[3, 0, 31, 7], [1, 1, 2, 0]])
-    expected = [0.0] + [law(k, VREF) for k in range(1, 32)]
-    path = write_raw(tmp_path / "column.raw", column_vectors(codes[:1], 2e-12, expected))
-    with pytest.raises(MeasureError):
-        model_bench.read_column(path, codes, expected)
-
-
-def test_column_fails_on_a_truncated_file(tmp_path):
-    codes = np.array([[3, 0, 31, 7], [1, 1, 2, 0]])
-    expected = [0.0] + [law(k, VREF) for k in range(1, 32)]
-    path = write_raw(tmp_path / "column.raw", column_vectors(codes, 2e-12, expected), truncate=8)
-    with pytest.raises(RawError):
-        model_bench.read_column(path, codes, expected)
-
-
-def test_csv_holds_every_vector(tmp_path):
-    codes = np.array([[3, 0], [1, 2], [5, 5]])
-    path = tmp_path / "mac.csv"
-    model_bench.write_csv(path, codes, [3e-12, 3e-12, 10e-12], [3.1e-12, 2.9e-12, 10.5e-12],
-                          [3e-12], [3.2e-12])
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    assert [row["code_sum"] for row in rows] == ["3", "3", "10"]
-    assert float(rows[2]["column_a"]) == pytest.approx(10.5e-12)
-    assert rows[0]["circuit_a"] != "" and rows[1]["circuit_a"] == ""
 
 
 # DECKS AND RUNS
