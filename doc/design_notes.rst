@@ -650,3 +650,69 @@ track bench's points converged only through ngspice's fallback to a transient op
 long as the separate points in a scratch copy of the deck. The track wake bench was cut from about 260 s to 110 s by waking two codes, and the
 law bench's transient was halved by its step limit. The test-mode bench at 562 s is the longest single run and sets the
 tail of CI.
+
+MAC column in both modes
+------------------------
+
+The model bench runs the 16-row MAC column in the normal mode and in track mode from its own module,
+scripts/mac_column.py, which the bench calls with the model card and its taps. Each row is a model driving one
+access transistor on a bit line held at VDD/2, and the column goes through the same 200 fixed-seed code vectors in
+both modes at every corner. In track mode the model is given the track-mode taps as its v0 to v31. They are read
+from one operating point of the whole circuit with TRACK high at code 1, where READY must be high and WL must sit
+on tap 1. The ideal current of a vector is the sum of its codes times the unit current I(1) of the same column at
+the same corner. Each mode writes its vectors to its own file (mac.csv and mac_track.csv, with the same columns).
+
+The whole circuit runs the first 10 vectors at tt in both modes. One macro with one access transistor is solved
+at every code that those vectors use (31 codes, all but 29), and each vector's column current is the sum of its
+rows' currents. This gives the 16-row column exactly, because the rows share only ideal sources and no mismatch is
+drawn. The normal-mode figures of the four decks of four macros were unchanged to the printed digits (3.7574 %
+worst and 3.5274 % rms over the first 10 vectors).
+
+Single ``signoff sim signoff/denlog.toml model --corner CORNER --samples 0 -j 1`` runs at 5fcd559 on branch mac
+(schematic track block, extracted core) gave the figures below. The column figures are the model's, with taps
+measured on the circuit, except the whole-circuit line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - worst column error (%)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - normal mode, model, 200 vectors
+     - 3.96
+     - 51.47
+     - 28.81
+   * - track mode, model, 200 vectors (mac_track)
+     - 0.58
+     - 1.65
+     - 0.20
+   * - track mode, model, first 10 vectors
+     - 0.554
+     -
+     -
+   * - track mode, whole circuit, first 10 vectors
+     - 0.554
+     -
+     -
+
+The rms errors in track mode are 0.43, 1.19 and 0.06 %. At tt the whole circuit and the model differ by 2e-6
+points over the first 10 vectors in track mode and by 0.036 points in the normal mode. The track-mode agreement
+is close by construction, since the model's static output is its tap and the taps come from the same circuit, so
+it shows only that WL sits on the tap set of code 1 at every code. At ss_cold the track-mode operating point
+converged only through ngspice's transient operating point, as on the track bench.
+
+The model bench took 114.1 s at tt against 112.3 s before, measured by the bench itself. The normal-mode
+whole-circuit column fell from 81 s to 6 s, and the track-mode one takes 70 s, about 2.3 s for each of its 31
+operating points in gmin stepping. At ss_cold and ff_hot the track mode adds 5 to 8 s.
+
+Whole macros in track mode too slow in decks of four
+----------------------------------------------------
+
+A scratch deck of four whole macros with TRACK high, stepped through the first 10 vectors as the normal-mode
+column was, failed dynamic gmin stepping at every operating point and spent more than 14 minutes of CPU on its
+first nine points, so it was stopped. Nodesets on every node of each macro, taken from one macro's solution at code
+1, did not help in the deck of four. One macro alone converges in about 2.4 s a point with the track bench's
+settings. The column is therefore taken from one macro at each code, as described above. Nodesets on the loop and
+ladder nodes brought one macro to about 1.3 s a point in a scratch deck, but one point in eight still fell back to
+gmin stepping, and they were not kept because the plain deck is within the bench's time.
