@@ -389,7 +389,7 @@ run repeats the circuit's operating point, which costs about 2.1 s at tt against
 sweep itself, so the bench took 101 s of CPU at tt against 62 s for the old eight cases at 20 points a decade
 to 10 GHz.
 
-The word line follows the supply while the loop integrators' channel plates sit on VDD. |WL/VDD| at code 31
+The word line follows the supply while the loop integrators' channel plates sit on VDD. ``|WL/VDD|`` at code 31
 read 0.108 at 100 kHz, 0.732 at 1 MHz and 1.174 at 10 MHz at tt, with a worst of 1.227 over 10 Hz to 10 MHz
 (1.323 at ss_cold and 1.222 at ff_hot), from single ``signoff sim signoff/denlog.toml loop`` runs on the schematic track block with the extracted core. The row track_supply holds the worst to 0.03, so that 10 mV of ripple moves the word line by
 0.3 mV and a cell's current by about 1 % at n kT/q of 37 mV. It stays pending until the integrators are referred
@@ -701,7 +701,7 @@ tail of CI.
 Supply rejection of the ladder-end buffers
 ------------------------------------------
 
-The landed block reads a worst |WL/VDD| of 0.418 at tt, 0.526 at ss_cold and 0.370 at ff_hot, each at 10 MHz
+The landed block reads a worst ``|WL/VDD|`` of 0.418 at tt, 0.526 at ss_cold and 0.370 at ff_hot, each at 10 MHz
 (single ``signoff sim signoff/denlog.toml loop`` runs on the schematic track block with the extracted core). At
 code 31 the word line is within 1 % of TOP, so the figure is buffer B and loop B. We looked for the paths in
 scratch copies of the loop bench's deck, run by ngspice outside signoff with the same corner headers. They take
@@ -727,11 +727,32 @@ referred to VSS, and the class-AB nfet xbcn passes the capacitor's current on to
 capacitor grew to 5.5 x 5.5 um and the nulling resistor fell to 20 um (about 19 kOhm), which was the best of 12
 sizes tried at tt for margin and crossover. In the scratch decks:
 
+MAC column in both modes
+------------------------
+
+The model bench runs the 16-row MAC column in the normal mode and in track mode from its own module,
+scripts/mac_column.py, which the bench calls with the model card and its taps. Each row is a model driving one
+access transistor on a bit line held at VDD/2, and the column goes through the same 200 fixed-seed code vectors in
+both modes at every corner. In track mode the model is given the track-mode taps as its v0 to v31. They are read
+from one operating point of the whole circuit with TRACK high at code 1, where READY must be high and WL must sit
+on tap 1. The ideal current of a vector is the sum of its codes times the unit current I(1) of the same column at
+the same corner. Each mode writes its vectors to its own file (mac.csv and mac_track.csv, with the same columns).
+
+The whole circuit runs the first 10 vectors at tt in both modes. One macro with one access transistor is solved
+at every code that those vectors use (31 codes, all but 29), and each vector's column current is the sum of its
+rows' currents. This gives the 16-row column exactly, because the rows share only ideal sources and no mismatch is
+drawn. The normal-mode figures of the four decks of four macros were unchanged to the printed digits (3.7574 %
+worst and 3.5274 % rms over the first 10 vectors).
+
+Single ``signoff sim signoff/denlog.toml model --corner CORNER --samples 0 -j 1`` runs at 5fcd559 on branch mac
+(schematic track block, extracted core) gave the figures below. The column figures are the model's, with taps
+measured on the circuit, except the whole-circuit line.
+
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - worst |WL/VDD|, landed
+     - worst ``|WL/VDD|``, landed
      - Miller on XBN
      - Miller on XBN, VMID filtered
      - buffer B margin and crossover, Miller on XBN
@@ -798,3 +819,45 @@ exp(-ΔVth/(n·UT)) of the ratio current, where ΔVth is the gap between the two
 picoamperes at ss_cold. An lvt xacp or an lvt pull-up would leak in power-down (see the note on leaky lvt pfets).
 A resting current that holds at every corner needs the lvt pull-up behind a regular-Vt switch, as above. It has
 not been built or run, so track_testmode and the ss_cold settle rows are as in CI run J.
+
+   * - worst column error (%)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - normal mode, model, 200 vectors
+     - 3.96
+     - 51.47
+     - 28.81
+   * - track mode, model, 200 vectors (mac_track)
+     - 0.58
+     - 1.65
+     - 0.20
+   * - track mode, model, first 10 vectors
+     - 0.554
+     -
+     -
+   * - track mode, whole circuit, first 10 vectors
+     - 0.554
+     -
+     -
+
+The rms errors in track mode are 0.43, 1.19 and 0.06 %. At tt the whole circuit and the model differ by 2e-6
+points over the first 10 vectors in track mode and by 0.036 points in the normal mode. The track-mode agreement
+is close by construction, since the model's static output is its tap and the taps come from the same circuit, so
+it shows only that WL sits on the tap set of code 1 at every code. At ss_cold the track-mode operating point
+converged only through ngspice's transient operating point, as on the track bench.
+
+The model bench took 114.1 s at tt against 112.3 s before, measured by the bench itself. The normal-mode
+whole-circuit column fell from 81 s to 6 s, and the track-mode one takes 70 s, about 2.3 s for each of its 31
+operating points in gmin stepping. At ss_cold and ff_hot the track mode adds 5 to 8 s.
+
+Whole macros in track mode too slow in decks of four
+----------------------------------------------------
+
+A scratch deck of four whole macros with TRACK high, stepped through the first 10 vectors as the normal-mode
+column was, failed dynamic gmin stepping at every operating point and spent more than 14 minutes of CPU on its
+first nine points, so it was stopped. Nodesets on every node of each macro, taken from one macro's solution at code
+1, did not help in the deck of four. One macro alone converges in about 2.4 s a point with the track bench's
+settings. The column is therefore taken from one macro at each code, as described above. Nodesets on the loop and
+ladder nodes brought one macro to about 1.3 s a point in a scratch deck, but one point in eight still fell back to
+gmin stepping, and they were not kept because the plain deck is within the bench's time.

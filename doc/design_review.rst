@@ -363,5 +363,5 @@ block and decode, extracted core), unless the row names another run.
      - The loop integrators' channel plates sat on VDD, so the word line followed the supply.
      - supply rejection, start-up row missed
      - Both integrators are MIM capacitors to VSS.
-     - track_startup met. track_supply pending: |WL/VDD| at code 31 reads 0.42 at worst up to 10 MHz at tt
+     - track_startup met. track_supply pending: ``|WL/VDD|`` at code 31 reads 0.42 at worst up to 10 MHz at tt
        against 1.23 before.
