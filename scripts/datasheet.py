@@ -34,6 +34,11 @@ MODEL_RECORDED = [
     ("model.mac_circuit_worst_pct", "MAC column error, worst of the first 10 vectors, circuit", "%"),
     ("model.mac_model10_rms_pct", "MAC column error, rms of the first 10 vectors, model", "%"),
     ("model.mac_circuit_rms_pct", "MAC column error, rms of the first 10 vectors, circuit", "%"),
+    ("model.mac_track_worst_pct", "MAC column error in track mode, worst vector, model", "%"),
+    ("model.mac_track_rms_pct", "MAC column error in track mode, rms over the vectors, model", "%"),
+    ("model.mac_track_circuit_worst_pct", "MAC column error in track mode, worst of the first 10 vectors, circuit",
+     "%"),
+    ("model.mac_track_circuit_rms_pct", "MAC column error in track mode, rms of the first 10 vectors, circuit", "%"),
     ("model.r_out_kohm", "model output resistance", "kOhm"),
     ("model.c_out_ff", "model output capacitance", "fF"),
 ]
@@ -289,9 +294,9 @@ def generate(folders, rst_path, figure_folder, config_path, model=True, names=()
             sources = model_sources(runs)
             used = {runs.holding("model", corner) for corner in sources}
             mac_plot(sources, os.path.join(scratch, "mac.png"), used, "model")
-            captions["mac.png"] = ("The 16-row MAC column against its ideal current. Top, column current against "
-                                   "the ideal one. Bottom, the difference in percent of the ideal current for each "
-                                   f"random code vector, at {words(sources)}. From the model bench, "
+            captions["mac.png"] = ("Error of the 16-row MAC column against the ideal dot product, in percent of "
+                                   "the ideal current, for each random code vector, in the normal mode (top) and "
+                                   f"in track mode (bottom), at {words(sources)}. From the model bench, "
                                    f"{'; '.join(sorted(run.stamp for run in used))}. Dots are the model, and "
                                    "crosses, where the bench ran them, the whole circuit with the extracted core.")
 

@@ -8,21 +8,25 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet_plots import finish, new_figure  # noqa: E402
 from sheet_runs import CORNERS, TYPICAL, DatasheetError  # noqa: E402
 
-MAC_FILE = "mac.csv"
+MAC_FILES = {"normal": "mac.csv", "track": "mac_track.csv"}
 MAC_COLUMNS = ["vector", "ideal_a", "column_a"]
 MAC_CIRCUIT_COLUMNS = ["circuit_ideal_a", "circuit_a"]
 
 
 def model_sources(runs):
-    """The MAC CSV of the model bench at each corner that has one, which tt must."""
+    """The MAC CSVs of the model bench, by corner and then by mode, at each corner that has the bench, which tt
+    must."""
     found = {}
     for corner in CORNERS:
         if not any(run.holds("model", corner) for run in runs.runs):
             continue
-        path = runs.holding("model", corner).path("model", corner, MAC_FILE)
-        if not os.path.exists(path):
-            raise DatasheetError(f"{path}: the model bench wrote no {MAC_FILE}")
-        found[corner] = path
+        run = runs.holding("model", corner)
+        found[corner] = {}
+        for mode, name in MAC_FILES.items():
+            path = run.path("model", corner, name)
+            if not os.path.exists(path):
+                raise DatasheetError(f"{path}: the model bench wrote no {name}")
+            found[corner][mode] = path
     if TYPICAL not in found:
         raise DatasheetError(f"no model bench at {TYPICAL}")
     return found
@@ -70,26 +74,25 @@ def mac_error_pct(ideal, column):
 
 
 def mac_plot(sources, path, stamp_runs, source):
-    """SOURCES maps a corner to its MAC CSV."""
-    figure, (top, bottom) = new_figure(2)
-    for corner, csv_path in sources.items():
-        vectors, ideal, column, circuit_ideal, circuit = read_mac(csv_path)
-        nonzero, error = mac_error_pct(ideal, column)
-        top.loglog(ideal[nonzero], column[nonzero], ".", markersize=3, label=f"model, {corner}")
-        bottom.plot(vectors[nonzero], error, ".", markersize=3, label=f"model, {corner}")
-        measured = np.isfinite(circuit_ideal) & np.isfinite(circuit)
-        if np.any(measured):
-            kept, circuit_error = mac_error_pct(circuit_ideal[measured], circuit[measured])
-            top.loglog(circuit_ideal[measured][kept], circuit[measured][kept], "x", markersize=5,
-                       label=f"circuit, {corner}")
-            bottom.plot(vectors[measured][kept], circuit_error, "x", markersize=5, label=f"circuit, {corner}")
-    limits = top.get_xlim()
-    top.loglog(limits, limits, "-", color="0.5", linewidth=0.6)
-    top.set_xlabel("ideal column current (A)")
-    top.set_ylabel("column current (A)")
-    bottom.set_xlabel("vector")
-    bottom.set_ylabel("column error (%)")
-    for axis in (top, bottom):
+    """SOURCES maps a corner to its MAC CSV of each mode. One panel a mode, with the column error of every
+    vector, dots for the model and crosses for the whole circuit where the bench ran it."""
+    modes = [mode for mode in MAC_FILES if any(mode in files for files in sources.values())]
+    figure, axes = new_figure(len(modes))
+    for axis, mode in zip(axes, modes):
+        for corner, files in sources.items():
+            if mode not in files:
+                raise DatasheetError(f"no {mode}-mode MAC column at {corner}")
+            vectors, ideal, column, circuit_ideal, circuit = read_mac(files[mode])
+            nonzero, error = mac_error_pct(ideal, column)
+            line, = axis.plot(vectors[nonzero], error, ".", markersize=3, label=f"model, {corner}")
+            measured = np.isfinite(circuit_ideal) & np.isfinite(circuit)
+            if np.any(measured):
+                kept, circuit_error = mac_error_pct(circuit_ideal[measured], circuit[measured])
+                axis.plot(vectors[measured][kept], circuit_error, "x", markersize=6, color=line.get_color(),
+                          label=f"circuit, {corner}")
+        axis.axhline(0, color="0.5", linewidth=0.6)
+        axis.set_ylabel(f"{mode} mode,\ncolumn error (%)")
         axis.grid(alpha=0.3)
-        axis.legend(fontsize=7)
+        axis.legend(fontsize=6, ncol=2)
+    axes[-1].set_xlabel("vector")
     finish(figure, path, stamp_runs, source)

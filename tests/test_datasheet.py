@@ -255,7 +255,8 @@ def test_mac_plot_is_small(tmp_path):
         stamp = "run tests/cases/datasheet"
 
     path = tmp_path / "mac.png"
-    sheet_mac.mac_plot({"tt": os.path.join(CASES, "mac.csv")}, path, {Stamp()}, "model")
+    sheet_mac.mac_plot({"tt": {"normal": os.path.join(CASES, "mac.csv"), "track": os.path.join(CASES, "mac.csv")}},
+                       path, {Stamp()}, "model")
     assert 0 < os.path.getsize(path) < sheet_plots.LARGEST_PNG
 
 
@@ -271,6 +272,9 @@ def test_missing_mac_file_fails(tmp_path):
     (folder / "spec" / "model" / "tt").mkdir(parents=True)
     runs = sheet_runs.Runs([sheet_runs.Run(folder, sheet_runs.load_config(CONFIG))])
     with pytest.raises(DatasheetError, match="mac.csv"):
+        sheet_mac.model_sources(runs)
+    (folder / "spec" / "model" / "tt" / "mac.csv").write_text("vector,ideal_a,column_a\n0,1e-9,1e-9\n")
+    with pytest.raises(DatasheetError, match="mac_track.csv"):
         sheet_mac.model_sources(runs)
 
 
