@@ -605,6 +605,9 @@ Each transient bench was run at tt with ``option reltol`` set to 1e-4 and to 1e-
 ``signoff sim`` runs on main at ecf56c5, schematic track block, extracted core) and compared with CI run J at the
 configuration's 1e-5.
 
+- The testmode bench simulates 52 us and took 101,670 time points at 1e-5, one every 0.5 ns on average against its
+  5 ns step limit, so the truncation error around the 1040 clock edges and the code steps sets its time, and the
+  saved nodes and the step limit do not. At 1e-3 it took 34,153 points.
 - The testmode and track test benches read the test bus at the strobes, long after each step has settled. At 1e-3
   the testmode error moved from 0.1311 to 0.1312 mV at tt, 0.2326 to 0.2327 mV at ss_cold and 0.2112 to 0.2110 mV
   at ff_hot, and the 32 strobe levels at tt agreed to 0.19 uV, in 218 s of CPU against 548 s. The track test error
