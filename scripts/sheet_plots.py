@@ -158,48 +158,54 @@ def steps(plot, vdd, wanted):
             if first is None and (before, after) in wanted]
 
 
-def settle_plot(runs, config, path):
-    worst = max(CORNERS, key=lambda corner: runs.printed("settle", corner, "carry_ns"))
+def settle_plot(runs, config, path, suffix="", window=(2e-9, 15e-9), reach=None):
+    """The steps from 0 to 31 and back at tt, and the carries at tt and at the corner whose carry is slowest,
+    from the settle bench's runs in the folders CORNER + SUFFIX. WINDOW is the time shown before and after each
+    step, and REACH the half height of the carry panels, which by default follows the worst excursion. Returns
+    the slowest corner."""
+    worst = max(CORNERS, key=lambda corner: runs.printed("settle", corner + suffix, "carry_ns"))
     shown = [TYPICAL] if worst == TYPICAL else [TYPICAL, worst]
     figure, axes = new_figure(1 + len(shown))
-    run = runs.holding("settle", TYPICAL)
-    used = {run}
-    _, vdd = supply(config, TYPICAL)
-    plot = run.raw("settle", TYPICAL, "settle")
-    time, wave = vector(plot, "time"), vector(plot, "v(wl)")
-    found = checked("settle at tt", steps, plot, vdd, measure.STEPS)
-    for before, after, start, end in found:
-        inside = (time >= start - 2e-9) & (time <= start + 15e-9)
-        axes[0].plot((time[inside] - start) * 1e9, wave[inside] * 1e3, linewidth=0.8, label=f"{before} to {after}")
-    axes[0].set_ylabel("WL at tt (mV)")
-    axes[0].legend(fontsize=7)
-
-    for axis, corner in zip(axes[1:], shown):
-        run = runs.holding("settle", corner)
+    lead, follow = window
+    used = set()
+    for index, corner in enumerate([TYPICAL] + shown):
+        folder = corner + suffix
+        run = runs.holding("settle", folder)
         used.add(run)
         _, vdd = supply(config, corner)
-        plot = run.raw("settle", corner, "settle")
+        plot = run.raw("settle", folder, "settle")
         time, wave = vector(plot, "time"), vector(plot, "v(wl)")
-        found = checked(f"settle at {corner}", steps, plot, vdd, measure.CARRIES)
+        axis = axes[index]
+        if index == 0:
+            for before, after, start, end in checked(f"settle at {folder}", steps, plot, vdd, measure.STEPS):
+                inside = (time >= start - lead) & (time <= start + follow)
+                axis.plot((time[inside] - start) * 1e9, wave[inside] * 1e3, linewidth=0.8,
+                          label=f"{before} to {after}")
+            axis.set_ylabel("WL at tt (mV)")
+            axis.legend(fontsize=7)
+            continue
+
+        found = checked(f"settle at {folder}", steps, plot, vdd, measure.CARRIES)
         if len(found) != len(measure.CARRIES):
-            raise DatasheetError(f"settle at {corner}: {len(found)} carry steps, expected {len(measure.CARRIES)}")
+            raise DatasheetError(f"settle at {folder}: {len(found)} carry steps, expected {len(measure.CARRIES)}")
         # scaled to the worst excursion, so the steps from and to code 0 run off the plot
-        reach = 30e-3
+        height = 30e-3 if reach is None else reach
         for before, after, start, end in found:
-            initial = checked(f"settle at {corner}", measure.final_value, time, wave, start - measure.GUARD)
-            final = checked(f"settle at {corner}", measure.final_value, time, wave, end - measure.GUARD)
-            reach = max(reach, measure.excursion(time, wave, start - measure.GUARD, end - measure.GUARD, initial,
-                                                 final))
-            inside = (time >= start - 2e-9) & (time <= start + 15e-9)
+            initial = checked(f"settle at {folder}", measure.final_value, time, wave, start - measure.GUARD)
+            final = checked(f"settle at {folder}", measure.final_value, time, wave, end - measure.GUARD)
+            if reach is None:
+                height = max(height, measure.excursion(time, wave, start - measure.GUARD, end - measure.GUARD,
+                                                       initial, final))
+            inside = (time >= start - lead) & (time <= start + follow)
             axis.plot((time[inside] - start) * 1e9, (wave[inside] - final) * 1e3, linewidth=0.7,
                       label=f"{before} to {after}")
         band(axis, measure.BAND * 1e3)
-        axis.set_ylim(-1.1e3 * reach, 1.1e3 * reach)
+        axis.set_ylim(-1.1e3 * height, 1.1e3 * height)
         axis.set_ylabel(f"carries at {corner},\nWL minus final (mV)")
         axis.legend(fontsize=6, ncol=4)
     for axis in axes:
         axis.grid(alpha=0.3)
-        axis.set_xlim(-2, 15)
+        axis.set_xlim(-lead * 1e9, follow * 1e9)
     axes[-1].set_xlabel("time from the code change (ns)")
     finish(figure, path, used, one_source(used))
     return worst

@@ -8,7 +8,7 @@ import measure  # noqa: E402
 import measure_loop  # noqa: E402
 from measure import CODES  # noqa: E402
 from ngraw import vector  # noqa: E402
-from sheet_plots import band, finish, new_figure, one_source, steps  # noqa: E402
+from sheet_plots import finish, new_figure, one_source, settle_plot  # noqa: E402
 from sheet_runs import CORNERS, TYPICAL, DatasheetError, checked, supply  # noqa: E402
 
 TRACK_SUFFIX = "_track_1"  # folder of a bench run with --at track=1
@@ -17,6 +17,7 @@ LOOP_CODE = 31
 LOOP_TEST = 0
 LOOP_LABELS = {"t1": "slow loop A (T1)", "top": "slow loop B (TOP)", "buffera": "buffer A", "bufferb": "buffer B"}
 WAKE_CODE = 31
+TRACK_REACH = 22e-3       # half height of the track-mode carry panels, V
 
 
 # PROPORTIONALITY
@@ -74,54 +75,9 @@ def proportion_plot(runs, config, path):
 
 # SETTLING AND WAKE
 
-def track_corner(corner):
-    return corner + TRACK_SUFFIX
-
-
 def track_settle_plot(runs, config, path):
-    """The steps from 0 to 31 and back at tt with TRACK high, and the carries at the corner whose track-mode
-    carry is slowest. Returns that corner."""
-    worst = max(CORNERS, key=lambda corner: runs.printed("settle", track_corner(corner), "carry_ns"))
-    shown = [TYPICAL] if worst == TYPICAL else [TYPICAL, worst]
-    figure, axes = new_figure(1 + len(shown))
-    folder = track_corner(TYPICAL)
-    run = runs.holding("settle", folder)
-    used = {run}
-    _, vdd = supply(config, TYPICAL)
-    plot = run.raw("settle", folder, "settle")
-    time, wave = vector(plot, "time"), vector(plot, "v(wl)")
-    for before, after, start, end in checked("settle at tt, track mode", steps, plot, vdd, measure.STEPS):
-        inside = (time >= start - 5e-9) & (time <= start + 100e-9)
-        axes[0].plot((time[inside] - start) * 1e9, wave[inside] * 1e3, linewidth=0.8, label=f"{before} to {after}")
-    axes[0].set_ylabel("WL at tt (mV)")
-    axes[0].legend(fontsize=7)
-
-    for axis, corner in zip(axes[1:], shown):
-        folder = track_corner(corner)
-        run = runs.holding("settle", folder)
-        used.add(run)
-        _, vdd = supply(config, corner)
-        plot = run.raw("settle", folder, "settle")
-        time, wave = vector(plot, "time"), vector(plot, "v(wl)")
-        found = checked(f"settle at {corner}, track mode", steps, plot, vdd, measure.CARRIES)
-        if len(found) != len(measure.CARRIES):
-            raise DatasheetError(f"settle at {corner}, track mode: {len(found)} carry steps, expected "
-                                 f"{len(measure.CARRIES)}")
-        for before, after, start, end in found:
-            final = checked(f"settle at {corner}", measure.final_value, time, wave, end - measure.GUARD)
-            inside = (time >= start - 5e-9) & (time <= start + 100e-9)
-            axis.plot((time[inside] - start) * 1e9, (wave[inside] - final) * 1e3, linewidth=0.7,
-                      label=f"{before} to {after}")
-        band(axis, measure.BAND * 1e3)
-        axis.set_ylim(-25, 25)
-        axis.set_ylabel(f"carries at {corner},\nWL minus final (mV)")
-        axis.legend(fontsize=6, ncol=4)
-    for axis in axes:
-        axis.grid(alpha=0.3)
-        axis.set_xlim(-5, 100)
-    axes[-1].set_xlabel("time from the code change (ns)")
-    finish(figure, path, used, one_source(used))
-    return worst
+    """The settle plot of the runs with TRACK high, over a window that holds the slow loops' tail."""
+    return settle_plot(runs, config, path, suffix=TRACK_SUFFIX, window=(5e-9, 100e-9), reach=TRACK_REACH)
 
 
 def wake_window(plot, vdd, code):
