@@ -186,23 +186,27 @@ xapoff XAP RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218
 * Class-AB control between the two output gates, carrying the second stage's branch current. AVP sets
 * the pull-up's resting current, AVN the pull-down's least current while the pull-up sources hard.
 xacn XAP AVN XA VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xacp XA AVP XAP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* The p side is lvt, so that its loop fits under 1.62 V at ss_cold. The nfet switch opens the path from XAP
+* at VDD to XA at VSS while TRACK is low, because an lvt pfet at zero gate voltage leaks there.
+xacp ACX AVP XAP VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xacs ACX RUN XA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xavni AVN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a quarter of xacn at a quarter of its current
 xavn2 AVN AVN AVN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xavn1 AVN1 AVN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xavnoff AVN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xavpi AVP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xavp2 AVP AVP AVP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Half the pull-up. Two regular pfet diodes leave the stack's source under 0.1 V, so the pull-up rests at
-* about 16 nA at tt and nearly off at ss_cold.
-xavp1 AVP1 AVP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Twice the pull-up and about half of xacp, so that the pull-up rests at 166 nA at tt, 37 nA at ss_cold and
+* 1.06 uA at ff_hot.
+xavp2 AVP AVP AVP1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xavp1 AVP1 AVP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xavpoff AVP RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sinks the ladder's 6.6 to 14.7 uA; L0.35 for the off state
 xoa T1 XA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Pull-up for kicks that pull T1 down. Regular Vt and L0.35, so that it leaks picoamperes into T1 with
-* TRACK low; an lvt pfet leaks about 0.4 uA/um at ff_hot.
-xoap T1 XAP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Pull-up for kicks that pull T1 down. It is lvt so that it conducts at ss_cold, and it sits behind a
+* regular-Vt switch that opens with TRACK low, because an lvt pfet leaks about 0.4 uA/um at ff_hot.
+xoas AS RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoap T1 XAP AS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Miller capacitor with a nulling resistor whose zero sits near the output pole, about 12 MHz
 xcca XA ZA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xrca ZA T1 VSS sky130_fd_pr__res_high_po_0p35 l=300
