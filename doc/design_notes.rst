@@ -798,3 +798,110 @@ exp(-ΔVth/(n·UT)) of the ratio current, where ΔVth is the gap between the two
 picoamperes at ss_cold. An lvt xacp or an lvt pull-up would leak in power-down (see the note on leaky lvt pfets).
 A resting current that holds at every corner needs the lvt pull-up behind a regular-Vt switch, as above. It has
 not been built or run, so track_testmode and the ss_cold settle rows are as in CI run J.
+
+Class-AB outputs at ss_cold and the supply path
+-----------------------------------------------
+
+We built the repair that the two notes above call for and ran it through signoff. Figures named c1 and c2 come
+from single ``signoff sim signoff/denlog.toml BENCH --corner C --samples 0`` runs, with ``--at track=1`` where a
+row asks for it. They ran on the schematic track block and decode with the extracted core. Operating points and
+the buffers' resting currents come from scratch copies of the loop bench's deck at code 31, and the variants
+below also ran only in scratch copies of the loop, settle, test-mode and start-up decks.
+
+The full repair (c1) changed three things. Both class-AB loops got an lvt p side (control pfet and bias
+diodes), with a regular nfet switch in series with the control pfet to open its path from VDD to VSS while
+TRACK is low. Both pull-ups became lvt behind a regular-Vt pfet switch (buffer B's at W 4 behind W 8). Buffer
+B's Miller network moved to the pull-down's gate XBN (6.5 x 6.5 um, 20 um nulling resistor), and VMID got 5 pF
+of MIM to VSS. At ss_cold buffer B's gates then sit at 0.99 V and 0.51 V, so the class-AB pair is out of
+triode. At code 31 buffer A's pull-up rests at 166 nA at tt, 37 nA at ss_cold and 1.06 uA at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - track_supply, CI run J
+     - 0.418
+     - 0.526
+     - 0.370
+   * - track_supply, c1
+     - 0.0261
+     - 0.0208
+     - 0.0258
+   * - track_buffer_margin, c1 (deg)
+     - 70.4
+     - 79.6
+     - 68.1
+   * - track_testmode, c1 (mV)
+     - 1.06
+     - 3.24
+     - 0.08
+   * - track_settle_rise, c1 (ns)
+     - 72.5
+     - 69.5
+     - 31.5
+   * - track_settle_carry, c1 (ns)
+     - 41.2
+     - 61.6
+     - 28.4
+
+c1 was not kept, for two reasons:
+
+- With the Miller network on XBN alone, the pull-up's gate has no compensation of its own. Buffer B's loop gain
+  flattens at 0.6 to 0.8 from 7 to 20 MHz, and in the large-signal step from code 0 to 31 TOP rings at about 22
+  MHz. track_settle_rise went from met at tt to 72.5 ns. A second Miller capacitor on the pull-up's gate (2.5 x
+  2.5 um) settled the ss_cold step in 52 ns but brought the supply figure back to 0.21 at tt. A capacitor from
+  XB to the pull-up's source made the step take 369 ns. An RC from XB to that source gave 80 ns at ss_cold.
+  Nulling resistors of 20 to 150 um and capacitors of 4 to 8 um traded the supply figure (0.019 to 0.036 at
+  tt) against margin, and none settled the ss_cold rise under 69 ns. With the Miller network back on XB, a
+  cancelling capacitor from VDD to the mirror input BBN1 read 0.093 at tt.
+- The 5 pF on VMID failed track_startup at tt. PRESET ends before the 10 us supply ramp does, so the two
+  diodes must carry the rest of the ramp into 5 pF. VMID was 89 mV low at the end of the ramp and recovered
+  with a time constant of about 6 us, so the word line still drifted by more than 0.05 mV in the last 500 ns.
+  At ss_cold the diodes carry 13 nA against 93 nA at tt, so a capacitor that settles there (about 0.2 pF)
+  would filter nothing. Without the capacitor the supply figure is 0.077 at tt and 0.079 at ff_hot, so
+  track_supply needs a VDD/2 reference that follows a supply ramp and still holds still above about 0.1 MHz.
+
+The block keeps only buffer A's part (c2). That part is the lvt p side with its nfet switch (xacp, xacs,
+xavp1, xavp2) and the lvt pull-up xoap behind the W 2 switch xoas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (c2)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - track_testmode (mV)
+     - 1.03
+     - 3.39
+     - 0.080
+   * - track_settle_rise, fall (ns)
+     - 39.3, 2.57
+     - 66.0, 4.15
+     - 21.0, 1.92
+   * - track_settle_carry, skew (ns)
+     - 44.0, 35.1
+     - 65.9, 45.8
+     - 34.6, 30.3
+   * - track_supply
+     - 0.421
+     - 0.534
+     - 0.371
+   * - track_margin, track_buffer_margin (deg)
+     - 55.0, 68.4
+     - 53.5, 76.5
+     - 54.7, 65.7
+
+With c2, track_active reads 21.25 uA at tt. Power-down reads 2.78 nA at tt with TRACK high, and 7.06 nA
+(TRACK high) and 6.84 nA (TRACK low) at ff_hot. The law bench at ff_hot with TRACK low reads 0.202 mV, and
+settle_rise and settle_fall with TRACK low read 2.57 ns at tt. track_startup holds at tt, and track_hold reads
+0.116 mV at tt (track_wake 6982 ns). track_prop reads 0.75 % at tt, 2.24 % at ss_cold and 0.46 % at ff_hot.
+
+At ss_cold the test-mode error is now set by loop A rather than by the buffer. The bus draw on the step to code
+1 pulls T1 down by 170 mV for about 50 ns. Replica A's gate follows T1, so loop A winds up. T1 then overshoots
+by 26 mV, falls to 6 mV under its level and is still 3 mV low at the strobe 1.6 us later. A pull-up of W 2
+behind a W 8 switch changed the figure by 0.3 mV. The ss_cold carry row (65.9 ns, T1 dipping by 22 mV) also
+waits on the same recovery.
