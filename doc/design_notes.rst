@@ -650,3 +650,75 @@ track bench's points converged only through ngspice's fallback to a transient op
 long as the separate points in a scratch copy of the deck. The track wake bench was cut from about 260 s to 110 s by waking two codes, and the
 law bench's transient was halved by its step limit. The test-mode bench at 562 s is the longest single run and sets the
 tail of CI.
+
+Model in both modes
+-------------------
+
+The model now has the EN, PD and TRACK pins, in the order code0 to code4, en, pd, track, wl, vss. Each code
+pin reaches the tap tables through a node whose midpoint lags the pin by that bit's decode delay, and each
+code's weight is the product of its five bit levels, as the tree selects it. The normal and track-mode taps
+(v0 to v31, t0 to t31) and the output resistance of every code in both modes (r0 to r31, rt0 to rt31) are
+separate tables. One capacitance serves each mode, because it moves by a few percent over the codes. WL is held
+at ground through code 0's resistance while EN is low or PD high, and in track mode until READY. Every delay
+is a node charged through a time constant, since OpenVAF compiles no event function correctly.
+
+- In power-down the ladder floats to VREF (v_asleep), and after PD falls the normal taps come back from there on
+  tau_wake. The bench sets tau_wake so that code 1, the slowest wake, comes within 0.5 mV in the circuit's wake
+  time, so the model's wake is fitted, not predicted.
+- In track mode READY rises t_ready after PD falls or TRACK rises, with both taken from the circuit. The taps'
+  remaining error then decays on the same time constant from ready_error. That single time constant gives a
+  wake within 0.5 mV of 4.90 us against the circuit's 7.24 us at tt, and 6.49 us against 8.12 us at ss_cold, so
+  the model wakes early by 1.6 to 2.3 us. A fit to the circuit's band time left the model's tail moving by
+  0.072 mV over the last 500 ns, which the settling measurement refuses, because the circuit's tail decays
+  faster than its READY delay suggests.
+
+The bench measures everything the card holds at each corner. The normal taps, their source resistance and the
+tree's resistance come from the blocks as before. The track taps come from one operating point of the whole
+circuit with TRACK high, which must have READY high, and their source resistance from the ladder with T1 and
+TOP held by ideal sources. With the track block in place each AC point redid the loops' operating point, 1.2 s
+each and 38 s for the ladder at tt. The decode delays come from a transient of the output-stage deck that
+steps every pin up and down once. The wake comes from a short whole-circuit run at code 1, and READY from a
+whole-circuit run with TRACK high that visits every code for 200 ns and then wakes code 1 from PD. That run
+also gives the circuit's 31 track-mode levels, against which model_track_agreement holds the model's.
+
+model_dynamics compares the rise, fall and worst carry settling times of the model and the circuit on the settle
+bench's own deck with TRACK low, measured with the settle bench's measurement. Track mode is left out of that
+figure and printed as model.track_dynamics_pct. With TRACK high the circuit settles in 39 to 65 ns (tt to
+ss_cold), because a step's charge dips the ladder ends until the buffers recover, and the model holds its
+track taps stiff, so it settles in 2 to 8 ns (93 to 95 %). The track settle rows judge that recovery on the
+circuit itself, and it is being changed in the buffers.
+
+The attempts on model_dynamics were single ``signoff sim signoff/denlog.toml model`` runs on the schematic track
+block with the extracted core.
+
+- Per-code output resistance, no decode delay: 94.0 % at tt. Rise 1.80 ns against 2.57 ns, fall 0.15 ns against
+  2.57 ns and carry 2.95 ns against 7.92 ns, since the model switched the instant a pin crossed VDD/2.
+- Decode delays of 0.58 to 0.74 ns per bit at tt, measured from each pin to its select line: 62.6 % at tt and
+  66.4 % at ss_cold. The rise now agrees within 4 % (2.46 ns against 2.57 ns at tt), but the fall reads 0.96 ns
+  against 2.57 ns and the carry 3.63 ns against 7.92 ns. The model's code 0 has the pull-down and the tree to
+  ground in parallel (0.7 kOhm) from the moment the bits change, while the circuit discharges through the tree
+  first and the pull-down only once the zero detect has asserted HOLD. The carries' glitches come from the
+  bits reaching the tree at different times through the tree levels, which a blend of five delayed bits only
+  partly gives.
+- Next: a HOLD path with its own delay and the pull-down as its own resistance, and the tree-level order of
+  the bits, before the row can leave the pending list.
+
+The planted fault multiplies the output resistance by ten in the output equation. The settled levels do not
+move, so model_agreement stays met (see the fault run below), and only model_dynamics sees it.
+
+Model bench CPU time
+--------------------
+
+The model bench took 133 s at tt before these changes. The new runs cost about 190 s more at tt: the circuit on
+the settle deck takes 72 to 82 s in each mode, the track-mode staircase and wake 34 s, and the normal wake 4 s.
+The settle deck is the bench's own, with its 1 ns step limit, so it was not cut.
+
+Model time step stalled at code 0
+---------------------------------
+
+The first model with both modes stalled the law stimulus at code 0: 35 time points in 100 s of CPU, with
+about 40 Newton iterations a point. The output capacitance was written as a blend of the two modes' values
+times ddt(V(wl)), which OpenVAF turns into an implicit equation. Written as ddt of the charge, the same deck
+took 41 points and 80 iterations over 30 ns, as the old model did. The wake and READY nodes hang on a fixed
+capacitance and switch their conductance for the same reason. These are scratch decks of the model alone with
+the word-line load at tt.

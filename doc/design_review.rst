@@ -208,7 +208,9 @@ patches run in a scratch clone.
      - verification hole
      - A row on the model's settling against the circuit's, with a planted slip in the model's output equation,
        and EN, PD and TRACK pins in the model.
-     - Waits for the model in both modes.
+     - model_dynamics at every corner, with the planted fault ``tests/faults/model_output_resistance.patch``
+       (ten times the output resistance), under which model_agreement still holds; model_track_agreement for
+       the track-mode levels. model_dynamics is still pending (see the design notes, Model in both modes).
    * - R19
      - The crossings ran before the routed sequencer and the wider header, and some records quoted figures and
        sources that no longer held.
