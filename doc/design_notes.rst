@@ -694,7 +694,7 @@ block with the extracted core.
 - Per-code output resistance, no decode delay: 94.0 % at tt. Rise 1.80 ns against 2.57 ns, fall 0.15 ns against
   2.57 ns and carry 2.95 ns against 7.92 ns, since the model switched the instant a pin crossed VDD/2.
 - Decode delays of 0.58 to 0.74 ns per bit at tt, measured from each pin to its select line: 62.6 % at tt and
-  66.4 % at ss_cold. The rise now agrees within 4 % (2.46 ns against 2.57 ns at tt), but the fall reads 0.96 ns
+  66.4 % at ss_cold and 60.2 % at ff_hot. The rise now agrees within 4 % (2.46 ns against 2.57 ns at tt), but the fall reads 0.96 ns
   against 2.57 ns and the carry 3.63 ns against 7.92 ns. The model's code 0 has the pull-down and the tree to
   ground in parallel (0.7 kOhm) from the moment the bits change, while the circuit discharges through the tree
   first and the pull-down only once the zero detect has asserted HOLD. The carries' glitches come from the
@@ -703,15 +703,19 @@ block with the extracted core.
 - Next: a HOLD path with its own delay and the pull-down as its own resistance, and the tree-level order of
   the bits, before the row can leave the pending list.
 
-The planted fault multiplies the output resistance by ten in the output equation. The settled levels do not
-move, so model_agreement stays met (see the fault run below), and only model_dynamics sees it.
+The planted fault multiplies the output resistance by ten in the output equation. In a single ``signoff sim``
+run of the model bench at tt on a patched copy, model_agreement still read 0.0267 mV, the same as without the
+fault, while model_dynamics read 630 % (rise 18.8 ns and carry 30.7 ns against the circuit's 2.57 ns and
+7.92 ns), so only the new row sees it.
 
 Model bench CPU time
 --------------------
 
-The model bench took 133 s at tt before these changes. The new runs cost about 190 s more at tt: the circuit on
-the settle deck takes 72 to 82 s in each mode, the track-mode staircase and wake 34 s, and the normal wake 4 s.
-The settle deck is the bench's own, with its 1 ns step limit, so it was not cut.
+The model bench took 133 s at tt before these changes (its own count, MAC column included). Single runs after
+them took 331 s at tt, 240 s at ss_cold and 208 s at ff_hot, so about 180 to 210 s more per corner against the
+150 s aimed for. The circuit on the settle deck takes 72 to 82 s in each mode, the track-mode staircase and
+wake 34 s, the normal wake 4 s and the decode transient 6 s. The settle deck is the settle bench's own, with its
+1 ns step limit, so it was not cut.
 
 Model time step stalled at code 0
 ---------------------------------
