@@ -170,11 +170,13 @@ def column_control(sources, currents, levels, codes, vdd, raw):
 
 def model_column_deck(card, codes, vdd, osdi, raw):
     model = model_name(card)
-    lines = ["denlog model bench: MAC column of models", *preamble(), card, "", "vbitline bitline 0 {vdd/2}"]
+    lines = ["denlog model bench: MAC column of models", *preamble(), card, "", "vbitline bitline 0 {vdd/2}",
+             "ven en 0 {vdd}"]
     for row in range(1, ROWS + 1):
         lines += [f"vrow{row}bit{bit} row{row}code{bit} 0 0" for bit in range(BITS)]
+        # enabled, powered, TRACK low: a track-mode column gets its taps through track_card
         lines.append(f"nrow{row} " + " ".join(f"row{row}code{bit}" for bit in range(BITS)) +
-                     f" row{row}wl 0 {model}")
+                     f" en 0 0 row{row}wl 0 {model}")
         lines.append(f"xrow{row}cell bitline row{row}wl 0 0 {ACCESS}")
     lines += ["", ".control", f"pre_osdi {osdi}", "set num_threads=1", "set filetype=binary"]
     lines += column_control([f"vrow{row}bit" for row in range(1, ROWS + 1)],

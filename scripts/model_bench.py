@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import math
 import os
 import re
 import subprocess
@@ -10,22 +11,18 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mac_column  # noqa: E402
-from measure import BAND, CODES, MeasureError, access_figures, law, law_levels  # noqa: E402
+from measure import (BAND, CODES, GUARD, MeasureError, access_figures, crossings, law,  # noqa: E402
+                     law_levels, power_down_windows, settle_figures, settling_time, track_target)
+from measure_track import TRACK_TAIL, first_rise  # noqa: E402
 from ngraw import RawError, read_raw, vector  # noqa: E402
+from model_decks import (BITS, ROOT, STAIR, TAPS, WAKE_CODE, SimulationError, law_stimulus,  # noqa: E402
+                         model_card, model_instance, output_deck, preamble, settle_stimulus, tap_deck,
+                         track_tap_deck, wake_deck)
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 OSDI = os.path.join(ROOT, "build", "model", "denlog.osdi")
-LAW_DECK = os.path.join(ROOT, "benches", "law.sp")
-WIRES = os.path.join(ROOT, "spice", "denlog_wires.sp")
 
-BITS = 5
-TAPS = 31
-PROBE_FREQUENCY = 1e6  # Hz, far below the output pole
-MODEL = "denlog_va"
-
-
-class SimulationError(Exception):
-    pass
+DYNAMICS = ("rise_ns", "fall_ns", "carry_ns")
+HELD_LIMIT = 1.0        # source resistance of a tap on an ideal source, Ohm
 
 
 # FIGURES
@@ -49,6 +46,41 @@ def error_mv(level, vref):
     return float(np.max(np.abs(law_errors(level, vref)))) * 1e3
 
 
+def dynamics_pct(model, circuit, names=DYNAMICS):
+    """Worst relative difference between the model's and the circuit's settling times NAMES, %."""
+    missing = [name for name in names if name not in model or name not in circuit]
+    if missing:
+        raise MeasureError(f"no settling time {missing}")
+    if any(circuit[name] <= 0 for name in names):
+        raise MeasureError(f"circuit settling times not positive: {[circuit[name] for name in names]}")
+    return max(abs(model[name] - circuit[name]) / circuit[name] for name in names) * 100
+
+
+def track_agreement_mv(model_level, circuit_level):
+    """Worst difference between the model's and the circuit's track-mode word-line levels over codes 1 to 31, mV."""
+    codes = range(1, CODES)
+    missing = sorted((set(codes) - set(model_level)) | (set(codes) - set(circuit_level)))
+    if missing:
+        raise MeasureError(f"no track-mode level at codes {missing}")
+    return max(abs(model_level[k] - circuit_level[k]) for k in codes) * 1e3
+
+
+def wake_constant(wake, tap, asleep):
+    """Time constant over which a tap that starts at ASLEEP comes within BAND of TAP in WAKE, s."""
+    if wake <= 0 or abs(asleep - tap) <= BAND:
+        raise MeasureError(f"no wake constant for a wake of {wake * 1e9:.1f} ns from {asleep * 1e3:.3f} mV "
+                           f"to {tap * 1e3:.3f} mV")
+    return wake / math.log(abs(asleep - tap) / BAND)
+
+
+def ready_error(ready, wake, sign):
+    """Error of the track taps when READY rises, signed by SIGN, such that an error that decays on READY's own
+    time constant (READY / ln 2) comes within BAND of its final value at WAKE, V."""
+    if ready <= 0 or wake < ready or sign == 0:
+        raise MeasureError(f"READY at {ready * 1e9:.1f} ns and a wake of {wake * 1e9:.1f} ns")
+    return math.copysign(BAND * 2 ** ((wake - ready) / ready), sign)
+
+
 # RESULT FILES
 
 def read_taps(path):
@@ -60,13 +92,17 @@ def read_taps(path):
     return taps
 
 
-def read_sources(path):
-    """Source resistance of every tap, Ohm, with code 0 on ground."""
+def read_sources(path, held=False):
+    """Source resistance of every tap, Ohm, with code 0 on ground. With HELD ends, code 1 is T1 itself and
+    reads no more than HELD_LIMIT."""
     source = vector(read_raw(path), "source")
     if len(source) != TAPS:
         raise MeasureError(f"{len(source)} tap resistances, expected {TAPS}")
-    if np.any(source <= 0):
-        raise MeasureError(f"tap resistance not positive at codes {(np.nonzero(source <= 0)[0] + 1).tolist()}")
+    wrong = source <= 0
+    if held:
+        wrong[0] = not 0 <= source[0] <= HELD_LIMIT
+    if np.any(wrong):
+        raise MeasureError(f"tap resistance wrong at codes {(np.nonzero(wrong)[0] + 1).tolist()}")
     return np.concatenate(([0.0], source))
 
 
@@ -89,104 +125,87 @@ def read_output(path, taps):
     return resistance[order], capacitance[order]
 
 
-# DECKS
-
-def includes(*paths):
-    return [f".include {path}" for path in paths]
-
-
-def preamble():
-    return includes(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-
-
-def select_sources(prefix, code, vdd):
-    return [f"alter {prefix}{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(BITS)]
-
-
-def tap_deck():
-    """Operating point of the ladder and footer, then the source resistance of every tap from an AC current
-    into that tap alone."""
-    taps = range(1, TAPS + 1)
-    lines = ["denlog model bench: taps of the ladder, footer and top switch", *preamble(), "",
-             "vreference vref_source 0 {vref}", "rreference vref_source vref 10", "vfoot foot 0 {vdd}",
-             "vtrack track 0 0", "xtrack vref top top top t1 t1 t1 track 0 ready foot 0 denlog_track",
-             "xladder top bot " + " ".join(f"t{k}" for k in taps) + " 0 denlog_ladder",
-             "xfooter bot foot 0 denlog_footer"]
-    lines += [f"iprobe{k} 0 t{k} dc 0 ac 0" for k in taps]
-    lines += ["", ".control", "set num_threads=1", "set filetype=binary", "op",
-              "write taps.raw " + " ".join(f"v(t{k})" for k in taps),
-              "setplot new", "set results = $curplot", f"let source = vector({TAPS})"]
-    for k in taps:
-        lines += [f"alter iprobe{k} acmag = 1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-                  "set point = $curplot", "setplot $results",
-                  f"let source[{k - 1}] = real({{$point}}.v(t{k}))", "destroy $point", f"alter iprobe{k} acmag = 0"]
-    lines += ["write sources.raw source", ".endc", ".end"]
-    return lines
+def read_track_taps(path, vdd):
+    """Tap voltages of codes 0 to 31 and the ladder's ends (T1, TOP) from one operating point of the whole circuit
+    with TRACK high, which must have READY high."""
+    plot = read_raw(path)
+    if float(vector(plot, "v(xdut.ready)")[0]) < vdd / 2:
+        raise MeasureError("READY is low at the track-mode operating point")
+    taps = [0.0, float(vector(plot, "v(xdut.t1)")[0])]
+    taps += [float(vector(plot, f"v(xdut.xcore.t{k})")[0]) for k in range(2, TAPS + 1)]
+    top = float(vector(plot, "v(xdut.top)")[0])
+    if any(b <= a for a, b in zip(taps[1:], taps[2:] + [top])):
+        raise MeasureError(f"track taps not rising: {[round(v * 1e3, 3) for v in taps + [top]]} mV")
+    return taps, (taps[1], top)
 
 
-def output_deck(taps, vdd):
-    """Tree, decode, output stage and test block with the taps held by ideal sources. An AC current into
-    WL gives the admittance of every code."""
-    lines = ["denlog model bench: output resistance and capacitance", *preamble(), *includes(WIRES), "",
-             "vsupply vdd 0 {vdd}", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
-             "vtrack track 0 0", "vready ready 0 0", "vreference vref 0 {vref}", "rseqstrobe seqstrobe 0 500"]
-    lines += [f"vtap{k} t{k} 0 {taps[k]:.9g}" for k in range(1, TAPS + 1)]
-    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(BITS)]
-    lines += [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)]
-    lines += ["iprobe 0 wl dc 0 ac 1",
-              "xdecode code0 code1 code2 code3 code4 tcode0 tcode1 tcode2 tcode3 tcode4 test en pd track ready",
-              "+ s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vdd 0 denlog_decode",
-              "xtree " + " ".join(f"t{k}" for k in range(1, TAPS + 1)),
-              "+ wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 0 denlog_tree",
-              "xout wl hold 0 denlog_out",
-              "xtest wl tbus test seqstrobe strobe vddt vdd 0 denlog_test",
-              "xwires vref vref_far wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vss_core 0 denlog_wires", "",
-              ".control", "set num_threads=1", "set filetype=binary",
-              "setplot new", "set results = $curplot",
-              f"let code = vector({CODES})", f"let level = vector({CODES})",
-              f"let resistance = vector({CODES})", f"let capacitance = vector({CODES})"]
-    for k in range(CODES):
-        lines += select_sources("vcode", k, vdd)
-        lines += ["op", "set point = $curplot", "setplot $results",
-                  f"let code[{k}] = {k}", f"let level[{k}] = {{$point}}.v(wl)", "destroy $point",
-                  f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}", "set point = $curplot", "setplot $results",
-                  "let admittance = 1 / {$point}.v(wl)",
-                  f"let resistance[{k}] = 1 / real(admittance)",
-                  f"let capacitance[{k}] = imag(admittance) / {2 * np.pi * PROBE_FREQUENCY:.9g}",
-                  "destroy $point"]
-    lines += ["write output.raw code level resistance capacitance", ".endc", ".end"]
-    return lines
+def with_ends(plot, ends, vdd):
+    """PLOT with T1, TOP and READY held at ENDS and VDD, for a model, whose ladder ends are not nodes."""
+    steady = np.ones(len(vector(plot, "time")))
+    return {**plot, "v(xdut.t1)": ends[0] * steady, "v(xdut.top)": ends[1] * steady,
+            "v(xdut.ready)": vdd * steady}
 
 
-def model_card(taps, resistance, capacitance, vdd):
-    values = " ".join(f"v{k}={volts:.9g}" for k, volts in enumerate(taps))
-    return f".model {MODEL} denlog {values} r_out={resistance:.6g} c_out={capacitance:.6g} vdd={vdd:g}"
+def window(plot, start, end):
+    """PLOT cut to the samples from START to END."""
+    time = vector(plot, "time")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return {name: values[inside] for name, values in plot.items()}
 
 
-def law_stimulus(title, head, dut=None, control=()):
-    """The law bench's deck under a new TITLE with HEAD after it, the project's paths made absolute, its
-    DUT swapped for the lines of DUT if given, and the lines of CONTROL first in its control section."""
-    with open(LAW_DECK) as handle:
-        source = handle.read().replace("$ROOT", ROOT).splitlines()
-    body = []
-    found = {"dut": 0, "control": 0}
-    skipping = False
-    for line in source[1:]:
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        if dut is not None and line.split()[:1] == ["xdut"]:
-            found["dut"] += 1
-            body += dut
-            skipping = True
-            continue
-        body.append(line)
-        if line.strip().lower() == ".control":
-            found["control"] += 1
-            body += list(control)
-    if found["control"] != 1 or (dut is not None and found["dut"] != 1):
-        raise SimulationError(f"{LAW_DECK}: expected one xdut and one .control, found {found}")
-    return [title, *head, *body]
+def wake_time(plot, vdd, target):
+    """Settling of the one wake from PD falling in PLOT, with TARGET(end) the level it must reach, s, and the
+    sign of its last exit from the band."""
+    time = vector(plot, "time")
+    wave = vector(plot, "v(wl)")
+    windows = power_down_windows(time, vector(plot, "v(pd)"), vdd)
+    if len(windows) != 1:
+        raise MeasureError(f"expected one wake, found {len(windows)}")
+    start, end = windows[0]
+    tail = TRACK_TAIL if end - start > 2 * TRACK_TAIL else 20e-9
+    wake = settling_time(time, wave, start, end, target(end), tail)
+    final = float(np.interp(end, time, wave))
+    before = float(np.interp(start + wake - 1e-9, time, wave))
+    return start, end, wake, math.copysign(1.0, before - final)
+
+
+def track_run(plot, vdd, ends=None):
+    """Word-line level of every code on the staircase, and the wake at WAKE_CODE after it, from the track-mode
+    run. READY must stay high on the staircase. ENDS stand in for the ladder's ends on a model."""
+    if ends is not None:
+        plot = with_ends(plot, ends, vdd)
+    stair = window(plot, 0.0, CODES * STAIR - GUARD)
+    if np.any(vector(stair, "v(xdut.ready)") < vdd / 2):
+        raise MeasureError("READY falls on the track-mode staircase")
+    level = law_levels(stair, vdd)
+    wake = window(plot, CODES * STAIR, vector(plot, "time")[-1])
+    start, end, settled, sign = wake_time(wake, vdd, lambda end: track_target(wake, TRACK_TAIL)(WAKE_CODE, end))
+    ready = None
+    if ends is None:
+        ready = first_rise(vector(wake, "time"), vector(wake, "v(xdut.ready)"), vdd / 2, start, end, "READY") - start
+    return level, {"wake": settled, "ready": ready, "sign": sign}
+
+
+def read_decode(path, vdd):
+    """Delay from each code pin to its select line, the mean of its rise and its fall, s."""
+    plot = read_raw(path)
+    time = vector(plot, "time")
+    delays = []
+    for bit in range(BITS):
+        pin = vector(plot, f"v(code{bit})")
+        line = vector(plot, f"v(s{bit})")
+        edges = []
+        for rising in (True, False):
+            start = crossings(time, pin, vdd / 2, rising)
+            end = crossings(time, line, vdd / 2, rising)
+            if len(start) != 1 or len(end) != 1 or end[0] <= start[0]:
+                raise MeasureError(f"bit {bit}: {len(start)} pin edges and {len(end)} select edges "
+                                   f"{'up' if rising else 'down'}, expected one each in order")
+            edges.append(end[0] - start[0])
+        delays.append(float(np.mean(edges)))
+    return delays
 
 
 # RUNS
@@ -230,50 +249,137 @@ def bench(folder, corner, vref, vdd):
     taps = read_taps(tap_raw)
     source = read_sources(source_raw)
 
+    # TRACK-MODE TAPS
+    # One operating point of the whole circuit gives the taps, and the ladder between those ends gives their
+    # source resistance.
+    track_taps, ends = read_track_taps(*simulate(folder, "track_ends", track_tap_deck(), ["track_ends.raw"]), vdd)
+    _, track_source_raw = simulate(folder, "track_taps", tap_deck(ends),
+                                   ["track_taps.raw", "track_sources.raw"])
+    track_source = read_sources(track_source_raw, held=True)
+
     # OUTPUT RESISTANCE AND CAPACITANCE
-    # One pair serves every code, so it is taken at the code with the longest time constant.
-    tree, capacitance = read_output(*simulate(folder, "output", output_deck(taps, vdd), ["output.raw"]), taps)
-    resistance = source + tree
-    worst = int(np.argmax(resistance * capacitance))
-    card = model_card(taps, resistance[worst], capacitance[worst], vdd)
+    # The resistance is kept per code, because it spans 0.7 to 32 kOhm. The capacitance moves by a few
+    # percent, so its mean serves every code.
+    output_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd), ["output.raw", "decode.raw"])
+    tree, capacitance = read_output(output_raw, taps)
+    delays = read_decode(decode_raw, vdd)
+    track_tree, track_capacitance = read_output(
+        *simulate(folder, "track_output", output_deck(track_taps, vdd, track=True), ["track_output.raw"]),
+        track_taps)
+    normal = (taps, source + tree, float(np.mean(capacitance)))
+    track = (track_taps, track_source + track_tree, float(np.mean(track_capacitance)))
+    figures["r_out_kohm"] = float(np.max(normal[1])) * 1e-3
+    figures["c_out_ff"] = normal[2] * 1e15
+    figures["r_track_kohm"] = float(np.max(track[1])) * 1e-3
+    figures["c_track_ff"] = track[2] * 1e15
+
+    # WAKE OF THE CIRCUIT
+    model_folder = os.path.join(folder, "model")
+    circuit_folder = os.path.join(folder, "circuit")
+    os.makedirs(model_folder, exist_ok=True)
+    os.makedirs(circuit_folder, exist_ok=True)
+    deck = wake_deck("denlog model bench: whole circuit woken from PD", preamble(), None, (), False)
+    wake_plot = read_raw(*simulate(circuit_folder, "wake", deck, ["wake.raw"]))
+    circuit_wake = wake_time(wake_plot, vdd, lambda end: law(WAKE_CODE, vref))[2]
+    deck = wake_deck("denlog model bench: whole circuit with TRACK high, every code, then woken from PD",
+                     preamble(), None, (), True)
+    circuit_track, circuit_track_wake = track_run(read_raw(*simulate(circuit_folder, "track_wake", deck,
+                                                                     ["track_wake.raw"])), vdd)
+    timing = {f"d{bit}": delay for bit, delay in enumerate(delays)}
+    timing |= {"tau_wake": wake_constant(circuit_wake, taps[WAKE_CODE], vref), "v_asleep": vref,
+              "t_ready": circuit_track_wake["ready"],
+              "ready_error": ready_error(circuit_track_wake["ready"], circuit_track_wake["wake"],
+                                         circuit_track_wake["sign"])}
+    figures["wake_ns"] = circuit_wake * 1e9
+    figures["track_wake_ns"] = circuit_track_wake["wake"] * 1e9
+    figures["ready_ns"] = circuit_track_wake["ready"] * 1e9
+
+    # MODEL CARD
+    card = model_card(normal, track, timing, vdd)
     with open(os.path.join(folder, "denlog_model.lib"), "w") as handle:
         handle.write(card + "\n")
-    figures["r_out_kohm"] = resistance[worst] * 1e-3
-    figures["c_out_ff"] = capacitance[worst] * 1e15
+    head = [*preamble(), card]
+    control = [f"pre_osdi {OSDI}"]
 
-    # MODEL ON THE LAW STIMULUS
-    instance = ["ndut code0 code1 code2 code3 code4 wl 0 " + MODEL]
-    deck = law_stimulus("denlog model bench: model on the law stimulus", [*preamble(), card], instance,
-                        [f"pre_osdi {OSDI}"])
-    model_folder = os.path.join(folder, "model")
-    os.makedirs(model_folder, exist_ok=True)
+    # LAW STIMULUS
+    deck = law_stimulus("denlog model bench: model on the law stimulus", head, model_instance(), control)
     model_raw, _ = simulate(model_folder, "law", deck, ["law.raw", "law_op.raw"])
     model_level = law_levels(read_raw(model_raw), vdd)
-
-    # WHOLE CIRCUIT ON THE LAW STIMULUS
     deck = law_stimulus("denlog model bench: whole circuit on the law stimulus", preamble())
-    circuit_folder = os.path.join(folder, "circuit")
-    os.makedirs(circuit_folder, exist_ok=True)
     circuit_raw, circuit_op = simulate(circuit_folder, "law", deck, ["law.raw", "law_op.raw"])
     circuit_level = law_levels(read_raw(circuit_raw), vdd)
-
     figures["agreement_mv"] = agreement_mv(model_level, circuit_level, vref)
     figures["error_mv"] = error_mv(model_level, vref)
     figures.update(access_figures(read_raw(circuit_op), circuit_level))
+
+    # WAKE AND TRACK-MODE LEVELS OF THE MODEL
+    deck = wake_deck("denlog model bench: model woken from PD", head, model_instance(), control, False)
+    model_wake = wake_time(read_raw(*simulate(model_folder, "wake", deck, ["wake.raw"])), vdd,
+                           lambda end: law(WAKE_CODE, vref))[2]
+    deck = wake_deck("denlog model bench: model with TRACK high, every code, then woken from PD", head,
+                     model_instance(), control, True)
+    model_track, model_track_wake = track_run(read_raw(*simulate(model_folder, "track_wake", deck,
+                                                                 ["track_wake.raw"])), vdd, ends)
+    figures["model_wake_ns"] = model_wake * 1e9
+    figures["model_track_wake_ns"] = model_track_wake["wake"] * 1e9
+    figures["track_agreement_mv"] = track_agreement_mv(model_track, circuit_track)
 
     # MAC COLUMN IN BOTH MODES
     figures.update(mac_column.bench(folder, corner, vdd, card, taps, simulate, OSDI))
     return figures
 
 
-def main():
+def normal_card(folder, vdd):
+    """The normal-mode card alone, with the code delays: the ladder's taps, their source resistance and the
+    output stage's resistance and capacitance, as bench() takes them."""
+    tap_raw, source_raw = simulate(folder, "taps", tap_deck(), ["taps.raw", "sources.raw"])
+    taps = read_taps(tap_raw)
+    output_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd), ["output.raw", "decode.raw"])
+    tree, capacitance = read_output(output_raw, taps)
+    delays = read_decode(decode_raw, vdd)
+    normal = (taps, read_sources(source_raw) + tree, float(np.mean(capacitance)))
+    return model_card(normal, None, {f"d{bit}": delay for bit, delay in enumerate(delays)}, vdd)
+
+
+def settle_bench(folder, corner, vref, vdd):
+    """dynamics_pct: the worst relative difference of the rise, fall and worst carry settling times between the
+    model and the whole circuit on the settle bench's stimulus, TRACK low, with each side's times."""
+    if not os.path.exists(OSDI):
+        raise SimulationError(f"{OSDI} is missing, run make model")
+    card = normal_card(folder, vdd)
+    with open(os.path.join(folder, "denlog_model.lib"), "w") as handle:
+        handle.write(card + "\n")
+    figures = {}
+    settled = {}
+    runs = (("model", [*preamble(), card], model_instance(), [f"pre_osdi {OSDI}"]),
+            ("circuit", preamble(), None, ()))
+    for name, head, dut, control in runs:
+        where = os.path.join(folder, name)
+        os.makedirs(where, exist_ok=True)
+        deck = settle_stimulus(f"denlog model bench: {name} on the settle stimulus", head, False, dut, control)
+        settled[name] = settle_figures(read_raw(*simulate(where, "settle", deck, ["settle.raw"])), vref, vdd)
+        for figure in DYNAMICS:
+            figures[f"{name}_{figure}"] = settled[name][figure]
+    figures["dynamics_pct"] = dynamics_pct(settled["model"], settled["circuit"])
+    return figures
+
+
+BENCHES = {"model": bench, "settle": settle_bench}
+
+
+def main(argv=None):
     started = time.monotonic()
     try:
         folder = os.environ["SIGNOFF_DIR"]
         corner = os.environ["SIGNOFF_CORNER"]
         vref = float(os.environ["SIGNOFF_VREF"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = bench(folder, corner, vref, vdd)
+        arguments = sys.argv[1:] if argv is None else argv
+        kind = arguments[0] if arguments else "model"
+        if kind not in BENCHES:
+            print(f"model: unknown bench {kind}, expected {' or '.join(BENCHES)}", file=sys.stderr)
+            return 2
+        figures = BENCHES[kind](folder, corner, vref, vdd)
     except KeyError as error:
         print(f"model: environment variable {error} is not set", file=sys.stderr)
         return 1
