@@ -9,7 +9,7 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
-from sheet_mac import mac_plot, model_sources  # noqa: E402
+from sheet_mac import mac_plot, mac_sources  # noqa: E402
 from sheet_plots import access_plot, law_plot, one_source, settle_plot, testmode_plot, wake_plot  # noqa: E402
 from sheet_runs import (CORNERS, ROOT, TYPICAL, DatasheetError, Run, Runs, display_path, load_config,  # noqa: E402
                         supply)
@@ -28,17 +28,17 @@ RECORDED = [
 ]
 MODEL_RECORDED = [
     ("model.error_mv", "log-law error of the model", "mV"),
-    ("model.mac_worst_pct", "MAC column error, worst vector, model", "%"),
-    ("model.mac_rms_pct", "MAC column error, rms over the vectors, model", "%"),
-    ("model.mac_model10_worst_pct", "MAC column error, worst of the first 10 vectors, model", "%"),
-    ("model.mac_circuit_worst_pct", "MAC column error, worst of the first 10 vectors, circuit", "%"),
-    ("model.mac_model10_rms_pct", "MAC column error, rms of the first 10 vectors, model", "%"),
-    ("model.mac_circuit_rms_pct", "MAC column error, rms of the first 10 vectors, circuit", "%"),
-    ("model.mac_track_worst_pct", "MAC column error in track mode, worst vector, model", "%"),
-    ("model.mac_track_rms_pct", "MAC column error in track mode, rms over the vectors, model", "%"),
-    ("model.mac_track_circuit_worst_pct", "MAC column error in track mode, worst of the first 10 vectors, circuit",
+    ("mac.worst_pct", "MAC column error, worst vector, model", "%"),
+    ("mac.rms_pct", "MAC column error, rms over the vectors, model", "%"),
+    ("mac.model10_worst_pct", "MAC column error, worst of the first 10 vectors, model", "%"),
+    ("mac.circuit_worst_pct", "MAC column error, worst of the first 10 vectors, circuit", "%"),
+    ("mac.model10_rms_pct", "MAC column error, rms of the first 10 vectors, model", "%"),
+    ("mac.circuit_rms_pct", "MAC column error, rms of the first 10 vectors, circuit", "%"),
+    ("mac.track_worst_pct", "MAC column error in track mode, worst vector, model", "%"),
+    ("mac.track_rms_pct", "MAC column error in track mode, rms over the vectors, model", "%"),
+    ("mac.track_circuit_worst_pct", "MAC column error in track mode, worst of the first 10 vectors, circuit",
      "%"),
-    ("model.mac_track_circuit_rms_pct", "MAC column error in track mode, rms of the first 10 vectors, circuit", "%"),
+    ("mac.track_circuit_rms_pct", "MAC column error in track mode, rms of the first 10 vectors, circuit", "%"),
     ("model.r_out_kohm", "model output resistance", "kOhm"),
     ("model.c_out_ff", "model output capacitance", "fF"),
 ]
@@ -163,8 +163,9 @@ def document(config, runs, model, figures, folder="datasheet"):
     out += [f"These figures come from the {', '.join(sources)}.", ""]
     out += table(["figure"] + CORNERS, recorded)
     if model:
-        out += ["The model bench records the model's own law error and the error of the 16-row MAC column over",
-                "its random code vectors, once with the model and once with the circuit.", ""]
+        out += ["The model bench records the model's own law error and its parameters, and the MAC bench the error",
+                "of the 16-row MAC column over its random code vectors in both modes, with the model and, for the",
+                "first vectors at tt, with the circuit.", ""]
         out += table(["figure"] + CORNERS, recorded_table(runs, MODEL_RECORDED))
     else:
         out += ["The model bench is not in these runs, so no model figure is given.", ""]
@@ -291,12 +292,12 @@ def generate(folders, rst_path, figure_folder, config_path, model=True, names=()
                                 f". {sentence(credit(runs, 'loop', [TYPICAL]))}.")
 
         if model:
-            sources = model_sources(runs)
-            used = {runs.holding("model", corner) for corner in sources}
+            sources = mac_sources(runs)
+            used = {runs.holding("mac", corner) for corner in sources}
             mac_plot(sources, os.path.join(scratch, "mac.png"), used, "model")
             captions["mac.png"] = ("Error of the 16-row MAC column against the ideal dot product, in percent of "
                                    "the ideal current, for each random code vector, in the normal mode (top) and "
-                                   f"in track mode (bottom), at {words(sources)}. From the model bench, "
+                                   f"in track mode (bottom), at {words(sources)}. From the MAC bench, "
                                    f"{'; '.join(sorted(run.stamp for run in used))}. Dots are the model, and "
                                    "crosses, where the bench ran them, the whole circuit with the extracted core.")
 

@@ -18,7 +18,7 @@ CIRCUIT_VECTORS = 10
 SEED = 2718
 CIRCUIT_CORNER = "tt"
 ACCESS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-MODES = {"normal": ("mac_", "mac.csv"), "track": ("mac_track_", "mac_track.csv")}
+MODES = {"normal": ("", "mac.csv"), "track": ("track_", "mac_track.csv")}
 
 
 # FIGURES

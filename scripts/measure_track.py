@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from measure import (BAND, CODES, FINAL_TOLERANCE, GUARD, HOLD_DELAY, STEADY, TAIL, TRACK_FLOOR,  # noqa: E402
+from measure import (CODES, FINAL_TOLERANCE, GUARD, HOLD_DELAY, STEADY, TAIL, TRACK_FLOOR,  # noqa: E402
                      TRACK_SPAN, MeasureError, code_trace, crossings, ladder_ends, settling_time, track_law,
                      track_target)
 from ngraw import read_raw, vector  # noqa: E402

@@ -324,21 +324,19 @@ def bench(folder, corner, vref, vdd):
     figures["model_track_wake_ns"] = model_track_wake["wake"] * 1e9
     figures["track_agreement_mv"] = track_agreement_mv(model_track, circuit_track)
 
-    # MAC COLUMN IN BOTH MODES
-    figures.update(mac_column.bench(folder, corner, vdd, card, taps, simulate, OSDI))
     return figures
 
 
 def normal_card(folder, vdd):
-    """The normal-mode card alone, with the code delays: the ladder's taps, their source resistance and the
-    output stage's resistance and capacitance, as bench() takes them."""
+    """The normal-mode card alone, with the code delays, and the taps in it: the ladder's taps, their source
+    resistance and the output stage's resistance and capacitance, as bench() takes them."""
     tap_raw, source_raw = simulate(folder, "taps", tap_deck(), ["taps.raw", "sources.raw"])
     taps = read_taps(tap_raw)
     output_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd), ["output.raw", "decode.raw"])
     tree, capacitance = read_output(output_raw, taps)
     delays = read_decode(decode_raw, vdd)
     normal = (taps, read_sources(source_raw) + tree, float(np.mean(capacitance)))
-    return model_card(normal, None, {f"d{bit}": delay for bit, delay in enumerate(delays)}, vdd)
+    return model_card(normal, None, {f"d{bit}": delay for bit, delay in enumerate(delays)}, vdd), taps
 
 
 def settle_bench(folder, corner, vref, vdd):
@@ -346,7 +344,7 @@ def settle_bench(folder, corner, vref, vdd):
     model and the whole circuit on the settle bench's stimulus, TRACK low, with each side's times."""
     if not os.path.exists(OSDI):
         raise SimulationError(f"{OSDI} is missing, run make model")
-    card = normal_card(folder, vdd)
+    card, _ = normal_card(folder, vdd)
     with open(os.path.join(folder, "denlog_model.lib"), "w") as handle:
         handle.write(card + "\n")
     figures = {}
@@ -364,7 +362,16 @@ def settle_bench(folder, corner, vref, vdd):
     return figures
 
 
-BENCHES = {"model": bench, "settle": settle_bench}
+def mac_bench(folder, corner, vref, vdd):
+    """The MAC column in both modes on the normal-mode card, which the track mode's column gives the circuit's
+    track-mode taps."""
+    if not os.path.exists(OSDI):
+        raise SimulationError(f"{OSDI} is missing, run make model")
+    card, taps = normal_card(folder, vdd)
+    return mac_column.bench(folder, corner, vdd, card, taps, simulate, OSDI)
+
+
+BENCHES = {"model": bench, "settle": settle_bench, "mac": mac_bench}
 
 
 def main(argv=None):

@@ -13,22 +13,22 @@ MAC_COLUMNS = ["vector", "ideal_a", "column_a"]
 MAC_CIRCUIT_COLUMNS = ["circuit_ideal_a", "circuit_a"]
 
 
-def model_sources(runs):
-    """The MAC CSVs of the model bench, by corner and then by mode, at each corner that has the bench, which tt
+def mac_sources(runs):
+    """The MAC CSVs of the MAC bench, by corner and then by mode, at each corner that has the bench, which tt
     must."""
     found = {}
     for corner in CORNERS:
-        if not any(run.holds("model", corner) for run in runs.runs):
+        if not any(run.holds("mac", corner) for run in runs.runs):
             continue
-        run = runs.holding("model", corner)
+        run = runs.holding("mac", corner)
         found[corner] = {}
         for mode, name in MAC_FILES.items():
-            path = run.path("model", corner, name)
+            path = run.path("mac", corner, name)
             if not os.path.exists(path):
-                raise DatasheetError(f"{path}: the model bench wrote no {name}")
+                raise DatasheetError(f"{path}: the MAC bench wrote no {name}")
             found[corner][mode] = path
     if TYPICAL not in found:
-        raise DatasheetError(f"no model bench at {TYPICAL}")
+        raise DatasheetError(f"no MAC bench at {TYPICAL}")
     return found
 
 

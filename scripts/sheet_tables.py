@@ -12,8 +12,8 @@ LOGIC_SOURCES = {
 }
 
 # The model bench runs the whole-circuit column at tt alone.
-TYPICAL_ONLY = {"model.mac_model10_worst_pct", "model.mac_circuit_worst_pct", "model.mac_model10_rms_pct",
-                "model.mac_circuit_rms_pct", "model.mac_track_circuit_worst_pct", "model.mac_track_circuit_rms_pct"}
+TYPICAL_ONLY = {"mac.model10_worst_pct", "mac.circuit_worst_pct", "mac.model10_rms_pct",
+                "mac.circuit_rms_pct", "mac.track_circuit_worst_pct", "mac.track_circuit_rms_pct"}
 PREFIXES = [(1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, "")]
 
 

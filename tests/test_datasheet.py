@@ -269,13 +269,13 @@ def test_mac_with_wrong_columns_fails(tmp_path):
 
 def test_missing_mac_file_fails(tmp_path):
     folder = make_run(tmp_path)
-    (folder / "spec" / "model" / "tt").mkdir(parents=True)
+    (folder / "spec" / "mac" / "tt").mkdir(parents=True)
     runs = sheet_runs.Runs([sheet_runs.Run(folder, sheet_runs.load_config(CONFIG))])
     with pytest.raises(DatasheetError, match="mac.csv"):
-        sheet_mac.model_sources(runs)
-    (folder / "spec" / "model" / "tt" / "mac.csv").write_text("vector,ideal_a,column_a\n0,1e-9,1e-9\n")
+        sheet_mac.mac_sources(runs)
+    (folder / "spec" / "mac" / "tt" / "mac.csv").write_text("vector,ideal_a,column_a\n0,1e-9,1e-9\n")
     with pytest.raises(DatasheetError, match="mac_track.csv"):
-        sheet_mac.model_sources(runs)
+        sheet_mac.mac_sources(runs)
 
 
 def test_names_must_match_the_runs(tmp_path):

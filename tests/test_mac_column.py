@@ -303,17 +303,17 @@ def test_bench_known_answer(tmp_path, environment, corner):
     figures = mac_column.bench(str(tmp_path), corner, VDD, card(), TAPS, simulate, "x.osdi")
     codes = mac_column.code_vectors()
     expected = max(np.count_nonzero(row == 31) * 31 * 0.05 / row.sum() for row in codes) * 100
-    for prefix in ("mac_", "mac_track_"):
+    for prefix in ("", "track_"):
         assert figures[f"{prefix}worst_pct"] == pytest.approx(expected, rel=1e-6)
     if corner == "tt":
         assert log == ["circuit_normal", "column_normal", "circuit_track", "column_track"]
-        assert figures["mac_track_circuit_worst_pct"] < 0.01
+        assert figures["track_circuit_worst_pct"] < 0.01
         first = codes[:mac_column.CIRCUIT_VECTORS]
         expected = max(np.count_nonzero(row == 31) * 31 * 0.05 / row.sum() for row in first) * 100
-        assert figures["mac_track_agreement_pct"] == pytest.approx(expected, abs=0.005)
+        assert figures["track_agreement_pct"] == pytest.approx(expected, abs=0.005)
     else:
         assert log == ["column_normal", "circuit_track", "column_track"]
-        assert "mac_track_circuit_worst_pct" not in figures
+        assert "track_circuit_worst_pct" not in figures
     for name in ("mac.csv", "mac_track.csv"):
         with open(tmp_path / name) as handle:
             assert len(list(csv.DictReader(handle))) == mac_column.VECTORS
