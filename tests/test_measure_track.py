@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 sys.path.insert(0, HERE)
 
 import measure_track  # noqa: E402
-from measure import MeasureError, law  # noqa: E402
+from measure import BAND, MeasureError, law  # noqa: E402
 from ngraw import RawError, read_raw  # noqa: E402
 from rawwrite import write_raw  # noqa: E402
 
@@ -271,7 +271,7 @@ def track_wake_case(order=measure_track.TRACK_WAKE_CODES, ready_after=None, taus
 
 
 def expected_track_wake(code, ready_after, tau):
-    return (ready_after + tau * math.log(measure_track.track_law(code, T1, TOP) / measure_track.BAND)) * 1e9
+    return (ready_after + tau * math.log(measure_track.track_law(code, T1, TOP) / BAND)) * 1e9
 
 
 def test_track_wake_known_answer(tmp_path):
