@@ -15,7 +15,7 @@ from measure import (BAND, CODES, GUARD, MeasureError, access_figures, crossings
                      law_levels, power_down_windows, settle_figures, settling_time, track_target)
 from measure_track import TRACK_TAIL, first_rise  # noqa: E402
 from ngraw import RawError, read_raw, vector  # noqa: E402
-from model_decks import (BITS, ROOT, STAIR, TAPS, WAKE_CODE, SimulationError, law_stimulus,  # noqa: E402
+from model_decks import (BITS, DECODE, ROOT, STAIR, TAPS, WAKE_CODE, SimulationError, law_stimulus,  # noqa: E402
                          model_card, model_instance, output_deck, preamble, settle_stimulus, tap_deck,
                          track_tap_deck, wake_deck)
 
@@ -125,6 +125,19 @@ def read_output(path, taps):
     return resistance[order], capacitance[order]
 
 
+def read_open(path, held):
+    """Resistance of code 0 through the tree alone, with the pull-down's gate on ground, and the pull-down's
+    own resistance from it and HELD, code 0's resistance with HOLD asserted, Ohm."""
+    plot = read_raw(path)
+    level = vector(plot, "level")
+    tree = vector(plot, "resistance")
+    if len(level) != 1 or len(tree) != 1 or abs(level[0]) > BAND:
+        raise MeasureError(f"code 0 through the tree alone: {len(tree)} points, WL at {level[0] * 1e3:.3f} mV")
+    if not 0 < held < tree[0]:
+        raise MeasureError(f"code 0 reads {held:.1f} Ohm with the pull-down and {tree[0]:.1f} Ohm without it")
+    return float(tree[0]), 1 / (1 / held - 1 / float(tree[0]))
+
+
 def read_track_taps(path, vdd):
     """Tap voltages of codes 0 to 31 and the ladder's ends (T1, TOP) from one operating point of the whole circuit
     with TRACK high, which must have READY high."""
@@ -188,24 +201,34 @@ def track_run(plot, vdd, ends=None):
     return level, {"wake": settled, "ready": ready, "sign": sign}
 
 
+def edge_delay(time, pin, line, vdd, pin_rising, line_rising, name):
+    """Delay from the one edge of PIN to the one edge of LINE at VDD/2, which must follow it, s."""
+    start = crossings(time, pin, vdd / 2, pin_rising)
+    end = crossings(time, line, vdd / 2, line_rising)
+    if len(start) != 1 or len(end) != 1 or end[0] <= start[0]:
+        raise MeasureError(f"{name}: {len(start)} pin edges and {len(end)} edges {'up' if line_rising else 'down'}, "
+                           f"expected one each in order")
+    return float(end[0] - start[0])
+
+
 def read_decode(path, vdd):
-    """Delay from each code pin to its select line, the mean of its rise and its fall, s."""
+    """Delays of every select line and its complement (S0 to S4, SB0 to SB4) from its pin, each edge on its
+    own, and of HOLD from the pins leaving and reaching code 0, s, as the card names them (DECODE)."""
     plot = read_raw(path)
     time = vector(plot, "time")
-    delays = []
+    delays = {}
     for bit in range(BITS):
         pin = vector(plot, f"v(code{bit})")
-        line = vector(plot, f"v(s{bit})")
-        edges = []
-        for rising in (True, False):
-            start = crossings(time, pin, vdd / 2, rising)
-            end = crossings(time, line, vdd / 2, rising)
-            if len(start) != 1 or len(end) != 1 or end[0] <= start[0]:
-                raise MeasureError(f"bit {bit}: {len(start)} pin edges and {len(end)} select edges "
-                                   f"{'up' if rising else 'down'}, expected one each in order")
-            edges.append(end[0] - start[0])
-        delays.append(float(np.mean(edges)))
-    return delays
+        for line, inverted in (("s", False), ("sb", True)):
+            wave = vector(plot, f"v({line}{bit})")
+            for edge, rising in (("up", True), ("down", False)):
+                delays[f"{line}{bit}_{edge}"] = edge_delay(time, pin, wave, vdd, rising != inverted, rising,
+                                                           f"{line.upper()}{bit}")
+    pin = vector(plot, "v(code0)")
+    hold = vector(plot, "v(hold)")
+    delays["hold_up"] = edge_delay(time, pin, hold, vdd, False, True, "HOLD")
+    delays["hold_down"] = edge_delay(time, pin, hold, vdd, True, False, "HOLD")
+    return {name: delays[name] for name in DECODE}
 
 
 # RUNS
@@ -260,13 +283,18 @@ def bench(folder, corner, vref, vdd):
     # OUTPUT RESISTANCE AND CAPACITANCE
     # The resistance is kept per code, because it spans 0.7 to 32 kOhm. The capacitance moves by a few
     # percent, so its mean serves every code.
-    output_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd), ["output.raw", "decode.raw"])
+    # Code 0 is kept through the tree alone, because the pull-down joins only once the zero detect has
+    # asserted HOLD, and the pull-down is a resistance of its own.
+    output_raw, open_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd),
+                                                ["output.raw", "open.raw", "decode.raw"])
     tree, capacitance = read_output(output_raw, taps)
+    tree[0], pull = read_open(open_raw, tree[0])
     delays = read_decode(decode_raw, vdd)
-    track_tree, track_capacitance = read_output(
-        *simulate(folder, "track_output", output_deck(track_taps, vdd, track=True), ["track_output.raw"]),
-        track_taps)
-    normal = (taps, source + tree, float(np.mean(capacitance)))
+    track_raw, track_open_raw = simulate(folder, "track_output", output_deck(track_taps, vdd, track=True),
+                                         ["track_output.raw", "track_open.raw"])
+    track_tree, track_capacitance = read_output(track_raw, track_taps)
+    track_tree[0], _ = read_open(track_open_raw, track_tree[0])
+    normal = (taps, source + tree, float(np.mean(capacitance)), pull)
     track = (track_taps, track_source + track_tree, float(np.mean(track_capacitance)))
     figures["r_out_kohm"] = float(np.max(normal[1])) * 1e-3
     figures["c_out_ff"] = normal[2] * 1e15
@@ -285,7 +313,7 @@ def bench(folder, corner, vref, vdd):
                      preamble(), None, (), True)
     circuit_track, circuit_track_wake = track_run(read_raw(*simulate(circuit_folder, "track_wake", deck,
                                                                      ["track_wake.raw"])), vdd)
-    timing = {f"d{bit}": delay for bit, delay in enumerate(delays)}
+    timing = dict(delays)
     timing |= {"tau_wake": wake_constant(circuit_wake, taps[WAKE_CODE], vref), "v_asleep": vref,
               "t_ready": circuit_track_wake["ready"],
               "ready_error": ready_error(circuit_track_wake["ready"], circuit_track_wake["wake"],
@@ -330,15 +358,16 @@ def bench(folder, corner, vref, vdd):
 
 
 def normal_card(folder, vdd):
-    """The normal-mode card alone, with the code delays: the ladder's taps, their source resistance and the
+    """The normal-mode card alone, with the decode delays: the ladder's taps, their source resistance and the
     output stage's resistance and capacitance, as bench() takes them."""
     tap_raw, source_raw = simulate(folder, "taps", tap_deck(), ["taps.raw", "sources.raw"])
     taps = read_taps(tap_raw)
-    output_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd), ["output.raw", "decode.raw"])
+    output_raw, open_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd),
+                                                ["output.raw", "open.raw", "decode.raw"])
     tree, capacitance = read_output(output_raw, taps)
-    delays = read_decode(decode_raw, vdd)
-    normal = (taps, read_sources(source_raw) + tree, float(np.mean(capacitance)))
-    return model_card(normal, None, {f"d{bit}": delay for bit, delay in enumerate(delays)}, vdd)
+    tree[0], pull = read_open(open_raw, tree[0])
+    normal = (taps, read_sources(source_raw) + tree, float(np.mean(capacitance)), pull)
+    return model_card(normal, None, read_decode(decode_raw, vdd), vdd)
 
 
 def settle_bench(folder, corner, vref, vdd):

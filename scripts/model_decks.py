@@ -93,8 +93,10 @@ def track_tap_deck():
 
 def output_deck(taps, vdd, track=False):
     """Tree, decode, output stage and test block with the taps held by ideal sources. An AC current into
-    WL gives the admittance of every code. With TRACK the decode sees TRACK and READY high."""
+    WL gives the admittance of every code, and of code 0 once more with the pull-down's gate on ground. With
+    TRACK the decode sees TRACK and READY high."""
     logic = "{vdd}" if track else "0"
+    prefix = "track_" if track else ""
     lines = ["denlog model bench: output resistance and capacitance", *preamble(), *includes(WIRES), "",
              "vsupply vdd 0 {vdd}", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
              f"vtrack track 0 {logic}", f"vready ready 0 {logic}", "vreference vref 0 {vref}",
@@ -108,7 +110,7 @@ def output_deck(taps, vdd, track=False):
               "+ s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vdd 0 denlog_decode",
               "xtree " + " ".join(f"t{k}" for k in range(1, TAPS + 1)),
               "+ wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 0 denlog_tree",
-              "xout wl hold 0 denlog_out",
+              "xout wl pull 0 denlog_out", "rpull hold pull 1m", "rground pull 0 1e15",
               "xtest wl tbus test seqstrobe strobe vddt vdd 0 denlog_test",
               "xwires vref vref_far wl s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 foot hold vss_core 0 denlog_wires", "",
               ".control", "set num_threads=1", "set filetype=binary",
@@ -124,32 +126,44 @@ def output_deck(taps, vdd, track=False):
                   f"let resistance[{k}] = 1 / real(admittance)",
                   f"let capacitance[{k}] = imag(admittance) / {2 * np.pi * PROBE_FREQUENCY:.9g}",
                   "destroy $point"]
-    lines += [f"write {'track_' if track else ''}output.raw code level resistance capacitance"]
+
+    lines += [f"write {prefix}output.raw code level resistance capacitance"]
+
+    # code 0 through the tree alone
+    lines += select_sources("vcode", 0, vdd)
+    lines += ["alter rpull = 1e15", "alter rground = 1m", "setplot new", "set opened = $curplot",
+              "op", "set point = $curplot", "setplot $opened", "let level = {$point}.v(wl)", "settype notype level",
+              "destroy $point", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}", "set point = $curplot",
+              "setplot $opened", "let resistance = 1 / real(1 / {$point}.v(wl))", "destroy $point",
+              f"write {prefix}open.raw level resistance", "alter rpull = 1m", "alter rground = 1e15"]
     if not track:
-        # every bit up and down once, for the delay from each code pin to its select line
+        # every bit up and down once, for the delay from each code pin to its select lines and to HOLD
         lines += [f"tran 10p {DECODE_STEPS[-1][0] + 20e-9:g}",
-                  "write decode.raw " + " ".join(f"v(code{bit}) v(s{bit})" for bit in range(BITS))]
+                  "write decode.raw " + " ".join(f"v(code{bit}) v(s{bit}) v(sb{bit})" for bit in range(BITS))
+                  + " v(hold)"]
     return lines + [".endc", ".end"]
-    return lines
 
 
-TIMING = [f"d{bit}" for bit in range(BITS)] + ["tau_wake", "v_asleep", "t_ready", "ready_error"]
+DECODE = [f"{line}{bit}_{edge}" for bit in range(BITS) for line in ("s", "sb") for edge in ("up", "down")]
+DECODE += ["hold_up", "hold_down"]
+TIMING = DECODE + ["tau_wake", "v_asleep", "t_ready", "ready_error"]
 
 
 def model_card(normal, track, timing, vdd):
-    """The model card: NORMAL and TRACK are each (taps, resistance per code, capacitance), TIMING holds
-    the code delays d0 to d4, tau_wake, v_asleep, t_ready and ready_error. A card for the normal mode alone
-    has TRACK None and only the code delays, and the wake and READY timing keep the model's defaults."""
-    taps, resistance, capacitance = normal
+    """The model card: NORMAL is (taps, resistance per code, capacitance, pull-down resistance) and TRACK
+    (taps, resistance per code, capacitance), with code 0 through the tree alone. TIMING holds the decode
+    delays (DECODE), tau_wake, v_asleep, t_ready and ready_error. A card for the normal mode alone has TRACK
+    None and only the decode delays, and the wake and READY timing keep the model's defaults."""
+    taps, resistance, capacitance, pull = normal
     values = [f"v{k}={volts:.9g}" for k, volts in enumerate(taps)]
     values += [f"r{k}={ohms:.6g}" for k, ohms in enumerate(resistance)]
-    values.append(f"c_out={capacitance:.6g}")
+    values += [f"c_out={capacitance:.6g}", f"r_pull={pull:.6g}"]
     if track is not None:
         track_taps, track_resistance, track_capacitance = track
         values += [f"t{k}={volts:.9g}" for k, volts in enumerate(track_taps)]
         values += [f"rt{k}={ohms:.6g}" for k, ohms in enumerate(track_resistance)]
         values.append(f"c_track={track_capacitance:.6g}")
-    needed = TIMING if track is not None else [f"d{bit}" for bit in range(BITS)]
+    needed = TIMING if track is not None else DECODE
     values += [f"{name}={timing[name]:.6g}" for name in needed]
     return f".model {MODEL} denlog " + " ".join(values) + f" vdd={vdd:g}"
 

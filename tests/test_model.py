@@ -156,35 +156,84 @@ def test_output_fails_on_a_truncated_file(tmp_path):
         model_bench.read_output(write_raw(tmp_path / "output.raw", vectors, truncate=16), taps)
 
 
-def decode_vectors(delays, step=10e-12):
-    """Every pin up at 5 ns and down at 25 ns with 200 ps edges, each select line following by its delay."""
+def test_open_known_answer(tmp_path):
+    path = write_raw(tmp_path / "open.raw", {"level": np.array([1e-9]), "resistance": np.array([5e3])})
+    tree, pull = model_bench.read_open(path, 700.0)
+    assert tree == 5e3 and pull == pytest.approx(1 / (1 / 700 - 1 / 5e3))
+
+
+def test_open_fails_when_the_pull_down_stays_on(tmp_path):
+    path = write_raw(tmp_path / "open.raw", {"level": np.array([1e-9]), "resistance": np.array([700.0])})
+    with pytest.raises(MeasureError, match="without it"):
+        model_bench.read_open(path, 700.0)
+
+
+def test_open_fails_on_a_failed_operating_point(tmp_path):
+    path = write_raw(tmp_path / "open.raw", {"level": np.array([0.2]), "resistance": np.array([5e3])})
+    with pytest.raises(MeasureError, match="200.000 mV"):
+        model_bench.read_open(path, 700.0)
+
+
+def test_open_fails_on_a_missing_vector(tmp_path):
+    path = write_raw(tmp_path / "open.raw", {"level": np.array([1e-9])})
+    with pytest.raises(RawError, match="resistance"):
+        model_bench.read_open(path, 700.0)
+
+
+def ramp(time, start, delay, rising):
+    """Logic level that crosses VDD/2 DELAY after START, 200 ps edge."""
+    up = np.clip((time - start - delay + 100e-12) / 200e-12, 0, 1)
+    return VDD * (up if rising else 1 - up)
+
+
+def decode_vectors(delays, hold=(2e-9, 0.5e-9), step=10e-12):
+    """Every pin up at 5 ns and down at 25 ns, each line following by the delays of DELAYS (name -> s), its
+    complement going the other way, and HOLD high at code 0."""
     time = np.arange(0, 45e-9, step)
-    pin = VDD * np.clip((time - 5e-9) / 200e-12, 0, 1) * np.clip((25.2e-9 - time) / 200e-12, 0, 1)
     vectors = {"time": time}
-    for bit, (up, down) in enumerate(delays):
-        line = VDD * np.clip((time - 5e-9 - up) / 200e-12, 0, 1) * np.clip((25.2e-9 + down - time) / 200e-12, 0, 1)
-        vectors[f"v(code{bit})"] = pin
-        vectors[f"v(s{bit})"] = line
+    for bit in range(5):
+        vectors[f"v(code{bit})"] = np.minimum(ramp(time, 5e-9, 0, True), ramp(time, 25.2e-9, 0, False))
+        vectors[f"v(s{bit})"] = np.minimum(ramp(time, 5e-9, delays[f"s{bit}_up"], True),
+                                           ramp(time, 25.2e-9, delays[f"s{bit}_down"], False))
+        vectors[f"v(sb{bit})"] = np.maximum(ramp(time, 5e-9, delays[f"sb{bit}_down"], False),
+                                            ramp(time, 25.2e-9, delays[f"sb{bit}_up"], True))
+    vectors["v(hold)"] = np.maximum(ramp(time, 5e-9, hold[1], False), ramp(time, 25.2e-9, hold[0], True))
     return vectors
 
 
+def known_delays():
+    return {f"{line}{bit}_{edge}": (0.2 + 0.1 * bit + (0.05 if line == "sb" else 0) + (0.5 if edge == "up" else 0))
+            * 1e-9 for bit in range(5) for line in ("s", "sb") for edge in ("up", "down")}
+
+
 def test_decode_known_answer(tmp_path):
-    delays = [(0.3e-9, 0.5e-9), (0.4e-9, 0.4e-9), (0.5e-9, 0.5e-9), (0.6e-9, 0.8e-9), (1.1e-9, 0.7e-9)]
+    delays = known_delays()
     found = model_bench.read_decode(write_raw(tmp_path / "decode.raw", decode_vectors(delays)), VDD)
-    assert found == pytest.approx([0.4e-9, 0.4e-9, 0.5e-9, 0.7e-9, 0.9e-9], abs=5e-12)
+    assert list(found) == model_decks.DECODE
+    for name, delay in delays.items():
+        assert found[name] == pytest.approx(delay, abs=5e-12), name
+    assert found["hold_up"] == pytest.approx(2e-9, abs=5e-12)
+    assert found["hold_down"] == pytest.approx(0.5e-9, abs=5e-12)
 
 
 def test_decode_fails_on_a_select_line_ahead_of_its_pin(tmp_path):
-    vectors = decode_vectors([(0.3e-9, 0.5e-9)] * 5)
+    vectors = decode_vectors(known_delays())
     vectors["v(s2)"] = np.roll(vectors["v(s2)"], -100)
-    with pytest.raises(MeasureError, match="bit 2"):
+    with pytest.raises(MeasureError, match="S2"):
         model_bench.read_decode(write_raw(tmp_path / "decode.raw", vectors), VDD)
 
 
-def test_decode_fails_on_a_stuck_select_line(tmp_path):
-    vectors = decode_vectors([(0.3e-9, 0.5e-9)] * 5)
-    vectors["v(s4)"] = np.zeros_like(vectors["time"])
-    with pytest.raises(MeasureError, match="bit 4"):
+def test_decode_fails_on_a_stuck_complement(tmp_path):
+    vectors = decode_vectors(known_delays())
+    vectors["v(sb4)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match="SB4"):
+        model_bench.read_decode(write_raw(tmp_path / "decode.raw", vectors), VDD)
+
+
+def test_decode_fails_without_hold(tmp_path):
+    vectors = decode_vectors(known_delays())
+    del vectors["v(hold)"]
+    with pytest.raises(RawError, match="hold"):
         model_bench.read_decode(write_raw(tmp_path / "decode.raw", vectors), VDD)
 
 
@@ -502,23 +551,24 @@ def test_track_taps_fail_on_a_missing_tap(tmp_path):
 
 def test_model_card_holds_both_modes():
     taps = [0.0] + [law(k, VREF) for k in range(1, 32)]
-    timing = {"d0": 0.4e-9, "d1": 0.5e-9, "d2": 0.5e-9, "d3": 0.6e-9, "d4": 0.9e-9, "tau_wake": 5e-9,
-              "v_asleep": 0.4, "t_ready": 4e-6, "ready_error": -1e-3}
-    card = model_decks.model_card((taps, np.full(32, 5e3), 17e-15), (taps, np.full(32, 6e3), 18e-15), timing, VDD)
+    timing = {name: 0.5e-9 for name in model_decks.DECODE} | {"sb0_up": 1.5e-9, "tau_wake": 5e-9,
+                                                                "v_asleep": 0.4, "t_ready": 4e-6, "ready_error": -1e-3}
+    card = model_decks.model_card((taps, np.full(32, 5e3), 17e-15, 815.0), (taps, np.full(32, 6e3), 18e-15),
+                                  timing, VDD)
     words = dict(word.split("=") for word in card.split()[3:])
     assert card.startswith(".model denlog_va denlog ")
     assert float(words["v31"]) == pytest.approx(law(31, VREF)) and float(words["t0"]) == 0
     assert words["r7"] == "5000" and words["rt31"] == "6000"
     assert float(words["c_track"]) == pytest.approx(18e-15) and float(words["ready_error"]) == -1e-3
-    assert float(words["d4"]) == pytest.approx(0.9e-9)
-    assert len(words) == 4 * 32 + 12
+    assert float(words["sb0_up"]) == pytest.approx(1.5e-9) and words["r_pull"] == "815"
+    assert len(words) == 4 * 32 + 2 + 22 + 4 + 2
 
 
 def test_model_card_fails_without_a_delay():
     taps = [0.0] * 32
     with pytest.raises(KeyError):
-        model_decks.model_card((taps, np.ones(32), 1e-15), (taps, np.ones(32), 1e-15),
-                               {"d0": 0, "d1": 0, "d2": 0, "d3": 0, "tau_wake": 1e-9}, VDD)
+        model_decks.model_card((taps, np.ones(32), 1e-15, 1.0), (taps, np.ones(32), 1e-15),
+                               {name: 0 for name in model_decks.DECODE[:-1]} | {"tau_wake": 1e-9}, VDD)
 
 
 def test_settle_stimulus_of_a_model_in_track_mode():
@@ -575,9 +625,23 @@ def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
     assert "unknown bench dynamic" in capsys.readouterr().err
 
 
-def test_normal_card_needs_only_the_code_delays():
+def test_normal_card_needs_only_the_decode_delays():
     taps = [0.0] * 32
-    card = model_decks.model_card((taps, np.ones(32), 1e-15), None, {f"d{bit}": 1e-9 for bit in range(5)}, VDD)
-    assert " d4=1e-09" in card and "t1=" not in card and "tau_wake" not in card
+    card = model_decks.model_card((taps, np.ones(32), 1e-15, 1.0), None,
+                                  {name: 1e-9 for name in model_decks.DECODE}, VDD)
+    assert " sb4_down=1e-09" in card and " hold_up=1e-09" in card and "t1=" not in card and "tau_wake" not in card
     with pytest.raises(KeyError):
-        model_decks.model_card((taps, np.ones(32), 1e-15), None, {"d0": 1e-9}, VDD)
+        model_decks.model_card((taps, np.ones(32), 1e-15, 1.0), None, {"s0_up": 1e-9}, VDD)
+
+
+def test_output_deck_measures_code_zero_without_the_pull_down(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = model_decks.output_deck([0.0] + [0.3] * 31, VDD)
+    text = "\n".join(lines)
+    assert "xout wl pull 0 denlog_out" in text and "rpull hold pull 1m" in text
+    opened = lines.index("alter rpull = 1e15")
+    assert lines[opened - 5:opened] == model_decks.select_sources("vcode", 0, VDD)
+    assert "write open.raw level resistance" in text and lines.index("alter rpull = 1m") > opened
+    assert "v(sb3)" in text and text.count(" v(hold)") == 1
+    assert "write track_open.raw" in "\n".join(model_decks.output_deck([0.0] + [0.3] * 31, VDD, track=True))
