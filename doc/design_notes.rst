@@ -975,13 +975,18 @@ waits on the same recovery.
 Model in both modes
 -------------------
 
-The model now has the EN, PD and TRACK pins, in the order code0 to code4, en, pd, track, wl, vss. Each code
-pin reaches the tap tables through a node whose midpoint lags the pin by that bit's decode delay, and each
-code's weight is the product of its five bit levels, as the tree selects it. The normal and track-mode taps
-(v0 to v31, t0 to t31) and the output resistance of every code in both modes (r0 to r31, rt0 to rt31) are
-separate tables. One capacitance serves each mode, because it moves by a few percent over the codes. WL is held
-at ground through code 0's resistance while EN is low or PD high, and in track mode until READY. Every delay
-is a node charged through a time constant, since OpenVAF compiles no event function correctly.
+The model now has the EN, PD and TRACK pins, in the order code0 to code4, en, pd, track, wl, vss. Each select
+line of the tree (S0 to S4) and its complement (SB0 to SB4) follows its pin through a node of its own, with the
+decode's delay for each edge, and each code's weight is the product of its five line levels, as the tree
+selects it. The weights need not sum to one. While the tap-0 pair breaks before it makes, no code is selected
+and WL floats, and while a pair overlaps two codes are. The normal and track-mode taps (v0 to v31, t0 to t31)
+and the output resistance of every code in both modes (r0 to r31, rt0 to rt31) are separate tables, with code 0
+through the tree alone. One capacitance serves each mode, because it moves by a few percent over the codes.
+HOLD is a delay node of its own, driven from the pins' zero detect and from EN, PD and READY, and the pull-down
+(r_pull) holds WL while it is asserted. Every delay is a node charged through a time constant, since OpenVAF
+compiles no event function correctly. A complement's node follows the pin with the complement's delays
+swapped, so that the first guess of an operating point selects code 0, and a 1 TOhm leak on WL keeps the law
+bench's operating points solvable where Newton passes through a state with no path closed (13 nV at most).
 
 - In power-down the ladder floats to VREF (v_asleep), and after PD falls the normal taps come back from there on
   tau_wake. The bench sets tau_wake so that code 1, the slowest wake, comes within 0.5 mV in the circuit's wake
@@ -998,7 +1003,9 @@ tree's resistance come from the blocks as before. The track taps come from one o
 circuit with TRACK high, which must have READY high, and their source resistance from the ladder with T1 and
 TOP held by ideal sources. With the track block in place each AC point redid the loops' operating point, 1.2 s
 each and 38 s for the ladder at tt. The decode delays come from a transient of the output-stage deck that
-steps every pin up and down once. The wake comes from a short whole-circuit run at code 1, and READY from a
+steps every pin up and down once, each line's rise and fall and HOLD's on their own. Code 0's resistance
+through the tree alone comes from one more point of that deck with the pull-down's gate on ground, and the
+pull-down's from the difference of that point and code 0 with HOLD asserted. The wake comes from a short whole-circuit run at code 1, and READY from a
 whole-circuit run with TRACK high that visits every code for 200 ns and then wakes code 1 from PD. That run
 also gives the circuit's 31 track-mode levels, against which model_track_agreement holds the model's.
 
@@ -1021,13 +1028,31 @@ block with the extracted core.
   first and the pull-down only once the zero detect has asserted HOLD. The carries' glitches come from the
   bits reaching the tree at different times through the tree levels, which a blend of five delayed bits only
   partly gives.
-- Next: a HOLD path with its own delay and the pull-down as its own resistance, and the tree-level order of
-  the bits, before the row can leave the pending list.
+- Each select line and its complement with their own rise and fall delays, code 0 through the tree alone
+  (5.05 kOhm at tt) and the pull-down (0.81 kOhm) joining on a HOLD node 2.15 ns after the pins reach code 0:
+  49.3 % at tt, 51.3 % at ss_cold and 48.0 % at ff_hot (single ``signoff sim signoff/denlog.toml
+  model_settle`` runs at each corner, schematic track block, extracted core). At tt the rise reads 2.82 ns
+  against 2.57 ns and the fall 2.22 ns against 2.57 ns, so both are within 14 %, but the worst carry reads
+  4.02 ns against 7.92 ns. SB0 rises 1.56 ns and S0 1.01 ns after their pins, so the tap-0 pair leaves WL
+  floating for 0.7 to 1.1 ns on every change of bit 0, and the model now has that gap. A single ``signoff
+  sim signoff/denlog.toml model`` run at tt with this model read model_agreement 0.0267 mV, model_error
+  0.099 mV, model_track_agreement 0.0055 mV and mac_track 0.57 %, all met.
+
+The circuit's carries are slow for a reason that the model does not hold. In the same run at tt T1 dips by
+14 to 26 mV on every change of bit 0, at codes where T1 is not selected (for example 8 to 7), as S0 or SB0
+falls, rises 5 to 9 mV above its level as the other rises, and then relaxes over about 1.5 ns. The 16 tap switches on
+each of S0 and SB0 couple the lines' edges into every tap of the ladder, and the ladder recovers on its own
+RC time constant. The selected tap carries that disturbance onto WL, so the carry from 8 to 7 overshoots by
+12 mV 2.5 ns after the step and is within 0.5 mV only after 7.9 ns, while the model settles on the output
+pole alone. The model's taps are ideal sources, so no change to its output stage will give that tail. A
+ladder node per tap with the select lines' feedthrough into it, and the ladder's capacitance measured from
+the tap deck, is what the next attempt needs.
 
 The planted fault multiplies the output resistance by ten in the output equation. In a single ``signoff sim``
 run of the model bench at tt on a patched copy, model_agreement still read 0.0267 mV, the same as without the
 fault, while model_dynamics read 630 % (rise 18.8 ns and carry 30.7 ns against the circuit's 2.57 ns and
-7.92 ns), so only the new row sees it.
+7.92 ns), so only the new row sees it. With the third attempt's model the fault divides the tree's current,
+and a single ``model_settle`` run at tt on a patched copy read 645 % (rise 19.2 ns, carry 31.1 ns).
 
 Model bench CPU time
 --------------------

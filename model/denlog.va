@@ -208,22 +208,24 @@ module denlog(code0, code1, code2, code3, code4, en, pd, track, wl, vss);
         // SELECT LINES
         // Each select line of the tree and its complement follow the pin through a node of their own, with
         // the decode's own delay for each edge. The tap-0 pair breaks before it makes, so for about a
-        // nanosecond after every change of bit 0 WL reaches no tap.
+        // nanosecond after every change of bit 0 WL reaches no tap. Each complement's node follows the pin,
+        // with the complement's delays swapped, so that the operating point's first guess of 0 V selects
+        // code 0 rather than no code at all, which left WL with no path to ground.
         p0 = level(V(code0, vss), 0.5 * vdd, width);
         p1 = level(V(code1, vss), 0.5 * vdd, width);
         p2 = level(V(code2, vss), 0.5 * vdd, width);
         p3 = level(V(code3, vss), 0.5 * vdd, width);
         p4 = level(V(code4, vss), 0.5 * vdd, width);
         I(sel0) <+ c_node * (V(sel0) - p0) * rate(V(sel0), p0, s0_up, s0_down);
-        I(bar0) <+ c_node * (V(bar0) - (1.0 - p0)) * rate(V(bar0), 1.0 - p0, sb0_up, sb0_down);
+        I(bar0) <+ c_node * (V(bar0) - p0) * rate(V(bar0), p0, sb0_down, sb0_up);
         I(sel1) <+ c_node * (V(sel1) - p1) * rate(V(sel1), p1, s1_up, s1_down);
-        I(bar1) <+ c_node * (V(bar1) - (1.0 - p1)) * rate(V(bar1), 1.0 - p1, sb1_up, sb1_down);
+        I(bar1) <+ c_node * (V(bar1) - p1) * rate(V(bar1), p1, sb1_down, sb1_up);
         I(sel2) <+ c_node * (V(sel2) - p2) * rate(V(sel2), p2, s2_up, s2_down);
-        I(bar2) <+ c_node * (V(bar2) - (1.0 - p2)) * rate(V(bar2), 1.0 - p2, sb2_up, sb2_down);
+        I(bar2) <+ c_node * (V(bar2) - p2) * rate(V(bar2), p2, sb2_down, sb2_up);
         I(sel3) <+ c_node * (V(sel3) - p3) * rate(V(sel3), p3, s3_up, s3_down);
-        I(bar3) <+ c_node * (V(bar3) - (1.0 - p3)) * rate(V(bar3), 1.0 - p3, sb3_up, sb3_down);
+        I(bar3) <+ c_node * (V(bar3) - p3) * rate(V(bar3), p3, sb3_down, sb3_up);
         I(sel4) <+ c_node * (V(sel4) - p4) * rate(V(sel4), p4, s4_up, s4_down);
-        I(bar4) <+ c_node * (V(bar4) - (1.0 - p4)) * rate(V(bar4), 1.0 - p4, sb4_up, sb4_down);
+        I(bar4) <+ c_node * (V(bar4) - p4) * rate(V(bar4), p4, sb4_down, sb4_up);
         I(sel0) <+ c_node * ddt(V(sel0));
         I(sel1) <+ c_node * ddt(V(sel1));
         I(sel2) <+ c_node * ddt(V(sel2));
@@ -239,11 +241,11 @@ module denlog(code0, code1, code2, code3, code4, en, pd, track, wl, vss);
         b2 = level(V(sel2), 0.5, 0.02);
         b3 = level(V(sel3), 0.5, 0.02);
         b4 = level(V(sel4), 0.5, 0.02);
-        n0 = level(V(bar0), 0.5, 0.02);
-        n1 = level(V(bar1), 0.5, 0.02);
-        n2 = level(V(bar2), 0.5, 0.02);
-        n3 = level(V(bar3), 0.5, 0.02);
-        n4 = level(V(bar4), 0.5, 0.02);
+        n0 = 1.0 - level(V(bar0), 0.5, 0.02);
+        n1 = 1.0 - level(V(bar1), 0.5, 0.02);
+        n2 = 1.0 - level(V(bar2), 0.5, 0.02);
+        n3 = 1.0 - level(V(bar3), 0.5, 0.02);
+        n4 = 1.0 - level(V(bar4), 0.5, 0.02);
 
         // CODE WEIGHTS
         // Each code's weight is the product of its five line levels, as the pass-gate tree selects it. The
@@ -342,5 +344,9 @@ module denlog(code0, code1, code2, code3, code4, en, pd, track, wl, vss);
         I(wl, vss) <+ on * reach * (V(wl, vss) - tap) / resistance;
         I(wl, vss) <+ pull * V(wl, vss) / r_pull;
         I(wl, vss) <+ ddt(capacitance * V(wl, vss));
+
+        // A leak of 1 TOhm keeps the operating point solvable where Newton passes through a state with no
+        // path closed. It moves no level by more than 13 nV.
+        I(wl, vss) <+ V(wl, vss) / 1e12;
     end
 endmodule
