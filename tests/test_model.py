@@ -237,15 +237,6 @@ def test_decode_fails_without_hold(tmp_path):
         model_bench.read_decode(write_raw(tmp_path / "decode.raw", vectors), VDD)
 
 
-def column_vectors(codes, unit, expected):
-    """Column currents of an exactly linear column, unit vector first, and the rows' levels."""
-    applied = np.vstack([np.ones((1, codes.shape[1]), dtype=int), codes])
-    vectors = {"column": applied.sum(axis=1) * unit}
-    for row in range(codes.shape[1]):
-        vectors[f"level{row + 1}"] = np.array([expected[k] for k in applied[:, row]])
-    return vectors
-
-
 # DECKS AND RUNS
 
 def test_law_stimulus_swaps_the_dut_only():
