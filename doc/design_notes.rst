@@ -1063,6 +1063,14 @@ them took 331 s at tt, 240 s at ss_cold and 208 s at ff_hot, so about 180 to 210
 wake 34 s, the normal wake 4 s and the decode transient 6 s. The settle deck is the settle bench's own, with its
 1 ns step limit, so it was not cut.
 
+A planted fault reruns its row's bench at the three corners one after another, after every other bench of the
+run, so the model's faults would have added about 780 s to the end of CI. The comparison on the settle stimulus
+and the MAC column therefore run as benches of their own (model_settle and mac), each on a normal-mode card that
+it measures itself (taps, source and tree resistance, decode delays, 15 to 20 s a corner). The track-mode run on
+the settle stimulus, which no row read, was dropped. Single ``signoff sim`` runs after the split took 90 s for
+the model bench, 100 s for model_settle and 103 s for mac at tt, and 105, 96 and 23 s at ss_cold (schematic
+track block, extracted core), so model_output_resistance reruns about 300 s and fine_segment_copy about 280 s.
+
 Model time step stalled at code 0
 ---------------------------------
 

@@ -210,7 +210,9 @@ patches run in a scratch clone.
        and EN, PD and TRACK pins in the model.
      - model_dynamics at every corner, with the planted fault ``tests/faults/model_output_resistance.patch``
        (ten times the output resistance), under which model_agreement still holds; model_track_agreement for
-       the track-mode levels. model_dynamics is still pending (see the design notes, Model in both modes).
+       the track-mode levels. model_dynamics is pending after three recorded attempts, because the circuit's
+       carries carry the ladder's own kick from the select lines, which the model's ideal taps leave out (see
+       the design notes, Model in both modes).
    * - R19
      - The crossings ran before the routed sequencer and the wider header, and some records quoted figures and
        sources that no longer held.
