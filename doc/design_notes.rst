@@ -1067,9 +1067,10 @@ A planted fault reruns its row's bench at the three corners one after another, a
 run, so the model's faults would have added about 780 s to the end of CI. The comparison on the settle stimulus
 and the MAC column therefore run as benches of their own (model_settle and mac), each on a normal-mode card that
 it measures itself (taps, source and tree resistance, decode delays, 15 to 20 s a corner). The track-mode run on
-the settle stimulus, which no row read, was dropped. Single ``signoff sim`` runs after the split took 90 s for
-the model bench, 100 s for model_settle and 103 s for mac at tt, and 105, 96 and 23 s at ss_cold (schematic
-track block, extracted core), so model_output_resistance reruns about 300 s and fine_segment_copy about 280 s.
+the settle stimulus, which no row read, was dropped. Single ``signoff sim`` runs after the split took 93 s for
+the model bench, 105 s for model_settle and 122 s for mac at tt, and 111, 114 and 19 s at ss_cold, by the
+benches' own count, five of them side by side (schematic track block, extracted core). CI run K gives the
+planted faults' own times.
 
 Model time step stalled at code 0
 ---------------------------------
