@@ -1072,6 +1072,17 @@ the model bench, 105 s for model_settle and 122 s for mac at tt, and 111, 114 an
 benches' own count, five of them side by side (schematic track block, extracted core). CI run K gives the
 planted faults' own times.
 
+Model settle deck waiting on Icarus
+-----------------------------------
+
+In the first CI run after the split, the circuit's deck of model_settle at tt sat for more than 15 minutes at
+0.1 % CPU, blocked in d_cosim, while the same deck had run in 75 s outside CI. The settle bench's decks run the
+unpowered sequencer in d_cosim through a link that signoff makes in each run folder, but the model bench's decks
+named the compiled RTL by its own path, and three of them ran at once. We did not find why the Icarus side
+stopped answering. The sequencer is unpowered on the settle stimulus, so the model bench's settle decks now leave
+it out and tie its outputs low through 500 Ohm, as the law bench does, and that run of CI was stopped and started
+again.
+
 Model time step stalled at code 0
 ---------------------------------
 

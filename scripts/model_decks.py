@@ -219,8 +219,12 @@ def law_stimulus(title, head, dut=None, control=()):
 
 
 def settle_stimulus(title, head, track, dut=None, control=()):
-    """The settle bench's deck with TRACK set. A model leaves out the unpowered sequencer."""
-    return stimulus(SETTLE_DECK, title, head, dut, control, {"track": int(track)}, ["xseq"] if dut else ())
+    """The settle bench's deck with TRACK set, without its unpowered sequencer, whose outputs are tied low
+    through 500 Ohm as on the law bench."""
+    # Three of these decks in d_cosim at once left one ngspice waiting on Icarus for over 15 minutes in CI.
+    ties = [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)] + ["rseqstrobe seqstrobe 0 500"]
+    lines = stimulus(SETTLE_DECK, title, head, dut, control, {"track": int(track)}, ["xseq"])
+    return lines[:1 + len(head)] + ties + lines[1 + len(head):]
 
 
 def pwl(changes, initial):

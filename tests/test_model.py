@@ -571,9 +571,12 @@ def test_settle_stimulus_of_a_model_in_track_mode():
     assert "v(wl)" in text and "xload wl vd 0 wl_load" in text
 
 
-def test_settle_stimulus_keeps_the_circuit():
-    text = "\n".join(model_decks.settle_stimulus("title", [], False))
-    assert "track=0" in text and "xseq tclk" in text and "v(xdut.ready)" in text
+def test_settle_stimulus_keeps_the_circuit_without_the_sequencer():
+    deck = model_decks.settle_stimulus("title", [".include head"], False)
+    text = "\n".join(deck)
+    assert "track=0" in text and "xdut " in text and "v(xdut.ready)" in text
+    assert "xseq" not in text and deck[:3] == ["title", ".include head", "rtcode0 tcode0 0 500"]
+    assert "rseqstrobe seqstrobe 0 500" in deck
 
 
 def test_stimulus_fails_on_an_unknown_parameter():
