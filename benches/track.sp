@@ -54,10 +54,11 @@ set filetype=binary
 * ngspice puts gmin across every drain junction, m times over: at the default 1e-12 S each replica unit
 * leaks 0.9 pA at VDD/2 that no real device has, and the loops count it as unit current.
 option abstol=1e-18 gmin=1e-15
-* Newton from the initial guess and source stepping converged at none of the 1023 operating points of one
-* CI run, so both are skipped. gmin stepping converges at tt and ff_hot, and each ss_cold point ends in the
-* transient operating point.
-optran 0 1 0 100n 10u 0
+* Newton from the initial guess converged at none of the 1023 operating points of one CI run, so it is
+* skipped. gmin stepping converges at tt and ff_hot, and each ss_cold point ends in the transient operating
+* point. That transient must start from source stepping's end: started from gmin stepping's, it failed with
+* too small a time step at code 29 under the replica-size fault.
+optran 0 1 1 100n 10u 0
 setplot new
 set results = $curplot
 let code = vector(31)

@@ -575,10 +575,13 @@ Every operating point of the whole circuit with TRACK high needs gmin stepping. 
 points of the track bench (31 codes at three corners and in 30 samples) converged from the initial guess, and none
 reached a result by source stepping. Dynamic gmin stepping failed at most points and true gmin stepping converged
 at tt and ff_hot in about 2.2 s a point, while every ss_cold point ended in the transient operating point after
-source stepping had failed as well, at 11.7 s a point. The track bench now skips the initial iteration and
-source stepping (``optran 0 1 0 100n 10u 0``), which took its ss_cold run from 362 s to 142 to 162 s of CPU with
-tt unchanged at 66 s. The transient operating point is not exact: at ss_cold track_prop read 2.11 % in CI run J
-and 2.25 % with the two steps skipped, so the figure carries about 0.15 % of simulator uncertainty there.
+source stepping had failed as well, at 11.7 s a point. Skipping the initial iteration and source stepping
+(``optran 0 1 0 100n 10u 0``) took the track bench's ss_cold run from 362 s to 142 to 162 s of CPU with tt
+unchanged at 66 s, and track_prop at ss_cold from 2.11 to 2.25 %, because the transient operating point is not
+exact and lands a little differently from another start. In CI run K, though, the replica-size fault's ss_cold run
+failed at code 29: its transient, started from gmin stepping's end, stopped with too small a time step, while
+started from source stepping's end it converged (scratch copies of that run's deck). The bench now skips the
+initial iteration alone (``optran 0 1 1 100n 10u 0``), so ss_cold costs about as much as before.
 
 We looked for the cause in scratch copies of the track bench's deck at code 5 (ngspice outside signoff, with the
 kit's compatibility mode). These did not let Newton converge.

@@ -97,31 +97,40 @@ doc/denlog_core.png is generated from build/gds/denlog_core.gds by `make layout-
 
 ## Model
 
-model/denlog.va is a Verilog-A model of the macro for records too long for transistors. Each code pin passes a
-tanh threshold at VDD/2 of 30 mV width, the five bits blend a table of the 32 tap voltages in the order of the
-pass-gate tree, and WL is driven through r_out onto c_out. OpenVAF compiles it (`make model`).
+model/denlog.va is a Verilog-A model of the macro in both modes, for records too long for transistors, with the
+pins code0 to code4, en, pd, track, wl and vss. Each code pin passes a tanh threshold at VDD/2, each select line of
+the tree follows its pin with the decode's own rise and fall delay, and a code's weight is the product of its five
+line levels, so that WL floats while the tap-0 pair breaks and two codes conduct while a pair overlaps. WL is
+driven from the selected tap through that code's own output resistance onto c_out. Code 0 goes through the tree
+alone until a delayed HOLD adds the pull-down, which also holds WL while EN is low or PD high. After PD falls the
+taps come back on a time constant fitted to the circuit's wake. With TRACK high the model takes its track-mode
+taps and resistances, and holds WL at ground until READY, whose delay is the circuit's. Every delay is a node
+charged through a time constant, because OpenVAF compiles no event function correctly. `make model` compiles it.
 
-The model bench (scripts/model_bench.py) measures the parameters at each corner in the same run. The tap voltages
-come from an operating point of the extracted ladder and footer. r_out and c_out come from an AC point of the
-extracted tree with the decode, output stage and test block, plus the tap's own source resistance in the ladder,
-at the code with the longest time constant (code 3). The bench then runs the model and the whole circuit on the
-law bench's stimulus and compares their log-law errors, code by code. The model has no EN, PD or TRACK pin, and one
-r_out and c_out serve every code. Its settling has not been compared with the circuit's yet.
+Three benches measure what the model needs at each corner from the circuit in the same run
+(scripts/model_bench.py, with its decks in scripts/model_decks.py):
 
-The bench also carries the multiply-accumulate column. Each of 16 rows is a model driving one access transistor
-(nfet_01v8, W 0.42 um, L 0.15 um) on a bit line held at VDD/2, over 200 random code vectors from a fixed seed. The
-ideal column current is the sum of the codes times the code-1 cell current of that corner. At tt the first 10
-vectors also run on 16 whole circuits with the extracted core.
+- model: the taps of both modes (the track-mode taps from one operating point of the whole circuit with TRACK
+  high), every code's output resistance in both modes, the decode delays and both wakes, then the model and the
+  circuit on the law bench's stimulus (model_agreement, model_error) and on a staircase of every code with TRACK
+  high (model_track_agreement).
+- model_settle: a normal-mode card, then the model and the circuit on the settle bench's stimulus with TRACK low
+  (model_dynamics). It is a bench of its own so that the model's planted fault reruns only this comparison.
+- mac: the multiply-accumulate column in both modes. Each of 16 rows is a model driving one access transistor
+  (nfet_01v8, W 0.42 um, L 0.15 um) on a bit line held at VDD/2, over 200 random code vectors from a fixed seed,
+  with the circuit's track-mode taps in place of the normal ones for the track column. The ideal column current
+  is the sum of the codes times that column's code-1 cell current. At tt the first 10 vectors also run on the
+  whole circuit, one macro at each code they use, since the rows share only ideal sources.
 
-| MAC column error | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| worst of 200 vectors, model | 3.97 % | 51.5 % | 28.8 % |
-| rms of 200 vectors, model | 3.61 % | 47.3 % | 26.7 % |
-| worst of the first 10 vectors, model / whole circuit | 3.72 % / 3.76 % | not run | not run |
+FIGURES_MODEL
 
-The column error comes from the access-current exponent (1.13 at ss_cold and 0.88 at ff_hot), not from the
-model. A law whose slope is set by VREF alone cannot match the cells' subthreshold slope factor at every corner,
-which is what track mode is for. These figures are from CI run J, with TRACK low.
+The normal-mode column error comes from the access-current exponent (1.13 at ss_cold and 0.88 at ff_hot), not
+from the model, and track mode takes it from 51.5 % to 1.6 % at ss_cold. model_dynamics is open: the model's rise
+and fall come within 14 % of the circuit's, but its worst carry is half the circuit's, because the select lines'
+edges kick every ladder tap and the ladder's recovery is left out of the model's ideal taps. The model's track-mode
+wake to 0.5 mV comes 1.6 to 2.3 us early, and it holds its track taps stiff on a code step, where the circuit's
+ladder ends dip until the buffers answer, so it is no guide to track-mode settling (design notes, Model in both
+modes).
 
 ## Sequencer
 
