@@ -122,7 +122,14 @@ Three benches measure what the model needs at each corner from the circuit in th
   is the sum of the codes times that column's code-1 cell current. At tt the first 10 vectors also run on the
   whole circuit, one macro at each code they use, since the rows share only ideal sources.
 
-FIGURES_MODEL
+| row (single `signoff sim` runs, schematic track block, extracted core) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_agreement, at most 0.5 mV | 0.027 mV | 0.019 mV | 0.036 mV |
+| model_error, at most 2 mV | 0.099 mV | 0.206 mV | 0.166 mV |
+| model_track_agreement, at most 0.5 mV | 0.0055 mV | 0.019 mV | 0.0039 mV |
+| model_dynamics, at most 25 % (pending) | 48.6 % | 51.3 % | 47.7 % |
+| mac_track, at most 5 % | 0.57 % | 1.64 % | 0.25 % |
+| MAC column, normal mode, worst of 200 vectors | 3.96 % | 51.5 % | 28.8 % |
 
 The normal-mode column error comes from the access-current exponent (1.13 at ss_cold and 0.88 at ff_hot), not
 from the model, and track mode takes it from 51.5 % to 1.6 % at ss_cold. model_dynamics is open: the model's rise
