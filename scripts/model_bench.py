@@ -262,15 +262,27 @@ def simulate(folder, name, lines, outputs):
     return [os.path.join(folder, output) for output in outputs]
 
 
-def bench(folder, corner, vref, vdd):
-    if not os.path.exists(OSDI):
-        raise SimulationError(f"{OSDI} is missing, run make model")
-    figures = {}
-
-    # LADDER TAPS
+def measure_normal(folder, vdd):
+    """The normal mode's (taps, resistance per code, capacitance, pull-down resistance) and the decode delays.
+    The resistance is kept per code, because it spans 0.7 to 32 kOhm, and the capacitance moves by a few percent,
+    so its mean serves every code. Code 0 is kept through the tree alone, because the pull-down joins only once
+    the zero detect has asserted HOLD, and the pull-down is a resistance of its own."""
     tap_raw, source_raw = simulate(folder, "taps", tap_deck(), ["taps.raw", "sources.raw"])
     taps = read_taps(tap_raw)
-    source = read_sources(source_raw)
+    output_raw, open_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd),
+                                                ["output.raw", "open.raw", "decode.raw"])
+    tree, capacitance = read_output(output_raw, taps)
+    tree[0], pull = read_open(open_raw, tree[0])
+    normal = (taps, read_sources(source_raw) + tree, float(np.mean(capacitance)), pull)
+    return normal, read_decode(decode_raw, vdd)
+
+
+def bench(folder, corner, vref, vdd):
+    figures = {}
+
+    # NORMAL MODE
+    normal, delays = measure_normal(folder, vdd)
+    taps = normal[0]
 
     # TRACK-MODE TAPS
     # One operating point of the whole circuit gives the taps, and the ladder between those ends gives their
@@ -280,21 +292,11 @@ def bench(folder, corner, vref, vdd):
                                    ["track_taps.raw", "track_sources.raw"])
     track_source = read_sources(track_source_raw, held=True)
 
-    # OUTPUT RESISTANCE AND CAPACITANCE
-    # The resistance is kept per code, because it spans 0.7 to 32 kOhm. The capacitance moves by a few
-    # percent, so its mean serves every code.
-    # Code 0 is kept through the tree alone, because the pull-down joins only once the zero detect has
-    # asserted HOLD, and the pull-down is a resistance of its own.
-    output_raw, open_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd),
-                                                ["output.raw", "open.raw", "decode.raw"])
-    tree, capacitance = read_output(output_raw, taps)
-    tree[0], pull = read_open(open_raw, tree[0])
-    delays = read_decode(decode_raw, vdd)
+    # TRACK-MODE OUTPUT RESISTANCE AND CAPACITANCE
     track_raw, track_open_raw = simulate(folder, "track_output", output_deck(track_taps, vdd, track=True),
                                          ["track_output.raw", "track_open.raw"])
     track_tree, track_capacitance = read_output(track_raw, track_taps)
     track_tree[0], _ = read_open(track_open_raw, track_tree[0])
-    normal = (taps, source + tree, float(np.mean(capacitance)), pull)
     track = (track_taps, track_source + track_tree, float(np.mean(track_capacitance)))
     figures["r_out_kohm"] = float(np.max(normal[1])) * 1e-3
     figures["c_out_ff"] = normal[2] * 1e15
@@ -356,23 +358,14 @@ def bench(folder, corner, vref, vdd):
 
 
 def normal_card(folder, vdd):
-    """The normal-mode card alone, with the decode delays, and the taps in it: the ladder's taps, their source
-    resistance and the output stage's resistance and capacitance, as bench() takes them."""
-    tap_raw, source_raw = simulate(folder, "taps", tap_deck(), ["taps.raw", "sources.raw"])
-    taps = read_taps(tap_raw)
-    output_raw, open_raw, decode_raw = simulate(folder, "output", output_deck(taps, vdd),
-                                                ["output.raw", "open.raw", "decode.raw"])
-    tree, capacitance = read_output(output_raw, taps)
-    tree[0], pull = read_open(open_raw, tree[0])
-    normal = (taps, read_sources(source_raw) + tree, float(np.mean(capacitance)), pull)
-    return model_card(normal, None, read_decode(decode_raw, vdd), vdd), taps
+    """The normal-mode card alone, with the decode delays, and the taps in it."""
+    normal, delays = measure_normal(folder, vdd)
+    return model_card(normal, None, delays, vdd), normal[0]
 
 
 def settle_bench(folder, corner, vref, vdd):
     """dynamics_pct: the worst relative difference of the rise, fall and worst carry settling times between the
     model and the whole circuit on the settle bench's stimulus, TRACK low, with each side's times."""
-    if not os.path.exists(OSDI):
-        raise SimulationError(f"{OSDI} is missing, run make model")
     card, _ = normal_card(folder, vdd)
     with open(os.path.join(folder, "denlog_model.lib"), "w") as handle:
         handle.write(card + "\n")
@@ -394,8 +387,6 @@ def settle_bench(folder, corner, vref, vdd):
 def mac_bench(folder, corner, vref, vdd):
     """The MAC column in both modes on the normal-mode card, which the track mode's column gives the circuit's
     track-mode taps."""
-    if not os.path.exists(OSDI):
-        raise SimulationError(f"{OSDI} is missing, run make model")
     card, taps = normal_card(folder, vdd)
     return mac_column.bench(folder, corner, vdd, card, taps, simulate, OSDI)
 
@@ -415,6 +406,8 @@ def main(argv=None):
         if kind not in BENCHES:
             print(f"model: unknown bench {kind}, expected {' or '.join(BENCHES)}", file=sys.stderr)
             return 2
+        if not os.path.exists(OSDI):
+            raise SimulationError(f"{OSDI} is missing, run make model")
         figures = BENCHES[kind](folder, corner, vref, vdd)
     except KeyError as error:
         print(f"model: environment variable {error} is not set", file=sys.stderr)
