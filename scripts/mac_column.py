@@ -1,17 +1,15 @@
 import csv
 import os
 import re
+import sys
 
 import numpy as np
 
-from measure import BAND, CODES, MeasureError
-from ngraw import read_raw, vector
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import BAND, CODES, MeasureError  # noqa: E402
+from model_decks import BITS, TAPS, circuit_lines, preamble  # noqa: E402
+from ngraw import read_raw, vector  # noqa: E402
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
-PARENTS = [os.path.join(ROOT, "spice", name) for name in ("denlog_core.sp", "denlog_wires.sp", "denlog.sp")]
-
-BITS = 5
-TAPS = 31
 ROWS = 16
 VECTORS = 200
 CIRCUIT_VECTORS = 10
@@ -135,10 +133,6 @@ def write_csv(path, codes, ideal, column, circuit_ideal=None, circuit=None):
 
 # DECKS
 
-def preamble():
-    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-
-
 def model_name(card):
     fields = card.split()
     if len(fields) < 3 or fields[0].lower() != ".model":
@@ -190,21 +184,17 @@ def circuit_deck(codes, vdd, track, raw):
     """One whole macro with its VREF behind 10 Ohm, as on the law bench, and one access transistor on the
     bit line, at each of CODES."""
     mode = "high" if track else "low"
-    lines = [f"denlog model bench: whole circuit at the column's codes, TRACK {mode}", *preamble(),
-             *[f".include {path}" for path in PARENTS], "",
-             "vsupply vdd 0 {vdd}", "vreference vref_source 0 {vref}", "rreference vref_source vref 10",
-             "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", "vtest test 0 0",
-             f"vtrack track 0 {'{vdd}' if track else 0}", "rseqstrobe seqstrobe 0 500", "vbitline bitline 0 {vdd/2}"]
-    lines += [f"rtcode{bit} tcode{bit} 0 500" for bit in range(BITS)]
+    lines = [f"denlog model bench: whole circuit at the column's codes, TRACK {mode}", *preamble(), *circuit_lines(),
+             "", "vtbus tbus 0 {vdd}", "ven en 0 {vdd}", "vpd pd 0 0", f"vtrack track 0 {'{vdd}' if track else 0}",
+             "vbitline bitline 0 {vdd/2}"]
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(BITS)]
-    lines += ["xdut vdd 0 vref code0 code1 code2 code3 code4 en pd track test strobe wl tbus",
-              "+ vddt tcode0 tcode1 tcode2 tcode3 tcode4 seqstrobe denlog",
-              f"xcell bitline wl 0 0 {ACCESS}",
+    lines += [f"xcell bitline wl 0 0 {ACCESS}",
               "", ".control", "set num_threads=1", "set filetype=binary", "option abstol=1e-18"]
     if track:
         # As on the track bench: gmin across each replica unit's drain junction would count as unit current,
-        # and only gmin stepping converges with the loops closed.
-        lines += ["option gmin=1e-15", "optran 0 1 0 100n 10u 0"]
+        # the first Newton iteration never converges with the loops closed, and the transient operating point
+        # must start from source stepping's end.
+        lines += ["option gmin=1e-15", "optran 0 1 1 100n 10u 0"]
     taps = ["v(xdut.t1)"] + [f"v(xdut.xcore.t{k})" for k in range(2, TAPS + 1)]
     names = ["code", "current", "level", "ready"] + [f"tap{k}" for k in range(1, TAPS + 1)]
     lines += ["setplot new", "set results = $curplot"]

@@ -264,7 +264,7 @@ def test_model_column_fails_without_a_card(environment):
 def test_circuit_deck_sets_the_mode(environment, track):
     deck = mac_column.circuit_deck([1, 6], VDD, track, "p.raw")
     assert ("vtrack track 0 {vdd}" in deck) == track and ("vtrack track 0 0" in deck) != track
-    assert ("optran 0 1 0 100n 10u 0" in deck) == track
+    assert ("optran 0 1 1 100n 10u 0" in deck) == track
     assert deck.count("op") == 2
     second = deck[deck.index("let code[0] = 1"):].index("alter vcode0 dc = 0")
     assert second > 0 and "alter vcode1 dc = 1.8" in deck and "alter vcode2 dc = 1.8" in deck
