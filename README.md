@@ -128,11 +128,11 @@ Three benches measure what the model needs at each corner from the circuit in th
 | model_error, at most 2 mV | 0.099 mV | 0.206 mV | 0.166 mV |
 | model_track_agreement, at most 0.5 mV | 0.0055 mV | 0.019 mV | 0.0039 mV |
 | model_dynamics, at most 25 % (pending) | 48.6 % | 51.3 % | 47.7 % |
-| mac_track, at most 5 % | 0.57 % | 1.64 % | 0.25 % |
+| mac_track, at most 5 % | 0.57 % | 1.49 % | 0.25 % |
 | MAC column, normal mode, worst of 200 vectors | 3.96 % | 51.5 % | 28.8 % |
 
 The normal-mode column error comes from the access-current exponent (1.13 at ss_cold and 0.88 at ff_hot), not
-from the model, and track mode takes it from 51.5 % to 1.6 % at ss_cold. model_dynamics is open: the model's rise
+from the model, and track mode takes it from 51.5 % to 1.5 % at ss_cold. model_dynamics is open: the model's rise
 and fall come within 14 % of the circuit's, but its worst carry is half the circuit's, because the select lines'
 edges kick every ladder tap and the ladder's recovery is left out of the model's ideal taps. The model's track-mode
 wake to 0.5 mV comes 1.6 to 2.3 us early, and it holds its track taps stiff on a code step, where the circuit's
