@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from CI run J (2026-12-24). Edit the generator, not this file.
+.. Written by scripts/datasheet.py from CI run L (2026-12-25). Edit the generator, not this file.
 
 denlog datasheet
 ================
@@ -120,7 +120,7 @@ Results
 
 The figures come from the following runs.
 
-- CI run J, made on 2026-12-24 by ``signoff run``, which ended SIGNOFF OPEN. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
+- CI run L, made on 2026-12-25 by ``signoff run``, which ended SIGNOFF OPEN. The run simulated denlog_footer, denlog_ladder and denlog_tree as extracted from the layout (capacitance only) and every other block as its schematic, as read from the run's netlists.
 
 "Extracted core" means the ladder, footer and tree extracted from the layout, with the decode,
 output stage and test block as schematics and the estimated wires of the routes outside the core.
@@ -160,9 +160,9 @@ occur. The limits are the specification's.
      - extracted core
    * - law_error_mismatch
      - at most 3
-     - 0.1634
+     - 0.1637
      - 
-     - 1.112
+     - 1.111
      - mV
      - tt, 30 samples
      - extracted core
@@ -216,41 +216,41 @@ occur. The limits are the specification's.
      - extracted core
    * - active_current
      - at most 22
-     - 9.99
-     - 9.99
-     - 9.99
+     - 9.991
+     - 9.991
+     - 9.991
      - uA
      - tt
      - extracted core with the routed sequencer on VDDT
    * - sleep_current
      - at most 100
-     - 6.84
+     - 6.845
      - 
-     - 6.84
+     - 6.845
      - nA
      - ff_hot
      - extracted core with the routed sequencer on VDDT
    * - main_tt
      - at most 2
-     - 0.1311
-     - 0.1311
-     - 0.1311
+     - 0.1312
+     - 0.1312
+     - 0.1312
      - mV
      - tt
      - extracted core
    * - main
      - at most 2
-     - 0.1311 (tt)
-     - 0.1311
-     - 0.2326 (ss_cold)
+     - 0.1312 (tt)
+     - 0.1312
+     - 0.2327 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - model_agreement
      - at most 0.5
      - 0.01913 (ss_cold)
-     - 0.02673
-     - 0.03602 (ff_hot)
+     - 0.02671
+     - 0.03601 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - model against the extracted core
@@ -329,8 +329,8 @@ occur. The limits are the specification's.
    * - hold_en
      - at most 1
      - 0.01152 (ss_cold)
-     - 0.01446
-     - 0.01735 (ff_hot)
+     - 0.01428
+     - 0.01736 (ff_hot)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
@@ -370,55 +370,71 @@ occur. The limits are the specification's.
      - at most 2
      - 0.09862 (tt)
      - 0.09862
-     - 0.2064 (ss_cold)
+     - 0.2065 (ss_cold)
+     - mV
+     - tt, ss_cold, ff_hot
+     - model
+   * - model_dynamics
+     - at most 25
+     - 47.74 (ff_hot)
+     - 48.61
+     - 51.29 (ss_cold)
+     - %
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - model_track_agreement
+     - at most 0.5
+     - 0.003852 (ff_hot)
+     - 0.005533
+     - 0.01946 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - model
    * - track_prop
      - at most 5
-     - 0.3661 (ff_hot)
-     - 0.7544
-     - 2.111 (ss_cold)
+     - 0.4613 (ff_hot)
+     - 0.7475
+     - 2.127 (ss_cold)
      - %
      - tt, ss_cold, ff_hot
      - extracted core
    * - track_prop_mismatch
      - at most 10
-     - 0.9914
+     - 0.5779
      - 
-     - 13.62
+     - 10.2
      - %
      - tt, 30 samples
      - extracted core
    * - track_unit
      - at least 0.5, at most 2
-     - 0.7284 (ss_cold)
+     - 0.7282 (ss_cold)
      - 1.006
-     - 1.324 (ff_hot)
+     - 1.326 (ff_hot)
      - 
      - tt, ss_cold, ff_hot
      - extracted core
    * - track_active
      - at most 22
-     - 21.09
+     - 21.25
      - 
-     - 21.09
+     - 21.25
      - uA
      - tt, 27 C, 1.8 V, typical resistors
      - extracted core with the routed sequencer on VDDT
    * - track_sleep
      - at most 100
-     - 7.042
+     - 7.061
      - 
-     - 7.042
+     - 7.061
      - nA
      - ff, 85 C, 1.98 V, low resistors
      - extracted core with the routed sequencer on VDDT
    * - track_settle_rise
      - at most 60
-     - 20.98 (ff_hot track=1)
+     - 20.95 (ff_hot track=1)
      - 
-     - 65.39 (ss_cold track=1)
+     - 66 (ss_cold track=1)
      - ns
      - tt, 27 C, 1.8 V, typical resistors; ss, -40 C, 1.62 V, high resistors; ff, 85 C, 1.98 V, low resistors
      - extracted core
@@ -432,33 +448,33 @@ occur. The limits are the specification's.
      - extracted core
    * - track_settle_carry
      - at most 60
-     - 34.72 (ff_hot track=1)
+     - 34.64 (ff_hot track=1)
      - 
-     - 64 (ss_cold track=1)
+     - 65.85 (ss_cold track=1)
      - ns
      - tt, 27 C, 1.8 V, typical resistors; ss, -40 C, 1.62 V, high resistors; ff, 85 C, 1.98 V, low resistors
      - extracted core
    * - track_settle_skew
      - at most 60
-     - 29.9 (ff_hot track=1)
+     - 30.29 (ff_hot track=1)
      - 
-     - 44.85 (ss_cold track=1)
+     - 45.82 (ss_cold track=1)
      - ns
      - tt, 27 C, 1.8 V, typical resistors; ss, -40 C, 1.62 V, high resistors; ff, 85 C, 1.98 V, low resistors
      - extracted core
    * - track_wake
      - at most 1000
-     - 5137 (ff_hot)
-     - 7242
-     - 8116 (ss_cold)
+     - 5406 (ff_hot)
+     - 6982
+     - 8012 (ss_cold)
      - ns
      - tt, ss_cold, ff_hot
      - extracted core
    * - track_hold
      - at most 1
-     - 0.08245 (ff_hot)
-     - 0.1289
-     - 0.17 (ss_cold)
+     - 0.07844 (ff_hot)
+     - 0.1165
+     - 0.1505 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
@@ -472,34 +488,42 @@ occur. The limits are the specification's.
      - extracted core
    * - track_testmode
      - at most 2
-     - 0.08039 (ff_hot)
-     - 1.061
-     - 12.55 (ss_cold)
+     - 0.08019 (ff_hot)
+     - 1.031
+     - 3.386 (ss_cold)
      - mV
      - tt, ss_cold, ff_hot
      - extracted core
    * - track_margin
      - at least 45
-     - 53.59 (ss_cold)
-     - 55.13
-     - 55.13 (tt)
+     - 53.51 (ss_cold)
+     - 54.99
+     - 54.99 (tt)
      - deg
      - tt, ss_cold, ff_hot
      - extracted core
    * - track_buffer_margin
      - at least 60
-     - 66.65 (tt)
-     - 66.65
-     - 76.55 (ss_cold)
+     - 65.73 (ff_hot)
+     - 68.43
+     - 76.48 (ss_cold)
      - deg
      - tt, ss_cold, ff_hot
      - extracted core
    * - track_supply
      - at most 0.03
-     - 0.3702 (ff_hot)
-     - 0.4179
-     - 0.5261 (ss_cold)
+     - 0.3706 (ff_hot)
+     - 0.4212
+     - 0.5339 (ss_cold)
      - 
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - mac_track
+     - at most 5
+     - 0.2543 (ff_hot)
+     - 0.5678
+     - 1.488 (ss_cold)
+     - %
      - tt, ss_cold, ff_hot
      - extracted core
 
@@ -532,24 +556,25 @@ These figures come from the extracted core.
      - 16.8 fA
      - 133 nA
    * - carry settling time
-     - 7.917 ns
-     - 9.933 ns
-     - 6.643 ns
+     - 7.921 ns
+     - 9.948 ns
+     - 6.713 ns
    * - carry excursion beyond the step
      - 93.3 mV
      - 60.11 mV
      - 109.9 mV
    * - settling time on the skewed bus
-     - 8.886 ns
-     - 10.83 ns
-     - 7.726 ns
+     - 8.882 ns
+     - 10.84 ns
+     - 7.72 ns
    * - excursion on the skewed bus
      - 196.2 mV
      - 112.2 mV
      - 280.5 mV
 
-The model bench records the model's own law error and the error of the 16-row MAC column over
-its random code vectors, once with the model and once with the circuit.
+The model bench records the model's own law error and its parameters, and the MAC bench the error
+of the 16-row MAC column over its random code vectors in both modes, with the model and, for the
+first vectors at tt, with the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +585,7 @@ its random code vectors, once with the model and once with the circuit.
      - ff_hot
    * - log-law error of the model
      - 0.09862 mV
-     - 0.2064 mV
+     - 0.2065 mV
      - 0.1664 mV
    * - MAC column error, worst vector, model
      - 3.961 %
@@ -586,14 +611,30 @@ its random code vectors, once with the model and once with the circuit.
      - 3.527 %
      - not run
      - not run
+   * - MAC column error in track mode, worst vector, model
+     - 0.5678 %
+     - 1.488 %
+     - 0.2543 %
+   * - MAC column error in track mode, rms over the vectors, model
+     - 0.4149 %
+     - 1.02 %
+     - 0.1276 %
+   * - MAC column error in track mode, worst of the first 10 vectors, circuit
+     - 0.5442 %
+     - not run
+     - not run
+   * - MAC column error in track mode, rms of the first 10 vectors, circuit
+     - 0.4356 %
+     - not run
+     - not run
    * - model output resistance
      - 32.12 kOhm
      - 34.94 kOhm
      - 28.79 kOhm
    * - model output capacitance
-     - 17.28 fF
-     - 18.05 fF
-     - 16.45 fF
+     - 17.12 fF
+     - 17.9 fF
+     - 16.29 fF
 
 Static transfer
 ---------------
@@ -601,12 +642,12 @@ Static transfer
 .. figure:: datasheet/law.png
    :width: 100%
 
-   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, CI run J of 2026-12-24, extracted core.
+   Word-line voltage and its difference from the law at each code, at tt, ss_cold and ff_hot. From the transient of the law bench, CI run L of 2026-12-25, extracted core.
 
 .. figure:: datasheet/access.png
    :width: 100%
 
-   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). CI run J of 2026-12-24, extracted core.
+   Access current per cell against code, from an operating point at each code, with the fitted line (exponent 0.986 at tt, 1.132 at ss_cold, 0.884 at ff_hot). CI run L of 2026-12-25, extracted core.
 
 Wake-up and settling
 --------------------
@@ -617,12 +658,12 @@ value. The settling rows use the word-line load with the test gate off.
 .. figure:: datasheet/wake.png
    :width: 100%
 
-   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. CI run J of 2026-12-24, extracted core.
+   Wake-up from power-down. Top, WL at tt for every code. Bottom, the worst code at each corner against its final value, with the 0.5 mV band. CI run L of 2026-12-25, extracted core.
 
 .. figure:: datasheet/settle.png
    :width: 100%
 
-   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. CI run J of 2026-12-24, extracted core.
+   Settling. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. CI run L of 2026-12-25, extracted core.
 
 Test mode
 ---------
@@ -634,7 +675,7 @@ STROBE.
 .. figure:: datasheet/testmode.png
    :width: 100%
 
-   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.131 mV at code 31. CI run J of 2026-12-24, extracted core.
+   Test mode at tt, with the sequencer in d_cosim and 5 pF on TBUS. Top, TBUS and STROBE. Bottom, TBUS against the law at each strobe, worst 0.131 mV at code 31. CI run L of 2026-12-25, extracted core.
 
 Track mode
 ----------
@@ -647,22 +688,22 @@ TBUS read against the tap between the T1 and TOP that the loops hold.
 .. figure:: datasheet/proportion.png
    :width: 100%
 
-   Cell current against code times the current at code 1, at tt, ss_cold and ff_hot. Top, the normal mode (dashed, 16 cells on the law bench's operating points) and track mode (solid, one cell on the track bench's). Bottom, track mode's error, worst 0.75 % at tt, 2.11 % at ss_cold, 0.37 % at ff_hot, with the 5 % limit. CI run J of 2026-12-24, extracted core.
+   Cell current against code times the current at code 1, at tt, ss_cold and ff_hot. Top, the normal mode (dashed, 16 cells on the law bench's operating points) and track mode (solid, one cell on the track bench's). Bottom, track mode's error, worst 0.75 % at tt, 2.13 % at ss_cold, 0.46 % at ff_hot, with the 5 % limit. CI run L of 2026-12-25, extracted core.
 
 .. figure:: datasheet/track_settle.png
    :width: 100%
 
-   Settling in track mode. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. From the settle bench with TRACK high, CI run J of 2026-12-24.
+   Settling in track mode. Top, the steps from code 0 to 31 and back at tt. Below, the carry steps at tt and at ss_cold, the corner with the slowest carry, against their final values, with the 0.5 mV band. From the settle bench with TRACK high, CI run L of 2026-12-25.
 
 .. figure:: datasheet/track_wake.png
    :width: 100%
 
-   Wake in track mode from PD falling with TRACK high at code 31. Top, WL. Bottom, READY, which releases the word line. CI run J of 2026-12-24, extracted core.
+   Wake in track mode from PD falling with TRACK high at code 31. Top, WL. Bottom, READY, which releases the word line. CI run L of 2026-12-25, extracted core.
 
 .. figure:: datasheet/loop.png
    :width: 100%
 
-   Loop gain at tt, code 31, TEST low, by Tian's method, each loop broken on its own with the others closed. The slow loops are broken at their force outputs and the buffers at their feedback gates. Phase margins 55.2 deg for slow loop A (T1), 70.8 deg for slow loop B (TOP), 66.9 deg for buffer A, 76.4 deg for buffer B. CI run J of 2026-12-24, extracted core.
+   Loop gain at tt, code 31, TEST low, by Tian's method, each loop broken on its own with the others closed. The slow loops are broken at their force outputs and the buffers at their feedback gates. Phase margins 55.1 deg for slow loop A (T1), 70.8 deg for slow loop B (TOP), 68.7 deg for buffer A, 75.9 deg for buffer B. CI run L of 2026-12-25, extracted core.
 
 The track benches also record the following figures.
 
@@ -675,32 +716,32 @@ The track benches also record the following figures.
      - ff_hot
    * - cell current at code 1 against its value at tt
      - 1.006
-     - 0.7284
-     - 1.324
+     - 0.7282
+     - 1.326
    * - READY after PD falls or TRACK rises, latest of codes 1 and 31
-     - 3939 ns
-     - 5050 ns
-     - 3302 ns
+     - 3933 ns
+     - 5034 ns
+     - 3504 ns
    * - slow loops' lowest unity-gain frequency
-     - 0.3525 MHz
-     - 0.2744 MHz
-     - 0.4185 MHz
+     - 0.3523 MHz
+     - 0.2743 MHz
+     - 0.4048 MHz
    * - buffers' lowest unity-gain frequency
-     - 6.114 MHz
-     - 4.4 MHz
-     - 7.249 MHz
+     - 5.955 MHz
+     - 4.422 MHz
+     - 5.84 MHz
    * - abs(WL/VDD) at 100 kHz, code 31
      - 0.01995
-     - 0.01675
-     - 0.02402
+     - 0.01676
+     - 0.02401
    * - abs(WL/VDD) at 1 MHz, code 31
-     - 0.08067
-     - 0.1568
-     - 0.05877
+     - 0.08079
+     - 0.1576
+     - 0.05885
    * - abs(WL/VDD) at 10 MHz, code 31
-     - 0.4179
-     - 0.5261
-     - 0.3702
+     - 0.4212
+     - 0.5339
+     - 0.3706
 
 MAC column
 ----------
@@ -708,7 +749,7 @@ MAC column
 .. figure:: datasheet/mac.png
    :width: 100%
 
-   The 16-row MAC column against its ideal current. Top, column current against the ideal one. Bottom, the difference in percent of the ideal current for each random code vector, at tt, ss_cold and ff_hot. From the model bench, CI run J of 2026-12-24. Dots are the model, and crosses, where the bench ran them, the whole circuit with the extracted core.
+   Error of the 16-row MAC column against the ideal dot product, in percent of the ideal current, for each random code vector, in the normal mode (top) and in track mode (bottom), at tt, ss_cold and ff_hot. From the MAC bench, CI run L of 2026-12-25. Dots are the model, and crosses, where the bench ran them, the whole circuit with the extracted core.
 
 Layout
 ------

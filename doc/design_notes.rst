@@ -975,6 +975,72 @@ by 26 mV, falls to 6 mV under its level and is still 3 mV low at the strobe 1.6 
 behind a W 8 switch changed the figure by 0.3 mV. The ss_cold carry row (65.9 ns, T1 dipping by 22 mV) also
 waits on the same recovery.
 
+Bench time in CI run L
+----------------------
+
+CI run L (``.ci/run`` on a fresh clone of 009276c, 8 cores) took 1537 s, against 1711 s for CI run J. Its spec
+stage took 998 s and its planted faults 427 s, the longest being the model's and the replica-size fault's reruns
+at three corners one after another. The run time of each bench, summed over its runs from the first to the last
+file that each run wrote, so with the machine shared by the others:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - time (s)
+   * - track (three corners and 30 samples)
+     - 33
+     - 2631
+   * - law
+     - 33
+     - 806
+   * - header
+     - 4
+     - 686
+   * - testmode
+     - 3
+     - 567
+   * - strobe
+     - 3
+     - 476
+   * - wake
+     - 3
+     - 467
+   * - settle (TRACK low and high)
+     - 6
+     - 455
+   * - loop
+     - 3
+     - 246
+   * - track_wake
+     - 3
+     - 241
+   * - model
+     - 3
+     - 237
+   * - model_settle
+     - 3
+     - 226
+   * - supply (TRACK low and high)
+     - 4
+     - 210
+   * - mac
+     - 3
+     - 119
+   * - track_test
+     - 3
+     - 101
+   * - startup
+     - 3
+     - 70
+   * - hold
+     - 3
+     - 39
+
+The track bench's samples are the largest share, each operating point through gmin stepping (see Operating
+points with TRACK high). 20 minutes is still not reached.
+
 Model in both modes
 -------------------
 

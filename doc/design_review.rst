@@ -343,8 +343,9 @@ block and decode, extracted core), unless the row names another run.
      - CI over its time
      - The wake bench wakes two codes, the law bench steps at up to 5 ns, and the loop bench sweeps at 10 points
        a decade over each loop's own band. A table of each bench's CPU time is in the design notes.
-     - CI run J took 1711 s, against 2365 s before, which is still over 20 minutes. The track bench's 30
-       samples are the largest share (design notes, CPU time of the benches).
+     - CI run L took 1537 s (CI run J 1711 s, 2365 s before), still over 20 minutes. The testmode and track test
+       benches now run at reltol 1e-3 and the track bench skips the first Newton iteration; the track bench's 30
+       samples, each point through gmin stepping, are the largest share (design notes, Bench time in CI run L).
    * - R36
      - The tap-0 pair of the tree conducted together for about 565 ps on every step where C0 falls, and shorted
        T1 to VSS.

@@ -122,11 +122,11 @@ Three benches measure what the model needs at each corner from the circuit in th
   is the sum of the codes times that column's code-1 cell current. At tt the first 10 vectors also run on the
   whole circuit, one macro at each code they use, since the rows share only ideal sources.
 
-| row (single `signoff sim` runs, schematic track block, extracted core) | tt | ss_cold | ff_hot |
+| row (CI run L, schematic track block, extracted core) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model_agreement, at most 0.5 mV | 0.027 mV | 0.019 mV | 0.036 mV |
 | model_error, at most 2 mV | 0.099 mV | 0.206 mV | 0.166 mV |
-| model_track_agreement, at most 0.5 mV | 0.0055 mV | 0.019 mV | 0.0039 mV |
+| model_track_agreement, at most 0.5 mV | 0.0055 mV | 0.020 mV | 0.0039 mV |
 | model_dynamics, at most 25 % (pending) | 48.6 % | 51.3 % | 47.7 % |
 | mac_track, at most 5 % | 0.57 % | 1.49 % | 0.25 % |
 | MAC column, normal mode, worst of 200 vectors | 3.96 % | 51.5 % | 28.8 % |
@@ -154,7 +154,7 @@ SPICE by scripts/routed_spice.py, which adds junction areas that the kit's cell 
 sits on VDDT behind the header in the supply, strobe and header benches, so the power-down current counts the
 real cells' leakage. The header bench starts the sequencer with TEST high and holds the first strobe, the first
 code change and the lowest VDDT in rows of our own. The clock edges pull VDDT down by up to 117 mV (ff_hot), and
-the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V (CI run J, extracted core).
+the 1.44 V Liberty covers the lowest VDDT seen, 1.549 V at ss, 85 C, 1.62 V (CI run L, extracted core).
 
 ## Results
 
@@ -162,10 +162,12 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 corners, the recorded figures and the main curves. `make datasheet` writes it with scripts/datasheet.py from the
 run folder of `signoff run signoff/denlog.toml`, and it names that run and its date.
 
-Every figure below comes from CI run J, `.ci/run` on a fresh clone of commit a4e2d5b on 2026-12-24, with CI=true
-and an empty HOME. It exited 0 in 1711 s on 8 cores, against 2365 s for the run before track mode's repairs and
-20 minutes aimed at. `signoff run signoff/denlog.toml` ended SIGNOFF OPEN with 37 of 43 items met, the six open
-items being the pending track rows below, and all six planted faults caught. `signoff run
+Every figure below comes from CI run L, `.ci/run` on a fresh clone of commit 009276c on 2026-12-25, with CI=true
+and an empty HOME, unless it names another run. It exited 0 in 1537 s on 8 cores, against 1711 s for CI run J,
+2365 s for the run before track mode's repairs and 20 minutes aimed at. `signoff run signoff/denlog.toml` ended
+SIGNOFF OPEN with 39 of 46 items met, the seven open items being the pending rows below, and six of its seven
+planted faults caught. The seventh, a slip in the model's output resistance, is pending because the row that
+guards it, model_dynamics, misses without it; on a patched copy it read 645 % at tt. `signoff run
 signoff/denlog_core.toml` ended SIGNOFF PASS. "Extracted core" means the ladder, footer and tree extracted from
 the layout (capacitance only), with the decode, output stage, test block and track block on the schematic with the
 estimated wires of the routes outside the core, so signoff prints these rows as met on the schematic. The worst
@@ -182,11 +184,14 @@ corner of each row is given.
 | wake_stretch | at most 50 ns (stretch) | 35.6 ns | ss_cold | extracted core |
 | settle_rise | at most 60 ns | 3.57 ns | ss_cold | extracted core |
 | settle_fall | at most 60 ns | 4.15 ns | ss_cold | extracted core |
-| active_current | at most 22 uA | 9.990 uA | tt | extracted core |
+| active_current | at most 22 uA | 9.991 uA | tt | extracted core |
 | sleep_current | at most 100 nA | 6.84 nA | ff_hot | extracted core, routed sequencer on VDDT |
 | main_tt | at most 2 mV | 0.131 mV | tt | extracted core |
 | main | at most 2 mV | 0.233 mV | ss_cold | extracted core |
 | model_agreement | at most 0.5 mV | 0.036 mV | ff_hot | model against the extracted core |
+| model_track_agreement (own row) | at most 0.5 mV | 0.020 mV | ss_cold | model against the extracted core |
+| model_dynamics (own row, pending) | at most 25 % | 51.3 % | ss_cold (tt 48.6, ff_hot 47.7) | model against the extracted core |
+| mac_track (own row) | at most 5 % | 1.49 % | ss_cold (tt 0.57, ff_hot 0.25) | model with the circuit's track taps |
 | model_error (own row) | at most 2 mV | 0.206 mV | ss_cold | model |
 | seq_failures, seq_unknowns | 0 | 0 | | RTL and routed netlist in Icarus |
 | flow_violations | 0 | 0 | | routed sequencer |
@@ -208,22 +213,22 @@ because VREF only sets the unit current there.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| track_prop, worst I(k)/(k*I(1)) - 1 | at most 5 % | 0.75 % | 2.11 % | 0.37 % | met |
-| track_prop_mismatch, 30 samples at tt | at most 10 % | 13.62 % (sample 24), 29 of 30 within 10 % | | | pending |
-| track_unit, I(1) against its tt law | 0.5 to 2 | 1.006 | 0.728 | 1.324 | met |
-| track_active | at most 22 uA | 21.09 uA | | | met |
-| track_sleep | at most 100 nA | | | 7.04 nA | met |
-| track_settle_rise | at most 60 ns | 39.0 ns | 65.4 ns | 21.0 ns | pending at ss_cold |
+| track_prop, worst I(k)/(k*I(1)) - 1 | at most 5 % | 0.75 % | 2.13 % | 0.46 % | met |
+| track_prop_mismatch, 30 samples at tt | at most 10 % | 10.20 % (sample 30), 29 of 30 within 10 % | | | pending |
+| track_unit, I(1) against its tt law | 0.5 to 2 | 1.006 | 0.728 | 1.326 | met |
+| track_active | at most 22 uA | 21.25 uA | | | met |
+| track_sleep | at most 100 nA | | | 7.06 nA | met |
+| track_settle_rise | at most 60 ns | 39.3 ns | 66.0 ns | 21.0 ns | pending at ss_cold |
 | track_settle_fall | at most 60 ns | 2.57 ns | 4.15 ns | 1.92 ns | met |
-| track_settle_carry | at most 60 ns | 42.1 ns | 64.0 ns | 34.7 ns | pending at ss_cold |
-| track_settle_skew | at most 60 ns | 34.5 ns | 44.8 ns | 29.9 ns | met |
-| track_wake, codes 1 and 31 | at most 1000 ns | 7242 ns | 8116 ns | 5137 ns | pending |
-| track_hold, WL until READY | at most 1 mV | 0.129 mV | 0.170 mV | 0.082 mV | met |
+| track_settle_carry | at most 60 ns | 44.0 ns | 65.9 ns | 34.6 ns | pending at ss_cold |
+| track_settle_skew | at most 60 ns | 35.1 ns | 45.8 ns | 30.3 ns | met |
+| track_wake, codes 1 and 31 | at most 1000 ns | 6982 ns | 8012 ns | 5406 ns | pending |
+| track_hold, WL until READY | at most 1 mV | 0.117 mV | 0.151 mV | 0.078 mV | met |
 | track_startup, 10 us VDD ramp | 0 | 0 | 0 | 0 | met |
-| track_testmode, codes 0 to 3 on the 5 pF bus | at most 2 mV | 1.06 mV | 12.55 mV | 0.080 mV | pending at ss_cold |
-| track_margin, slow loops | at least 45 deg | 55.1 deg | 53.6 deg | 54.7 deg | met |
-| track_buffer_margin, buffers at their feedback gates | at least 60 deg | 66.7 deg | 76.5 deg | 66.7 deg | met |
-| track_supply, worst WL/VDD up to 10 MHz at code 31 | at most 0.03 | 0.418 | 0.526 | 0.370 | pending |
+| track_testmode, codes 0 to 3 on the 5 pF bus | at most 2 mV | 1.03 mV | 3.39 mV | 0.080 mV | pending at ss_cold |
+| track_margin, slow loops | at least 45 deg | 55.0 deg | 53.5 deg | 54.7 deg | met |
+| track_buffer_margin, buffers at their feedback gates | at least 60 deg | 68.4 deg | 76.5 deg | 65.7 deg | met |
+| track_supply, worst WL/VDD up to 10 MHz at code 31 | at most 0.03 | 0.421 | 0.534 | 0.371 | pending |
 
 The pending rows, with what the runs showed and the attempts made on each, are listed in signoff/pending and in
 doc/design_notes.rst. A bank of word lines sharing the replicas, the unit current and the slow loops would save
@@ -261,9 +266,10 @@ pytest and gdstk. `.ci/run` installs the packages and checks the tools. On a fre
     make sim          # law and test mode on the whole circuit at tt
     make test         # unit tests of the solver, the tables and the measurement scripts
 
-`make sim` takes about 10 minutes at tt on one core for the test-mode bench (562 s of CPU) and under a minute
-for the law bench, which runs beside it. The CPU time of every bench at tt is tabled in doc/design_notes.rst, and
-a whole `signoff run signoff/denlog.toml` needs about 11000 CPU seconds.
+`make sim` takes about 3 to 4 minutes at tt on one core for the test-mode bench (190 s a corner in CI run L) and
+under a minute for the law bench, which runs beside it. The time of every bench is tabled in doc/design_notes.rst,
+and the benches of a whole `signoff run signoff/denlog.toml` took about 7600 s of run time in CI run L, before
+the planted faults' reruns.
 
 | command | what it does |
 |---|---|
