@@ -40,7 +40,7 @@ Pins
    * - VREF
      - input
      - 311 to 477 mV
-     - top of the ladder, PTAT
+     - top of the ladder, PTAT. In normal mode it carries the ladder current, 10.0 uA at tt and 13.3 uA at ff_hot, and in track mode it drives only a gate
    * - CODE[4:0]
      - input
      - VDD logic
@@ -114,6 +114,8 @@ The supply range is 1.62 to 1.98 V and the temperature range -40 to 85 C. VREF i
      - 85
      - 477.295
      - low
+
+Every bench that holds the circuit drives VREF from an ideal source through 10 Ohm, and the law is taken against the source's open-circuit voltage. The ladder current flows through that resistance and lowers every tap in proportion, so a source of higher resistance adds to the law error. The ladder currents in the pin table come from operating points of the law bench's circuit at code 0 on the schematic, made on 2026-12-25.
 
 Results
 -------
@@ -681,9 +683,11 @@ Track mode
 ----------
 
 In track mode the ladder's ends follow the replicas, so VREF sets only the unit current. The word line
-stays at ground until READY, which the track block raises once its loops have held lock for longer
-than they take to settle, after PD falls or TRACK rises. The test mode works in track mode too, with
-TBUS read against the tap between the T1 and TOP that the loops hold.
+stays at ground until READY, which the track block raises once both loops have held their window for
+about 300 ns at tt, after PD falls or TRACK rises. WL still settles after READY, and comes within 0.5 mV
+of its final value only at the track_wake figure (5.4 to 8.0 us after the edge), which is unmet.
+The test mode works in track mode too, with TBUS read against the tap between the T1 and TOP that the
+loops hold.
 
 .. figure:: datasheet/proportion.png
    :width: 100%

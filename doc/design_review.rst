@@ -370,3 +370,9 @@ block and decode, extracted core), unless the row names another run.
      - Both integrators are MIM capacitors to VSS.
      - track_startup met. track_supply pending: ``|WL/VDD|`` at code 31 reads 0.42 at worst up to 10 MHz at tt
        against 1.23 before.
+   * - R40
+     - The datasheet said READY follows settled loops, though WL reaches 0.5 mV 2 to 3 us later (CI run L). No
+       document gave VREF's ladder current or the benches' 10 Ohm source.
+     - misleads integrators
+     - Both stated in the README and the datasheet.
+     - track_wake, pending.

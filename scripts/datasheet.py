@@ -58,7 +58,8 @@ TRACK_RECORDED = [
 def pins(vdd_range, vref_range):
     return [
         ["VDD, VSS", "supply", vdd_range, "decode, output stage and header; VSS is also the ladder bottom"],
-        ["VREF", "input", vref_range, "top of the ladder, PTAT"],
+        ["VREF", "input", vref_range, "top of the ladder, PTAT. In normal mode it carries the ladder current, "
+         "10.0 uA at tt and 13.3 uA at ff_hot, and in track mode it drives only a gate"],
         ["CODE[4:0]", "input", "VDD logic", "code in normal operation"],
         ["EN", "input", "VDD logic", "low holds WL at ground with the ladder biased"],
         ["PD", "input", "VDD logic", "high opens the footer and holds WL at ground"],
@@ -130,6 +131,11 @@ def document(config, runs, model, figures, folder="datasheet"):
                              passives])
     out += table(["corner", "devices", "VDD (V)", "temperature (C)", "VREF (mV)", "resistors and capacitors"],
                  corner_lines)
+    out += ["Every bench that holds the circuit drives VREF from an ideal source through 10 Ohm, and the law is "
+            "taken against the source's open-circuit voltage. The ladder current flows through that resistance and "
+            "lowers every tap in proportion, so a source of higher resistance adds to the law error. The ladder "
+            "currents in the pin table come from operating points of the law bench's circuit at code 0 on the "
+            "schematic, made on 2026-12-25.", ""]
 
     out += ["Results", "-------", ""]
     out += ["The figures come from the following runs.", ""]
@@ -187,10 +193,16 @@ def document(config, runs, model, figures, folder="datasheet"):
     out += figure_block(folder, "testmode.png", figures["testmode.png"])
 
     out += ["Track mode", "----------", ""]
+    wakes = [runs.printed("track_wake", corner, "time_ns") / 1e3 for corner in CORNERS]
+    limit = {row["name"]: row for row in config.rows}["track_wake"]["max"] / 1e3
+    status = "unmet" if max(wakes) > limit else "met"
     out += ["In track mode the ladder's ends follow the replicas, so VREF sets only the unit current. The word line",
-            "stays at ground until READY, which the track block raises once its loops have held lock for longer",
-            "than they take to settle, after PD falls or TRACK rises. The test mode works in track mode too, with",
-            "TBUS read against the tap between the T1 and TOP that the loops hold.", ""]
+            "stays at ground until READY, which the track block raises once both loops have held their window for",
+            "about 300 ns at tt, after PD falls or TRACK rises. WL still settles after READY, and comes within 0.5 mV",
+            f"of its final value only at the track_wake figure ({min(wakes):.1f} to {max(wakes):.1f} us after the "
+            f"edge), which is {status}.",
+            "The test mode works in track mode too, with TBUS read against the tap between the T1 and TOP that the",
+            "loops hold.", ""]
     out += figure_block(folder, "proportion.png", figures["proportion.png"])
     out += figure_block(folder, "track_settle.png", figures["track_settle.png"])
     out += figure_block(folder, "track_wake.png", figures["track_wake.png"])
