@@ -374,5 +374,5 @@ block and decode, extracted core), unless the row names another run.
      - The datasheet said READY follows settled loops, though WL reaches 0.5 mV 2 to 3 us later (CI run L). No
        document gave VREF's ladder current or the benches' 10 Ohm source.
      - misleads integrators
-     - Both stated in the README and the datasheet.
+     - README and datasheet corrected.
      - track_wake, pending.
