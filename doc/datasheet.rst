@@ -685,7 +685,7 @@ Track mode
 In track mode the ladder's ends follow the replicas, so VREF sets only the unit current. The word line
 stays at ground until READY, which the track block raises once both loops have held their window for
 about 300 ns at tt, after PD falls or TRACK rises. WL still settles after READY, and comes within 0.5 mV
-of its final value only at the track_wake figure (5.4 to 8.0 us after the edge), which is unmet.
+of its final value only at the track_wake figure, 5.4 to 8.0 us after the edge, where the row allows at most 1000 ns.
 The test mode works in track mode too, with TBUS read against the tap between the T1 and TOP that the
 loops hold.
 

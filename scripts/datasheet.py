@@ -14,7 +14,8 @@ from sheet_plots import access_plot, law_plot, one_source, settle_plot, testmode
 from sheet_runs import (CORNERS, ROOT, TYPICAL, DatasheetError, Run, Runs, display_path, load_config,  # noqa: E402
                         supply)
 from sheet_track import LOOP_LABELS, loop_plot, proportion_plot, track_settle_plot, track_wake_plot  # noqa: E402
-from sheet_tables import figure_block, recorded_table, results_table, table, words  # noqa: E402
+from sheet_tables import (figure_block, limit_text, recorded_table, results_table, summarize, table,  # noqa: E402
+                          words)
 
 # recorded figures, which no row reads
 RECORDED = [
@@ -193,14 +194,15 @@ def document(config, runs, model, figures, folder="datasheet"):
     out += figure_block(folder, "testmode.png", figures["testmode.png"])
 
     out += ["Track mode", "----------", ""]
-    wakes = [runs.printed("track_wake", corner, "time_ns") / 1e3 for corner in CORNERS]
-    limit = {row["name"]: row for row in config.rows}["track_wake"]["max"] / 1e3
-    status = "unmet" if max(wakes) > limit else "met"
+    row = {row["name"]: row for row in config.rows}["track_wake"]
+    wake = summarize(row, [value for value, _ in runs.values()], config.corners)
+    if wake is None:
+        raise DatasheetError("the runs hold no track_wake figure")
     out += ["In track mode the ladder's ends follow the replicas, so VREF sets only the unit current. The word line",
             "stays at ground until READY, which the track block raises once both loops have held their window for",
             "about 300 ns at tt, after PD falls or TRACK rises. WL still settles after READY, and comes within 0.5 mV",
-            f"of its final value only at the track_wake figure ({min(wakes):.1f} to {max(wakes):.1f} us after the "
-            f"edge), which is {status}.",
+            f"of its final value only at the track_wake figure, {wake.least / 1e3:.1f} to {wake.greatest / 1e3:.1f} us "
+            f"after the edge, where the row allows {limit_text(row)} {wake.unit}.",
             "The test mode works in track mode too, with TBUS read against the tap between the T1 and TOP that the",
             "loops hold.", ""]
     out += figure_block(folder, "proportion.png", figures["proportion.png"])

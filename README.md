@@ -17,7 +17,7 @@ replicas of the access transistor, biased at 1 and 32 unit currents, drive the l
 through slow loops and push-pull buffers. The ladder's ratios then put tap k where one cell conducts k unit
 currents, at every corner. The block raises READY once both loops have held their window for about 300 ns, and the
 word line stays at ground until then. WL comes within 0.5 mV of its final value only at track_wake, about 2 to 3 us
-after READY in CI run L, and that row is unmet.
+after READY in CI run L (extracted core), and that row is unmet.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ after READY in CI run L, and that row is unmet.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | decode, output stage, header; VSS is also the ladder bottom |
-| VREF | input | 311 to 477 mV | top of the ladder, PTAT. In normal mode it carries the ladder current, 10.0 uA at tt and 13.3 uA at ff_hot (operating points of the law bench's circuit on the schematic), and in track mode it drives only a gate. Every figure here is taken with VREF driven through 10 Ohm, and the law against the source's open-circuit voltage |
+| VREF | input | 311 to 477 mV | top of the ladder, PTAT. In normal mode it carries the ladder current, 10.0 uA at tt and 13.3 uA at ff_hot (operating points of the law bench's circuit on the schematic, 2026-12-25), and in track mode it drives only a gate. Every figure here is taken with VREF driven through 10 Ohm, and the law against the source's open-circuit voltage |
 | CODE[4:0] | input | VDD logic | code in normal operation |
 | EN | input | VDD logic | low holds WL at ground with the ladder biased |
 | PD | input | VDD logic | high opens the footer and holds WL at ground |
